@@ -1,0 +1,156 @@
+Findings of the design review
+=============================
+
+This is our table of the findings in the review of the plan, and of the cases
+from the second review of the plan. Each row gives the failing case in short,
+its severity, what we did about it and the test or run that covers it. A
+finding whose part is not built yet names the part of the work that will
+carry it.
+
+The tests named below run in ``make test``. The runs named below are
+``signoff run signoff/primitives.toml`` and ``make check-rings``, both of which
+CI runs on every build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 7 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - DC gain misses 60 dB at the hot corners
+     - Second stage bounded by the intrinsic gain of M6 at Vds 0.4 V; 59.2 dB
+       at ff, 125 C, 1.08 V in the plan's search
+     - high
+     - Gain is the first study of the sizing
+     - Not built yet: the sizing procedure and the gain study carry it
+   * - 2
+     - p2 rule ignores the first-stage node and the mirror doublet
+     - Doublet at 23 and 46 MHz costs 17 deg at ss, 125 C, wcs
+     - high
+     - The sizing models the first-stage node and the mirror pole
+     - Not built yet: the sizing procedure carries it
+   * - 3
+     - Mirror pole against the offset row at Cc 0.5 pF
+     - Equation 7 at 10 GB allows 2.9 um2 of mirror device
+     - high
+     - Cc starts at 1 pF, equation 7 with a ratio of at least 3
+     - Not built yet: the sizing procedure carries it
+   * - 4
+     - UGF and supply current close only with a working zero
+     - GB 22.7 MHz falls to 18.8 MHz after the doublet
+     - high
+     - gm1 targets 2 pi x 28 MHz x Cc at the worst corner
+     - Not built yet: the sizing and the op-amp's schematic runs carry it
+   * - 5
+     - M8 bias stack lacks headroom
+     - 0.04 to 0.09 V left for M12 at ss, -40 C, 1.08 V
+     - high
+     - Sweeps over Vsb, budget with the body effect of M10
+     - Not built yet: the device sweeps and the sizing carry it
+   * - 6
+     - Magic batch mode and the test runner hide failures
+     - A proc that raises an error under ``magic -dnull -noconsole`` exits 0,
+       and so does a tcltest run with a failing test
+     - high
+     - Every Magic script runs under ``lib/run_magic``, whose driver exits 1
+       on any Tcl error, so a make rule fails with it. ``tests/run.tcl``
+       prints ``N passed, N failed`` and exits 1 on a failure or when it
+       finds no test. The faults' build steps come with the faults.
+     - Tests build-driver-1 to 4 (an error, an unparsed script, a missing
+       script, a clean script), build-make-1 to 3 (a bad parameter in the
+       size table fails make and writes no cell, the kit nokit fails, a good
+       build passes) and build-runner-1 to 3. The build steps of the faults
+       are carried by the mirror issue, which plants the first faults.
+   * - 7
+     - M8 and M10 fit no primitive
+     - Neither shares a source with another device
+     - high
+     - The mirror proc takes a gate and a source net for each device
+     - Not built yet: the mirror primitive carries it
+   * - 8
+     - pmos pair dummies forward-bias the pair's well
+     - Dummies at VDD in an n-well tied to the tail: +33 % pair current at
+       ff, 125 C, 1.32 V
+     - medium
+     - Every dummy of a pair has gate, drain and source on one Metal1 bar
+       joined to its ring, so an nmos pair's dummies sit at the body B and a
+       pmos pair's at the tail S, which also ties the n-well
+     - Tests netlist-devices-1 to 5 check that every dummy has all four
+       terminals on B (nmos) or S (pmos). LVS drops shorted dummies, so the
+       signoff run's lvs can't see their potential in the layout. The
+       structure check of the mirror issue will check it in the layout.
+   * - 9
+     - Equation 13 as printed sizes M8 2.2 times too wide
+     - The factor Cc/(Cc + CL) belongs outside the root
+     - medium
+     - M8 is sized as (W/L)10 (gm6/gm10) Cc/(Cc + CL)
+     - Not built yet: the sizing procedure and its tests carry it
+   * - 10
+     - RC extraction on cells with no MOS
+     - Magic's resistance extraction can fail on the rings and capacitor
+       arrays
+     - medium
+     - The six rings and the three capacitor arrays have
+       ``parasitics = "c"`` in ``signoff/primitives.toml``; the pairs keep
+       ``"rc"``
+     - The signoff run's pex items for the six rings pass with ``"c"``. The
+       capacitor arrays are carried by the mirror issue, which draws them.
+   * - 11
+     - Slew equations on the wrong edges
+     - The report's equations miss a swapped edge by a factor of 1.7
+     - medium
+     - SR- = I5/Cc and SR+ = min(I5/Cc, I7/(CL + Cc))
+     - Not built yet: the sizing and the step bench carry it
+   * - 12
+     - The yield row has no margin
+     - 38 of 40 needs about 2 sigma of margin
+     - medium
+     - Budget targets at both ss, 1.08 V corners
+     - Not built yet: the sizing and the op-amp's runs carry it
+   * - 13
+     - The shortened-input fault could not fail LVS
+     - The pair proc draws and netlists from one call
+     - medium
+     - The fault's patch edits only M1's drawn geometry after placement
+     - Not built yet: the op-amp layout carries it
+   * - 14
+     - Range benches measure the other stage at their ends
+     - In unity gain the low end is the output floor of M6
+     - low
+     - Input range with the DC loop holding OUT at 0.4 V, output swing in an
+       inverting stage
+     - Not built yet: the range bench carries it
+   * - R2-1
+     - Ground rejection through Cc near 31 dB at 800 kHz, against the
+       40 dB of the psrr_n_800k row
+     - With ripple on VSS, M6's source moves with it, and above the dominant
+       pole Cc ties M6's gate to OUT, so M6 acts as a diode and OUT follows
+       VSS. The rejection is then the open-loop gain at 800 kHz, UGF/0.8 MHz,
+       which is 31 dB at 28 MHz and 37 dB at 56 MHz.
+     - medium (a stretch row)
+     - The case holds for the plan, by this analysis; nothing was simulated,
+       since the op-amp is not built. The psrr bench is to run on the
+       schematic before the layout, and a compensation path that leaves the
+       gate of M6 alone (Cc returned through a cascode) is to be compared
+       there. If the row stays out of reach, the analysis is recorded with it.
+     - Not built yet: the pending row miller_opamp:spec:psrr_n_800k holds the
+       case and the rule
+   * - R2-2
+     - The buffer can't follow inputs much above 0.4 V, and no input span
+       is agreed with the ADC
+     - At ss, -40 C, 1.08 V the input can rise only to
+       1.08 - 0.50 - 0.15 = 0.43 V before M5 leaves saturation, while an ADC
+       centred on 0.4 V would ask for 0 to 0.8 V. Every row still passes,
+       since the rows sit at 0.4 V.
+     - medium
+     - The case holds for the plan; nothing was simulated, since the op-amp
+       is not built. The rule we take: the driver is a unity-gain buffer for
+       inputs from 0.2 to 0.4 V, the SAR ADC's input span is set to match,
+       and the range bench fails at any corner that does not cover that
+       span.
+     - Not built yet: the pending row honwick:bench:range holds the rule

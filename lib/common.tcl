@@ -1,0 +1,271 @@
+# Helpers shared by the primitives: parameters, painting in nm, pins, netlists.
+
+namespace eval honwick {
+    variable build_dir build
+}
+
+# Parameters
+#
+# A spec is a list of {name kind default ...}: kind "length" takes a minimum
+# and a maximum in um and must sit on the layout grid, "count" takes integer
+# limits, "choice" a list of words and "net" a SPICE node name.
+proc honwick::check_params {cell spec params} {
+    set known {}
+    foreach entry $spec {
+        lappend known [lindex $entry 0]
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $known} {
+            error "$cell: unknown parameter $key (known: [join $known {, }])"
+        }
+    }
+
+    set result [dict create]
+    foreach entry $spec {
+        lassign $entry name kind default
+        set value [expr {[dict exists $params $name] ? [dict get $params $name] : $default}]
+        switch -- $kind {
+            length {
+                if {![string is double -strict $value]} {
+                    error "$cell: parameter $name must be a length in um, not '$value'"
+                }
+                check_range $cell $name $value " um" {*}[lrange $entry 3 4]
+                set grid [rule grid]
+                set steps [expr {$value / $grid}]
+                if {abs($steps - round($steps)) > 1e-6} {
+                    error "$cell: parameter $name = $value um is off the $grid um grid"
+                }
+                dict set result $name [nm $value]
+            }
+            count {
+                if {![string is integer -strict $value]} {
+                    error "$cell: parameter $name must be a whole number, not '$value'"
+                }
+                check_range $cell $name $value "" {*}[lrange $entry 3 4]
+                dict set result $name [expr {int($value)}]
+            }
+            choice {
+                set words [lindex $entry 3]
+                if {$value ni $words} {
+                    error "$cell: parameter $name = '$value' is not one of [join $words {, }]"
+                }
+                dict set result $name $value
+            }
+            net {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                    error "$cell: parameter $name = '$value' is not a net name"
+                }
+                dict set result $name $value
+            }
+            default {
+                error "$cell: parameter $name has an unknown kind $kind"
+            }
+        }
+    }
+    return $result
+}
+
+proc honwick::check_range {cell name value unit low high} {
+    if {$value < $low} {
+        error "$cell: parameter $name = $value$unit is below its limit of $low$unit"
+    }
+    if {$value > $high} {
+        error "$cell: parameter $name = $value$unit is above its limit of $high$unit"
+    }
+}
+
+proc honwick::check_cell_name {name} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "cell name '$name' must be lower case letters, digits and underscores"
+    }
+}
+
+# Units
+#
+# Geometry is kept in integer nm and painted in um, on the 5 nm grid.
+proc honwick::nm {um} {
+    return [expr {int(round($um * 1000.0))}]
+}
+
+proc honwick::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+# Round a length in um up to the grid, in nm
+proc honwick::ceil_nm {um} {
+    set grid [nm [rule grid]]
+    return [expr {int(ceil($um * 1000.0 / $grid - 1e-9)) * $grid}]
+}
+
+proc honwick::snap {nm} {
+    set grid [nm [rule grid]]
+    return [expr {int(floor(double($nm) / $grid)) * $grid}]
+}
+
+proc honwick::rule_nm {name} {
+    return [nm [rule $name]]
+}
+
+# Painting
+
+proc honwick::paint_box {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "empty $layer box $x0 $y0 $x1 $y1"
+    }
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# The area of one cut centred on (x, y).  Magic paints a contact type over
+# the cut's area, and its output rules put Via1 and Via2 cuts 5 nm inside it.
+proc honwick::paint_cut {kind x y} {
+    switch -- $kind {
+        cont { set half [expr {[rule_nm Cnt.a] / 2}] }
+        via1 { set half [expr {[rule_nm V1.a] / 2 + 5}] }
+        via2 { set half [expr {[rule_nm V2.a] / 2 + 5}] }
+        default { error "unknown cut $kind" }
+    }
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+proc honwick::paint_via {layer x y} {
+    paint_box $layer {*}[paint_cut $layer $x $y]
+}
+
+proc honwick::box_union {a b} {
+    if {$a eq ""} { return $b }
+    if {$b eq ""} { return $a }
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
+                 [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+}
+
+proc honwick::box_um {box} {
+    set out {}
+    foreach value $box {
+        lappend out [um $value]
+    }
+    return $out
+}
+
+# Cells and pins
+
+proc honwick::new_cell {name} {
+    check_cell_name $name
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        error "cell $name is drawn twice in one run"
+    }
+    cellname create $name
+    load $name -silent
+    select top cell
+    edit
+}
+
+# Label a port on metal, numbered in the order of the subcircuit's ports.
+proc honwick::pin {name layer index box} {
+    box values {*}[box_um $box]
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+    return [list $name [list layer $layer box [box_um $box]]]
+}
+
+# Save through the cell's file path: "save PATH" would rename the cell to PATH.
+proc honwick::save_cell {name} {
+    variable build_dir
+    set folder [file normalize [file join $build_dir mag]]
+    file mkdir $folder
+    cellname filepath $name $folder
+    select top cell
+    save
+}
+
+proc honwick::write_spice {name generator ports lines} {
+    variable build_dir
+    file mkdir [file join $build_dir spice]
+    set path [file join $build_dir spice $name.spice]
+    set out [open $path.tmp w]
+    puts $out "* $name: generated by lib/$generator.tcl, do not edit"
+    puts $out ".subckt $name [join $ports]"
+    foreach line $lines {
+        puts $out $line
+    }
+    puts $out ".ends $name"
+    close $out
+    file rename -force $path.tmp $path
+    return $path
+}
+
+# One finger of a kit device, w and l in nm.
+proc honwick::mos_line {instance drain gate source body type w l} {
+    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} $type]
+    return [format "X%s %s %s %s %s %s w=%su l=%su ng=1" \
+        $instance $drain $gate $source $body $model [um $w] [um $l]]
+}
+
+# Tap ring
+#
+# Four sides of tap diffusion, each with one line of contacts and covered by
+# Metal1, drawn around the inside box.  The side lines of contacts stop one
+# contact space short of the top and bottom ones, so that no two cuts meet.
+proc honwick::tap_ring {diffusion contact inside tap} {
+    lassign $inside x0 y0 x1 y1
+    set cut [rule_nm Cnt.a]
+    set enclosure [rule_nm Cnt.c]
+    set space [rule_nm Cnt.b]
+    set offset [snap [expr {($tap - $cut) / 2}]]
+
+    set sides [dict create \
+        bottom [list [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] $y0] \
+        top    [list [expr {$x0 - $tap}] $y1 [expr {$x1 + $tap}] [expr {$y1 + $tap}]] \
+        left   [list [expr {$x0 - $tap}] $y0 $x0 $y1] \
+        right  [list $x1 $y0 [expr {$x1 + $tap}] $y1]]
+    dict for {side rect} $sides {
+        paint_box $diffusion {*}$rect
+        paint_box metal1 {*}$rect
+    }
+
+    set cut_x0 [expr {$x0 - $tap + $enclosure}]
+    set cut_x1 [expr {$x1 + $tap - $enclosure}]
+    set bottom_y [expr {$y0 - $tap + $offset}]
+    set top_y [expr {$y1 + $offset}]
+    paint_box $contact $cut_x0 $bottom_y $cut_x1 [expr {$bottom_y + $cut}]
+    paint_box $contact $cut_x0 $top_y $cut_x1 [expr {$top_y + $cut}]
+
+    set side_y0 [expr {$bottom_y + $cut + $space}]
+    set side_y1 [expr {$top_y - $space}]
+    foreach left_x [list [expr {$x0 - $tap + $offset}] [expr {$x1 + $offset}]] {
+        paint_box $contact $left_x $side_y0 [expr {$left_x + $cut}] $side_y1
+    }
+
+    return [dict create sides $sides \
+        outer [list [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] [expr {$y1 + $tap}]]]
+}
+
+# Ring cells
+#
+# A ring primitive on its own: the inside box from the origin, its one net
+# labelled on the bottom side, and a subcircuit with that net as its port.
+proc honwick::ring_spec {} {
+    set tap_min [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]) / 1000.0}]
+    return [list \
+        {inside_width length 5.0 1.0 200.0} \
+        {inside_height length 5.0 1.0 200.0} \
+        [list tap length 0.4 $tap_min 2.0] \
+        {net net B}]
+}
+
+proc honwick::ring_cell {name generator params} {
+    set p [check_params $name [ring_spec] $params]
+    dict with p {}
+
+    new_cell $name
+    set ring [${generator}_draw [list 0 0 $inside_width $inside_height] $tap]
+    set pins [pin $net metal1 1 [dict get $ring sides bottom]]
+    save_cell $name
+    write_spice $name $generator [list $net] {}
+
+    return [dict create bbox [box_um [dict get $ring bbox]] pins $pins nets [list $net]]
+}

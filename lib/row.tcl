@@ -1,0 +1,285 @@
+# A row of MOS fingers with a dummy at each end, for the transistor primitives.
+#
+# The fingers share one diffusion. Gates named in "top" are contacted above
+# the row and the others below it, each gate net on its own Metal2 bus, and
+# every source or drain strip climbs on Metal1 to its own Metal2 rail above
+# the diffusion. Each dummy sits on its own diffusion island, one diffusion
+# space from the row, with gate, source and drain on one Metal1 bar that the
+# caller joins to the ring.
+
+namespace eval honwick::row {
+    # Vertical plan of a row, in nm from the bottom edge of its diffusion.
+    # Buses, rails and straps are 0.30 um wide, wider than the minimum for
+    # less resistance and narrower than the 0.39 um where Mn.e asks for more
+    # space.
+    variable bus_width 300
+    variable pad_height 340
+    variable first_rail 350
+    variable row_space 300
+}
+
+# Metal1 strip over a line of contacts, wide enough to hold Via1
+proc honwick::row::strip_width {} {
+    return [expr {[honwick::rule_nm V1.a] + 2 * [honwick::rule_nm V1.c]}]
+}
+
+# Gate contact pad: the poly enclosure of one contact, which holds Via1 too
+proc honwick::row::pad_width {} {
+    return [expr {[honwick::rule_nm Cnt.a] + 2 * [honwick::rule_nm Cnt.d]}]
+}
+
+proc honwick::row::rail_pitch {} {
+    variable bus_width
+    return [expr {$bus_width + [honwick::rule_nm M2.b]}]
+}
+
+# Strips end one Via1 endcap above the cut on their rail
+proc honwick::row::strip_above_rail {} {
+    return [expr {[honwick::rule_nm V1.a] / 2 + [honwick::rule_nm V1.c1]}]
+}
+
+# Strips start one contact endcap below their first contact
+proc honwick::row::strip_bottom {} {
+    return [expr {[honwick::rule_nm Cnt.c] - [honwick::rule_nm M1.c1]}]
+}
+
+# Top gate pads clear the strips on Metal1, and their bus clears the last rail
+proc honwick::row::strip_clearance {} {
+    variable bus_width
+    variable pad_height
+    set for_bus [expr {[honwick::rule_nm M2.b] + $bus_width - $pad_height / 2 - [strip_above_rail]}]
+    return [expr {max([honwick::rule_nm M1.b], $for_bus)}]
+}
+
+# Bottom gate pads clear the strips by M1.b and a margin for the corners
+proc honwick::row::bottom_pad_top {} {
+    return [expr {[strip_bottom] - [honwick::rule_nm M1.b] - 50}]
+}
+
+proc honwick::row::sd_end {} {
+    return [expr {[honwick::rule_nm Cnt.f] + [honwick::rule_nm Cnt.a] + [honwick::rule_nm Cnt.c]}]
+}
+
+proc honwick::row::sd_inner {} {
+    return [expr {2 * [honwick::rule_nm Cnt.f] + [honwick::rule_nm Cnt.a]}]
+}
+
+# Width of the shared diffusion for n fingers of length l
+proc honwick::row::active_width {fingers l} {
+    return [expr {2 * [sd_end] + $fingers * $l + ($fingers - 1) * [sd_inner]}]
+}
+
+proc honwick::row::rail_y {w index} {
+    variable first_rail
+    return [expr {$w + $first_rail + $index * [rail_pitch]}]
+}
+
+# Centre of the top gate contacts for a row with the given number of rails
+proc honwick::row::top_contact_y {w rails} {
+    variable pad_height
+    set last [rail_y $w [expr {max($rails, 1) - 1}]]
+    return [expr {$last + [strip_above_rail] + [strip_clearance] + $pad_height / 2}]
+}
+
+proc honwick::row::bottom_contact_y {} {
+    variable pad_height
+    return [expr {[bottom_pad_top] - $pad_height / 2}]
+}
+
+# Lowest and highest drawn y of a row, from the bottom of its diffusion
+proc honwick::row::extent {w rails} {
+    variable pad_height
+    return [list [expr {[bottom_pad_top] - $pad_height}] \
+                 [expr {[top_contact_y $w $rails] + $pad_height / 2}]]
+}
+
+# Width that the dummies add on each side of the active diffusion
+proc honwick::row::dummy_margin {l} {
+    return [expr {[honwick::rule_nm Act.b] + 2 * [sd_end] + $l}]
+}
+
+# A gate contact with its Metal1 pad; with_via adds Via1 to the gate's bus.
+proc honwick::row::gate_contact {x0 l yc with_via} {
+    variable pad_height
+    set xc [expr {$x0 + [honwick::snap [expr {$l / 2}]]}]
+    set half_pad [expr {[pad_width] / 2}]
+    honwick::paint_box metal1 [expr {$xc - $half_pad}] [expr {$yc - $pad_height / 2}] \
+        [expr {$xc + $half_pad}] [expr {$yc + $pad_height / 2}]
+    honwick::paint_box polycont {*}[honwick::paint_cut cont $xc $yc]
+    if {$with_via} {
+        honwick::paint_via via1 $xc $yc
+    }
+    return [list [expr {$xc - $half_pad}] [expr {$xc + $half_pad}]]
+}
+
+# A line of contacts down a source or drain strip, centred on x
+proc honwick::row::strip_contacts {contact x y0 y1} {
+    set half [expr {[honwick::rule_nm Cnt.a] / 2}]
+    set enclosure [honwick::rule_nm Cnt.c]
+    honwick::paint_box $contact [expr {$x - $half}] [expr {$y0 + $enclosure}] \
+        [expr {$x + $half}] [expr {$y1 - $enclosure}]
+}
+
+# Draw one row. Options: type (n or p), w, l (nm), gates (one net a finger),
+# sds (one net a strip, one more than the fingers), top (gate nets contacted
+# above), rails (strip nets from the diffusion up), straps (net to the x range
+# of its Metal3 strap, which its bus must reach), x0, y0.
+proc honwick::row::draw {options} {
+    variable bus_width
+    variable pad_height
+
+    dict with options {}
+    set fingers [llength $gates]
+    if {[llength $sds] != $fingers + 1} {
+        error "row: [llength $sds] strips for $fingers fingers"
+    }
+    set diffusion [dict get {n ndiff p pdiff} $type]
+    set contact [dict get {n ndc p pdc} $type]
+
+    set end [sd_end]
+    set inner [sd_inner]
+    set half_strip [expr {[strip_width] / 2}]
+    set width [active_width $fingers $l]
+    set top_y [expr {$y0 + [top_contact_y $w [llength $rails]]}]
+    set bottom_y [expr {$y0 + [bottom_contact_y]}]
+    set endcap [honwick::rule_nm Gat.c]
+    set poly_cover [expr {[honwick::rule_nm Cnt.a] / 2 + [honwick::rule_nm Cnt.d]}]
+
+    # Active diffusion and gates
+    honwick::paint_box $diffusion $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $w}]
+    set buses [dict create]
+    set gate_x $x0
+    set devices {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        set net [lindex $gates $i]
+        set gx [expr {$x0 + $end + $i * ($l + $inner)}]
+        if {$net in $top} {
+            set py0 [expr {$y0 - $endcap}]
+            set py1 [expr {$top_y + $poly_cover}]
+            set yc $top_y
+        } else {
+            set py0 [expr {$bottom_y - $poly_cover}]
+            set py1 [expr {$y0 + $w + $endcap}]
+            set yc $bottom_y
+        }
+        honwick::paint_box poly $gx $py0 [expr {$gx + $l}] $py1
+        set span [gate_contact $gx $l $yc 1]
+        if {[dict exists $buses $net]} {
+            set span [list [expr {min([lindex $span 0], [lindex [dict get $buses $net] 0])}] \
+                           [expr {max([lindex $span 1], [lindex [dict get $buses $net] 2])}]]
+        }
+        dict set buses $net [list [lindex $span 0] [expr {$yc - $bus_width / 2}] \
+                                  [lindex $span 1] [expr {$yc + $bus_width / 2}]]
+        lappend devices [list $net [lindex $sds $i] [lindex $sds [expr {$i + 1}]]]
+    }
+
+    # Source and drain strips, each up to its rail
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set net [lindex $sds $i]
+        if {$i == 0} {
+            set xc [expr {$x0 + [honwick::rule_nm Cnt.c] + [honwick::rule_nm Cnt.a] / 2}]
+        } else {
+            set xc [expr {$x0 + $end + $i * $l + ($i - 1) * $inner + $inner / 2}]
+            if {$i == $fingers} {
+                set xc [expr {$x0 + $width - [honwick::rule_nm Cnt.c] - [honwick::rule_nm Cnt.a] / 2}]
+            }
+        }
+        set rail [lsearch -exact $rails $net]
+        if {$rail < 0} {
+            error "row: strip net $net has no rail"
+        }
+        set yc [expr {$y0 + [rail_y $w $rail]}]
+        strip_contacts $contact $xc $y0 [expr {$y0 + $w}]
+        honwick::paint_box metal1 [expr {$xc - $half_strip}] [expr {$y0 + [strip_bottom]}] \
+            [expr {$xc + $half_strip}] [expr {$yc + [strip_above_rail]}]
+        honwick::paint_via via1 $xc $yc
+    }
+    set index 0
+    foreach net $rails {
+        set yc [expr {$y0 + [rail_y $w $index]}]
+        dict set buses $net [list $x0 [expr {$yc - $bus_width / 2}] \
+                                  [expr {$x0 + $width}] [expr {$yc + $bus_width / 2}]]
+        incr index
+    }
+
+    # Buses reach their straps
+    dict for {net bus} $buses {
+        lassign $bus bx0 by0 bx1 by1
+        if {[dict exists $straps $net]} {
+            lassign [dict get $straps $net] sx0 sx1
+            set bx0 [expr {min($bx0, $sx0)}]
+            set bx1 [expr {max($bx1, $sx1)}]
+        }
+        honwick::paint_box metal2 $bx0 $by0 $bx1 $by1
+        dict set buses $net [list $bx0 $by0 $bx1 $by1]
+    }
+
+    # Dummies: own islands, everything on one Metal1 bar below the row
+    set island [expr {2 * $end + $l}]
+    set space [honwick::rule_nm Act.b]
+    set bars [dict create]
+    foreach side {left right} {
+        if {$side eq "left"} {
+            set ix [expr {$x0 - $space - $island}]
+        } else {
+            set ix [expr {$x0 + $width + $space}]
+        }
+        honwick::paint_box $diffusion $ix $y0 [expr {$ix + $island}] [expr {$y0 + $w}]
+        set gx [expr {$ix + $end}]
+        honwick::paint_box poly $gx [expr {$bottom_y - $poly_cover}] [expr {$gx + $l}] [expr {$y0 + $w + $endcap}]
+        gate_contact $gx $l $bottom_y 0
+        set outer_x [expr {$ix + [honwick::rule_nm Cnt.c] + [honwick::rule_nm Cnt.a] / 2}]
+        set inner_x [expr {$ix + $island - [honwick::rule_nm Cnt.c] - [honwick::rule_nm Cnt.a] / 2}]
+        set bar_y0 [expr {$bottom_y - $pad_height / 2}]
+        set bar_y1 [expr {$bottom_y + $pad_height / 2}]
+        foreach xc [list $outer_x $inner_x] {
+            strip_contacts $contact $xc $y0 [expr {$y0 + $w}]
+            honwick::paint_box metal1 [expr {$xc - $half_strip}] $bar_y0 \
+                [expr {$xc + $half_strip}] [expr {$y0 + $w - [strip_bottom]}]
+        }
+        set bar [list [expr {$outer_x - $half_strip}] $bar_y0 [expr {$inner_x + $half_strip}] $bar_y1]
+        honwick::paint_box metal1 {*}$bar
+        dict set bars $side $bar
+    }
+
+    lassign [extent $w [llength $rails]] low high
+    set margin [dummy_margin $l]
+    set bbox [list [expr {$x0 - $margin}] [expr {$y0 + $low}] \
+                   [expr {$x0 + $width + $margin}] [expr {$y0 + $high}]]
+    return [dict create buses $buses bars $bars bbox $bbox devices $devices width $width]
+}
+
+# Metal3 straps, one a net, each with a Via2 on every bus of its net.
+proc honwick::row::straps {straps rows y0 y1} {
+    set result [dict create]
+    dict for {net span} $straps {
+        lassign $span sx0 sx1
+        set box [list $sx0 $y0 $sx1 $y1]
+        honwick::paint_box metal3 {*}$box
+        set xc [expr {($sx0 + $sx1) / 2}]
+        foreach row $rows {
+            set buses [dict get $row buses]
+            if {[dict exists $buses $net]} {
+                lassign [dict get $buses $net] bx0 by0 bx1 by1
+                honwick::paint_via via2 $xc [expr {($by0 + $by1) / 2}]
+            }
+        }
+        dict set result $net $box
+    }
+    return $result
+}
+
+# Strap x ranges for the nets, in order, centred on x
+proc honwick::row::strap_spans {nets centre} {
+    variable bus_width
+    set width $bus_width
+    set pitch [expr {2 * $bus_width}]
+    set total [expr {([llength $nets] - 1) * $pitch + $width}]
+    set x [expr {$centre - [honwick::snap [expr {$total / 2}]]}]
+    set spans [dict create]
+    foreach net $nets {
+        dict set spans $net [list $x [expr {$x + $width}]]
+        incr x $pitch
+    }
+    return $spans
+}

@@ -1,0 +1,68 @@
+# SG13G2 layout rules that the generators draw to, in um.
+
+namespace eval honwick {
+    variable kit ihp-sg13g2
+    variable rules [dict create]
+
+    # Keys are the rules' names in the SG13G2 Layout Rules; the values are
+    # those that the kit's KLayout deck checks.
+    foreach {name value} {
+        grid    0.005
+        NW.e    0.24
+        Act.b   0.21
+        Gat.c   0.18
+        Cnt.a   0.16
+        Cnt.b   0.18
+        Cnt.c   0.07
+        Cnt.d   0.07
+        Cnt.f   0.11
+        M1.b    0.18
+        M1.c1   0.05
+        V1.a    0.19
+        V1.c    0.01
+        V1.c1   0.05
+        M2.b    0.21
+        M2.c1   0.05
+        M2.d    0.144
+        V2.a    0.19
+        M3.c1   0.05
+    } {
+        dict set rules $name $value
+    }
+
+    # grid   manufacturing grid of every drawn edge
+    # NW.e   NWell enclosure of an NWell tie in N+Activ
+    # Act.b  Activ space
+    # Gat.c  GatPoly extension over Activ (end cap)
+    # Cnt.a  Cont width, the one size of a contact
+    # Cnt.b  Cont space
+    # Cnt.c  Activ enclosure of Cont
+    # Cnt.d  GatPoly enclosure of Cont
+    # Cnt.f  Cont on Activ space to GatPoly
+    # M1.b   Metal1 space
+    # M1.c1  Metal1 endcap enclosure of Cont
+    # V1.a   Via1 width
+    # V1.c   Metal1 enclosure of Via1
+    # V1.c1  Metal1 endcap enclosure of Via1
+    # M2.b   Metal2 space
+    # M2.c1  Metal2 endcap enclosure of Via1
+    # M2.d   Metal2 area, in um2
+    # V2.a   Via2 width
+    # M3.c1  Metal3 endcap enclosure of Via2
+}
+
+proc honwick::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "no rule $name in lib/tech.tcl"
+    }
+    return [dict get $rules $name]
+}
+
+# The generators know this kit only; PDK names the kit that the build is for.
+proc honwick::check_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        error "kit $name is not supported: the generators hold the rules of $kit only"
+    }
+}

@@ -1,0 +1,2 @@
+# A Magic script with an unbalanced brace.
+puts "this line never closes {

@@ -1,0 +1,2 @@
+# A Magic script that does nothing wrong.
+cellname create scratch

@@ -1,0 +1,57 @@
+# Honwick
+
+Honwick is a Tcl library of parameterised layout primitives for the 1.2 V
+devices of the IHP SG13G2 process, and the analog blocks built from them.
+Each primitive is one Tcl proc that draws its cell in Magic and writes the
+matching SPICE subcircuit. The first block is a two-stage Miller op-amp, the
+input driver of an 8-bit SAR ADC that follows.
+
+The library now holds the common-centroid pair (`pair_n`, `pair_p`) and the
+two guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The mirror
+and the capacitor array come next. What is still open is listed, with its
+reason, in `signoff/pending`.
+
+## Commands
+
+    make signoff    # build every layout and netlist from source, then sign them off
+    make test       # run the tests; prints "N passed, N failed"
+
+`make` alone builds the cells into `build/` (`build/mag/*.mag` and
+`build/spice/*.spice`). `make check-rings` runs our own stand-in for lvs on
+the ring cells (see `signoff/pending`). `.ci/run` is what CI runs: it installs,
+builds, tests, signs off and prints the open items.
+
+## Sign-off
+
+Sign-off is the `signoff` command on the build machine, run as
+`signoff run signoff/primitives.toml`. Its last line is the verdict, and only a
+last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+miss is on the pending list, which is not a sign-off.
+
+The specification is locked. `signoff/primitives.limits.toml` and
+`signoff/miller_opamp.limits.toml` are copies of the locked files and are never
+edited here.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | drawing the cells (`lib/run_magic` runs every Magic script and exits 1 on any Tcl error) |
+| ngspice 45 | benches |
+| KLayout and Netgen | DRC, LVS and extraction, run by `signoff` |
+| signoff | the project's sign-off |
+| GNU make, Tcl 8.6 with tcltest | build and tests |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
+`PDK=ihp-sg13g2`. It copies the kit's `.spiceinit` beside the benches.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| lib/ | the primitive procs, `tech.tcl` (the kit's rules), `sizes.tcl` (the sizes) and the package index |
+| benches/ | ngspice decks |
+| rules/ | our own layout checks |
+| signoff/ | configurations, the locked limits and the pending list |
+| tests/ | tcltest suites, `tests/cases` for inputs that we write |
+| doc/ | design notes and the table of the design review's findings |
