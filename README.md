@@ -54,4 +54,4 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | rules/ | our own layout checks |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes and the table of the design review's findings |
+| doc/ | design notes (`primitives.rst`) and the table of the design review's findings (`design_review.rst`) |
