@@ -17,10 +17,14 @@ RINGS = ring_psub_small ring_psub_medium ring_psub_large \
         ring_nwell_small ring_nwell_medium ring_nwell_large
 CELLS = $(PAIRS) $(RINGS)
 
+EDGE_PAIRS = edge_pair_n_min edge_pair_p_min edge_pair_n_max edge_pair_p_rows \
+             edge_pair_n_grid edge_pair_p_grid edge_pair_n_wide
+EDGE_RINGS = edge_ring_psub_min edge_ring_psub_max edge_ring_nwell_min edge_ring_nwell_grid
+
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells spiceinit signoff test check-rings clean
+.PHONY: all cells spiceinit signoff test check-rings edges clean
 
 all: cells spiceinit
 
@@ -47,6 +51,12 @@ check-rings: cells
 
 signoff: all check-rings
 	signoff run signoff/primitives.toml
+
+# The primitives at the edges of their parameter ranges, for drc and lvs
+edges:
+	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl CELLS="$(EDGE_PAIRS) $(EDGE_RINGS)" cells
+	HONWICK_BUILD=build/edges $(MAGIC_RUN) rules/ring_lvs.tcl $(EDGE_RINGS)
+	signoff run signoff/edges.toml --only drc,lvs
 
 test: all
 	$(MAGIC_RUN) tests/run.tcl

@@ -23,8 +23,8 @@ CI runs on every build.
      - Covered by
    * - 1
      - DC gain misses 60 dB at the hot corners
-     - Second stage bounded by the intrinsic gain of M6 at Vds 0.4 V; 59.2 dB
-       at ff, 125 C, 1.08 V in the plan's search
+     - The second stage is bounded by the intrinsic gain of M6 at Vds 0.4 V,
+       and the plan's search reached 59.2 dB at ff, 125 C, 1.08 V
      - high
      - Gain is the first study of the sizing
      - Not built yet: the sizing procedure and the gain study carry it
@@ -96,8 +96,8 @@ CI runs on every build.
        arrays
      - medium
      - The six rings and the three capacitor arrays have
-       ``parasitics = "c"`` in ``signoff/primitives.toml``; the pairs keep
-       ``"rc"``
+       ``parasitics = "c"`` in ``signoff/primitives.toml``, and the pairs
+       keep ``"rc"``
      - The signoff run's pex items for the six rings pass with ``"c"``. The
        capacitor arrays are carried by the mirror issue, which draws them.
    * - 11
@@ -133,7 +133,7 @@ CI runs on every build.
        VSS. The rejection is then the open-loop gain at 800 kHz, UGF/0.8 MHz,
        which is 31 dB at 28 MHz and 37 dB at 56 MHz.
      - medium (a stretch row)
-     - The case holds for the plan, by this analysis; nothing was simulated,
+     - The case holds for the plan by this analysis. Nothing was simulated,
        since the op-amp is not built. The psrr bench is to run on the
        schematic before the layout, and a compensation path that leaves the
        gate of M6 alone (Cc returned through a cascode) is to be compared
@@ -148,7 +148,7 @@ CI runs on every build.
        centred on 0.4 V would ask for 0 to 0.8 V. Every row still passes,
        since the rows sit at 0.4 V.
      - medium
-     - The case holds for the plan; nothing was simulated, since the op-amp
+     - The case holds for the plan. Nothing was simulated, since the op-amp
        is not built. The rule we take: the driver is a unity-gain buffer for
        inputs from 0.2 to 0.4 V, the SAR ADC's input span is set to match,
        and the range bench fails at any corner that does not cover that

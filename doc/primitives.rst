@@ -126,6 +126,14 @@ The sizes
 The areas are signoff's figures from ``signoff run signoff/primitives.toml``
 on commit d1ba5e2.
 
+Beside these sizes, ``make edges`` draws eleven cells at the edges of the
+parameter ranges (``lib/edge_sizes.tcl``): the smallest finger and gate with
+the narrowest tap, the widest finger with the longest gate and the widest tap,
+32 fingers a side in four rows, three rows, sizes on odd 5 nm steps, a
+16-finger row, and the smallest, largest and narrowest rings. CI runs
+signoff's drc and lvs on them, which found no DRC violation and matched every
+pair on commit d1ba5e2 with this change added.
+
 The pair bench
 --------------
 

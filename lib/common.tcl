@@ -1,4 +1,4 @@
-# Helpers shared by the primitives: parameters, painting in nm, pins, netlists.
+# Helpers shared by the primitives.
 
 namespace eval honwick {
     variable build_dir build

@@ -1,4 +1,4 @@
-# n-well ring with an n+ tap around a box; the well fills the box.
+# n-well ring with an n+ tap around a box, the well filling the box.
 
 # Paint the well and its ring around an inside box given in nm.  The well goes
 # down first, since painting n-well over diffusion changes its type in Magic.

@@ -1,6 +1,4 @@
-# The pair bench against offsets planted in series with one gate: it must
-# report each planted offset for its own cell, and no number where its
-# measure finds nothing.
+# The pair bench against offsets planted in series with one gate.
 
 source [file join [file dirname [info script]] common.tcl]
 

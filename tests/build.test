@@ -1,4 +1,4 @@
-# The Magic driver and make stop on errors, and a bad parameter fails the build.
+# Failures of the Magic driver, make and the test runner.
 
 source [file join [file dirname [info script]] common.tcl]
 

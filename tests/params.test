@@ -1,5 +1,4 @@
-# Parameter limits of every primitive: just past and just inside each limit,
-# off the grid and of the wrong type; a bad call writes nothing.
+# Parameter limits of the primitives.
 
 source [file join [file dirname [info script]] common.tcl]
 

@@ -1,6 +1,4 @@
-# Draws rings for the tests of rules/ring_lvs.tcl into HONWICK_BUILD: clean
-# ones, and rings with a detached piece, a stray device, a renamed port or a
-# garbled schematic.
+# Rings, clean and broken, for the tests of rules/ring_lvs.tcl.
 
 lappend auto_path $env(HONWICK_LIB)
 package require honwick

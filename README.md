@@ -18,7 +18,9 @@ reason, in `signoff/pending`.
 
 `make` alone builds the cells into `build/` (`build/mag/*.mag` and
 `build/spice/*.spice`). `make check-rings` runs our own stand-in for lvs on
-the ring cells (see `signoff/pending`). `.ci/run` is what CI runs: it installs,
+the ring cells (see `signoff/pending`). `make edges` draws each primitive at
+the edges of its parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc
+and lvs on those cells. `.ci/run` is what CI runs: it installs,
 builds, tests, signs off and prints the open items.
 
 ## Sign-off
