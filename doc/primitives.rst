@@ -132,7 +132,7 @@ the narrowest tap, the widest finger with the longest gate and the widest tap,
 32 fingers a side in four rows, three rows, sizes on odd 5 nm steps, a
 16-finger row, and the smallest, largest and narrowest rings. CI runs
 signoff's drc and lvs on them, which found no DRC violation and matched every
-pair on commit d1ba5e2 with this change added.
+pair in ``make edges`` on commit 9977a99.
 
 The pair bench
 --------------

@@ -100,7 +100,11 @@ proc ring_lvs::judge {cell build scratch} {
     if {$name ni $ports && $type ne "space"} {
         error "the substrate $name touches drawn layers but is on no port"
     }
-    return "[llength $ports] port(s) [join $ports] on [llength $nodes] node(s), no device"
+    set nets $nodes
+    if {$name in $ports} {
+        lappend nets $name
+    }
+    return "ports [join $ports], extracted nets [join [lsort -unique $nets]], no device"
 }
 
 set build [expr {[info exists env(HONWICK_BUILD)] && $env(HONWICK_BUILD) ne "" ? $env(HONWICK_BUILD) : "build"}]
