@@ -50,12 +50,11 @@ proc honwick::pair {name params} {
     }
     set per_row [expr {$fingers / $rows}]
     set ring_net [expr {$type eq "n" ? "B" : "S"}]
-    set body $ring_net
     set rails {S D1 D2}
 
     new_cell $name
 
-    # The n-well goes down before any diffusion
+    # Outline of the rows, and the ring around it
     set fingers_row [expr {2 * $per_row}]
     set width [row::active_width $fingers_row $l]
     set margin [row::dummy_margin $l]
@@ -68,9 +67,6 @@ proc honwick::pair {name params} {
     lassign $content cx0 cy0 cx1 cy1
     set inside [list [expr {$cx0 - $clearance}] [expr {$cy0 - $clearance}] \
                      [expr {$cx1 + $clearance}] [expr {$cy1 + $clearance}]]
-    if {$type eq "p"} {
-        set ring [ring_nwell_draw $inside $tap]
-    }
 
     # Rows
     set straps [row::strap_spans {G1 D1 S D2 G2} [snap [expr {$width / 2}]]]
@@ -87,7 +83,7 @@ proc honwick::pair {name params} {
             set drain [expr {$left eq "S" ? $right : $left}]
             set side [string index $gate 1]
             dict incr count $gate
-            lappend lines [mos_line "M${side}_[dict get $count $gate]" $drain $gate S $body $type $w $l]
+            lappend lines [mos_line "M${side}_[dict get $count $gate]" $drain $gate S $ring_net $type $w $l]
         }
         foreach side {left right} {
             lappend lines [mos_line "DUMMY_R${r}_$side" $ring_net $ring_net $ring_net $ring_net $type $w $l]
@@ -95,12 +91,10 @@ proc honwick::pair {name params} {
     }
 
     # Straps over all rows, and the ring
-    set strap_y0 [expr {[lindex [dict get [lindex $drawn 0] buses G2] 1]}]
-    set strap_y1 [expr {[lindex [dict get [lindex $drawn end] buses G1] 3]}]
+    set strap_y0 [lindex [dict get [lindex $drawn 0] buses G2] 1]
+    set strap_y1 [lindex [dict get [lindex $drawn end] buses G1] 3]
     set strap_boxes [row::straps $straps $drawn $strap_y0 $strap_y1]
-    if {$type eq "n"} {
-        set ring [ring_psub_draw $inside $tap]
-    }
+    set ring [ring_[expr {$type eq "n" ? "psub" : "nwell"}]_draw $inside $tap]
     lassign $inside ix0 iy0 ix1 iy1
     foreach row $drawn {
         lassign [dict get $row bars left] bx0 by0 bx1 by1

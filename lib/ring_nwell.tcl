@@ -1,7 +1,6 @@
 # n-well ring with an n+ tap around a box, the well filling the box.
 
-# Paint the well and its ring around an inside box given in nm.  The well goes
-# down first, since painting n-well over diffusion changes its type in Magic.
+# Paint the well and its ring around an inside box given in nm
 proc honwick::ring_nwell_draw {inside tap} {
     lassign $inside x0 y0 x1 y1
     set grow [expr {$tap + [rule_nm NW.e]}]

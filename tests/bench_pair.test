@@ -83,12 +83,17 @@ test bench_pair-4 "a negative planted offset reads as its magnitude" -body {
     list $status [figures_of $figures]
 } -result {0 {pair_n_small 0.0 pair_n_medium 0.0 pair_n_large 99.0 pair_p_small 251.0 pair_p_medium 0.0 pair_p_large 0.0}}
 
-test bench_pair-5 "an offset beyond the sweep gives no number for that cell" -body {
-    lassign [run_pair_bench plant_d [planted_netlists {pair_n_medium {G1 3m}}]] status figures
+test bench_pair-5 "an offset just inside the 2 mV sweep is read" -body {
+    lassign [run_pair_bench plant_d [planted_netlists {pair_n_medium {G1 1.95m}}]] status figures
+    lrange [figures_of $figures] 2 3
+} -result {pair_n_medium 1950.0}
+
+test bench_pair-6 "an offset just past the sweep gives no number for that cell" -body {
+    lassign [run_pair_bench plant_e [planted_netlists {pair_n_medium {G1 2.05m}}]] status figures
     lindex [figures_of $figures] 3
 } -match regexp -result {^(none|text)$}
 
-test bench_pair-6 "a missing cell gives no figure at all" -body {
+test bench_pair-7 "a missing cell gives no figure at all" -body {
     set netlists [planted_netlists {}]
     regsub {\.subckt pair_p_medium .*?\.ends pair_p_medium\n} $netlists "" netlists
     lassign [run_pair_bench missing $netlists] status figures
