@@ -13,8 +13,11 @@ namespace eval honwick::row {
     # less resistance and narrower than the 0.39 um where Mn.e asks for more
     # space.
     variable bus_width 300
+    # A 0.30 um wide gate pad needs 0.30 um of height for M1.d, and a margin
     variable pad_height 340
+    # Centre of the first rail above the diffusion
     variable first_rail 350
+    # Between one row's top pads and the next row's bottom pads
     variable row_space 300
 }
 
