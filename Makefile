@@ -47,15 +47,15 @@ benches/.spiceinit: $(SPICEINIT)
 	cp $< $@
 
 check-rings: cells
-	$(MAGIC_RUN) rules/ring_lvs.tcl $(RINGS)
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) rules/ring_lvs.tcl $(RINGS)
 
 signoff: all check-rings
 	signoff run signoff/primitives.toml
 
 # The primitives at the edges of their parameter ranges, for drc and lvs
 edges:
-	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl CELLS="$(EDGE_PAIRS) $(EDGE_RINGS)" cells
-	HONWICK_BUILD=build/edges $(MAGIC_RUN) rules/ring_lvs.tcl $(EDGE_RINGS)
+	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl \
+		PAIRS="$(EDGE_PAIRS)" RINGS="$(EDGE_RINGS)" check-rings
 	signoff run signoff/edges.toml --only drc,lvs
 
 test: all
