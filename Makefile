@@ -12,19 +12,20 @@ MAGIC_RUN = lib/run_magic
 LIBRARY = $(wildcard lib/*.tcl)
 SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-PAIRS = pair_n_small pair_n_medium pair_n_large pair_p_small pair_p_medium pair_p_large
-RINGS = ring_psub_small ring_psub_medium ring_psub_large \
-        ring_nwell_small ring_nwell_medium ring_nwell_large
-CELLS = $(PAIRS) $(RINGS)
-
-EDGE_PAIRS = edge_pair_n_min edge_pair_p_min edge_pair_n_max edge_pair_p_rows \
-             edge_pair_n_grid edge_pair_p_grid edge_pair_n_wide
-EDGE_RINGS = edge_ring_psub_min edge_ring_psub_max edge_ring_nwell_min edge_ring_nwell_grid
+# Cell names come from the size table
+SIZES = $(if $(HONWICK_SIZES),$(HONWICK_SIZES),lib/sizes.tcl)
+cell_names = $(shell tclsh lib/cell_names.tcl $(SIZES) $(1))
+CELLS := $(call cell_names)
+PAIRS := $(call cell_names,pair)
+RINGS := $(call cell_names,ring_psub ring_nwell)
+ifeq ($(strip $(CELLS)),)
+$(error no cell names could be read from $(SIZES))
+endif
 
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells spiceinit signoff test check-rings edges clean
+.PHONY: all cells spiceinit signoff test check-rings check-lists pair-caps edges clean
 
 all: cells spiceinit
 
@@ -52,11 +53,22 @@ check-rings: cells
 signoff: all check-rings
 	signoff run signoff/primitives.toml
 
+# Each signoff configuration lists the cells of its size table
+check-lists:
+	tclsh rules/cell_lists.tcl lib/sizes.tcl signoff/primitives.toml signoff/pending
+	tclsh rules/cell_lists.tcl lib/edge_sizes.tcl signoff/edges.toml signoff/pending
+
 # The primitives at the edges of their parameter ranges, for drc and lvs
 edges:
-	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl \
-		PAIRS="$(EDGE_PAIRS)" RINGS="$(EDGE_RINGS)" check-rings
+	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl check-rings
 	signoff run signoff/edges.toml --only drc,lvs
+
+# Gate and drain wiring capacitance of the pairs, for doc/primitives.rst
+pair-caps: cells
+	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl cells
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) characterise/pair_caps.tcl $(PAIRS)
+	HONWICK_BUILD=build/edges $(MAGIC_RUN) characterise/pair_caps.tcl \
+		$(shell tclsh lib/cell_names.tcl lib/edge_sizes.tcl pair)
 
 test: all
 	$(MAGIC_RUN) tests/run.tcl

@@ -2,6 +2,8 @@
 
 namespace eval honwick {
     variable build_dir build
+    # While set, painting is mirrored about this horizontal line, in nm
+    variable mirror_axis ""
 }
 
 # Parameters
@@ -109,11 +111,29 @@ proc honwick::rule_nm {name} {
 # Painting
 
 proc honwick::paint_box {layer x0 y0 x1 y1} {
+    variable mirror_axis
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "empty $layer box $x0 $y0 $x1 $y1"
     }
+    if {$mirror_axis ne ""} {
+        lassign [mirror_box [list $x0 $y0 $x1 $y1] $mirror_axis] x0 y0 x1 y1
+    }
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
+}
+
+proc honwick::mirror_box {box axis} {
+    lassign $box x0 y0 x1 y1
+    return [list $x0 [expr {2 * $axis - $y1}] $x1 [expr {2 * $axis - $y0}]]
+}
+
+# Run a drawing script upside down, mirrored about y = axis
+proc honwick::mirrored {axis script} {
+    variable mirror_axis
+    set mirror_axis $axis
+    set status [catch {uplevel 1 $script} result options]
+    set mirror_axis ""
+    return -options $options $result
 }
 
 # The area of one cut centred on (x, y).  Magic paints a contact type over

@@ -1,20 +1,22 @@
 # Common-centroid differential pair of lv MOS fingers inside its guard ring.
 #
-# Each row runs ABBA ABBA ... and the next row the swapped pattern, so both
-# sides share one centroid and have as many fingers facing left as right.
-# An nmos pair sits in a p+ ring tied to its body port B; a pmos pair sits in
-# an n-well tied to its tail S, and so do its dummies.
+# The fingers of one side come in pairs around a shared drain, ordered ABBA
+# along a row, and the next row takes the swapped order, so both sides share
+# one centroid and have as many fingers facing left as right. A row with an
+# odd number of fingers a side starts with a lone finger of one side and ends
+# with one of the other. Each row ends in a dummy on its own diffusion, whose
+# gate sits at the ring's potential: an nmos pair sits in a p+ ring tied to its
+# body port B, a pmos pair in an n-well tied to its tail S.
 
-# A finger holds a contact across its width, and a gate one along its length
+# A finger holds a contact across its width
 proc honwick::pair_spec {} {
     set w_min [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]) / 1000.0}]
-    set l_min [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.d]) / 1000.0}]
     return [list \
         {type choice n {n p}} \
         [list w length 1.0 $w_min 20.0] \
-        [list l length 0.5 $l_min 10.0] \
-        {fingers count 2 2 32} \
-        {rows count 1 1 4} \
+        [list l length 0.5 [rule Gat.a] 10.0] \
+        {fingers count 4 2 32} \
+        {rows count 2 1 4} \
         [list tap length 0.4 $w_min 2.0]]
 }
 
@@ -27,41 +29,68 @@ proc honwick::pair_pattern {per_row swapped} {
     set first [expr {$swapped ? "G2" : "G1"}]
     set second [expr {$swapped ? "G1" : "G2"}]
     set gates {}
-    for {set i 0} {$i < $per_row / 2} {incr i} {
-        lappend gates $first $second $second $first
+    if {$per_row % 2 == 0} {
+        for {set i 0} {$i < $per_row} {incr i} {
+            set side [expr {$i % 4 == 0 || $i % 4 == 3 ? $first : $second}]
+            lappend gates $side $side
+        }
+    } else {
+        lappend gates $first
+        for {set i 0} {$i < $per_row - 1} {incr i} {
+            set side [expr {$i % 2 == 0 ? $second : $first}]
+            lappend gates $side $side
+        }
+        lappend gates $second
     }
+
+    # Strips alternate between the tail and a drain shared by one side
     set drain [dict create G1 D1 G2 D2]
-    set sds [list [dict get $drain [lindex $gates 0]]]
-    for {set i 1} {$i < [llength $gates]} {incr i} {
-        set left [lindex $gates [expr {$i - 1}]]
-        set right [lindex $gates $i]
-        lappend sds [expr {$left eq $right ? [dict get $drain $left] : "S"}]
+    set sds {}
+    for {set k 0} {$k <= [llength $gates]} {incr k} {
+        if {($k + $per_row) % 2 == 0} {
+            lappend sds S
+        } else {
+            lappend sds [dict get $drain [lindex $gates [expr {min($k, [llength $gates] - 1)}]]]
+        }
     }
-    lappend sds [dict get $drain [lindex $gates end]]
     return [list $gates $sds]
+}
+
+# Rails from the diffusion up. A swapped row swaps the drains' rails too, and
+# contacts its other gate above, so that two rows give each side the same wiring.
+proc honwick::pair_rails {swapped} {
+    return [expr {$swapped ? {S D2 D1} : {S D1 D2}}]
+}
+
+# A row is symmetric when it holds a multiple of four fingers a side; any
+# other row needs its swapped twin in the next row.
+proc honwick::pair_centred {fingers rows} {
+    if {$fingers % $rows != 0} {
+        return 0
+    }
+    set per_row [expr {$fingers / $rows}]
+    return [expr {$per_row % 4 == 0 || $rows % 2 == 0}]
 }
 
 proc honwick::pair {name params} {
     set p [check_params $name [pair_spec] $params]
     dict with p {}
-    if {$fingers % $rows != 0 || ($fingers / $rows) % 2 != 0} {
+    if {![pair_centred $fingers $rows]} {
         error "$name: parameter fingers = $fingers cannot be centred in $rows row(s):\
-               each row needs an even number of fingers a side"
+               each row needs a multiple of four fingers a side, or an even number of rows"
     }
     set per_row [expr {$fingers / $rows}]
     set ring_net [expr {$type eq "n" ? "B" : "S"}]
-    set rails {S D1 D2}
+    set rails [pair_rails 0]
 
     new_cell $name
 
     # Outline of the rows, and the ring around it
     set fingers_row [expr {2 * $per_row}]
-    set width [row::active_width $fingers_row $l]
-    set margin [row::dummy_margin $l]
+    set width [row::row_width $fingers_row $l]
     lassign [row::extent $w [llength $rails]] low high
     set row_pitch [expr {$high - $low + $row::row_space}]
-    set content [list [expr {-$margin}] $low [expr {$width + $margin}] \
-                      [expr {($rows - 1) * $row_pitch + $high}]]
+    set content [list 0 $low $width [expr {($rows - 1) * $row_pitch + $high}]]
     # Room between the rows' outline and the ring, for the implants and wells
     set clearance 600
     lassign $content cx0 cy0 cx1 cy1
@@ -74,9 +103,18 @@ proc honwick::pair {name params} {
     set lines {}
     set count [dict create G1 0 G2 0]
     for {set r 0} {$r < $rows} {incr r} {
-        lassign [pair_pattern $per_row [expr {$r % 2}]] gates sds
-        set row [row::draw [dict create type $type w $w l $l gates $gates sds $sds \
-            top {G1} rails $rails straps $straps x0 0 y0 [expr {$r * $row_pitch}]]]
+        set swapped [expr {$r % 2}]
+        set y0 [expr {$r * $row_pitch}]
+        lassign [pair_pattern $per_row $swapped] gates sds
+        set options [dict create type $type w $w l $l gates $gates sds $sds \
+            dummy $ring_net top [lindex $gates 0] rails [pair_rails $swapped] \
+            straps $straps x0 0 y0 $y0]
+        if {$swapped} {
+            set axis [expr {$y0 + [snap [expr {($low + $high) / 2}]]}]
+            set row [row::mirror [mirrored $axis {row::draw $options}] $axis]
+        } else {
+            set row [row::draw $options]
+        }
         lappend drawn $row
         foreach device [dict get $row devices] {
             lassign $device gate left right
@@ -85,14 +123,21 @@ proc honwick::pair {name params} {
             dict incr count $gate
             lappend lines [mos_line "M${side}_[dict get $count $gate]" $drain $gate S $ring_net $type $w $l]
         }
-        foreach side {left right} {
-            lappend lines [mos_line "DUMMY_R${r}_$side" $ring_net $ring_net $ring_net $ring_net $type $w $l]
+        foreach side {left right} dummy [dict get $row dummies] {
+            lassign $dummy gate left right
+            lappend lines [mos_line "DUMMY_R${r}_$side" $left $gate $right $ring_net $type $w $l]
         }
     }
 
     # Straps over all rows, and the ring
-    set strap_y0 [lindex [dict get [lindex $drawn 0] buses G2] 1]
-    set strap_y1 [lindex [dict get [lindex $drawn end] buses G1] 3]
+    set strap_y0 [lindex [dict get [lindex $drawn 0] bbox] 3]
+    set strap_y1 [lindex [dict get [lindex $drawn 0] bbox] 1]
+    foreach row $drawn {
+        dict for {net bus} [dict get $row buses] {
+            set strap_y0 [expr {min($strap_y0, [lindex $bus 1])}]
+            set strap_y1 [expr {max($strap_y1, [lindex $bus 3])}]
+        }
+    }
     set strap_boxes [row::straps $straps $drawn $strap_y0 $strap_y1]
     set ring [ring_[expr {$type eq "n" ? "psub" : "nwell"}]_draw $inside $tap]
     lassign $inside ix0 iy0 ix1 iy1

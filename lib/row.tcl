@@ -1,10 +1,11 @@
-# A row of MOS fingers with a dummy at each end, for the transistor primitives.
+# A row of MOS fingers on one diffusion, with a dummy finger at each end.
 #
-# The fingers share one diffusion. Gates named in "top" are contacted above
-# the row and the others below it, each gate net on its own Metal2 bus, and
-# every source or drain strip climbs on Metal1 to its own Metal2 rail above
-# the diffusion. Each dummy sits on its own diffusion island, one diffusion
-# space from the row, with gate, source and drain on one Metal1 bar that the
+# Gates named in "top" are contacted above the row and the others below it,
+# each gate net on its own Metal2 bus, and every source or drain strip climbs
+# on Metal1 to its own Metal2 rail above the diffusion. The dummies stand on
+# the same diffusion at the same pitch, so every active finger sees a gate on
+# both sides. Both strips of a dummy are on the net of the row's end strip, and
+# its gate, which keeps it off, is contacted below on a Metal1 bar that the
 # caller joins to the ring.
 
 namespace eval honwick::row {
@@ -72,6 +73,11 @@ proc honwick::row::active_width {fingers l} {
     return [expr {2 * [sd_end] + $fingers * $l + ($fingers - 1) * [sd_inner]}]
 }
 
+# Width of a row's diffusion, with its two dummies
+proc honwick::row::row_width {fingers l} {
+    return [active_width [expr {$fingers + 2}] $l]
+}
+
 proc honwick::row::rail_y {w index} {
     variable first_rail
     return [expr {$w + $first_rail + $index * [rail_pitch]}]
@@ -96,16 +102,17 @@ proc honwick::row::extent {w rails} {
                  [expr {[top_contact_y $w $rails] + $pad_height / 2}]]
 }
 
-# Width that the dummies add on each side of the active diffusion
-proc honwick::row::dummy_margin {l} {
-    return [expr {[honwick::rule_nm Act.b] + 2 * [sd_end] + $l}]
-}
-
 # A gate contact with its Metal1 pad; with_via adds Via1 to the gate's bus.
+# A gate shorter than the contact's poly enclosure gets a poly head around it,
+# which lies outside the diffusion.
 proc honwick::row::gate_contact {x0 l yc with_via} {
     variable pad_height
     set xc [expr {$x0 + [honwick::snap [expr {$l / 2}]]}]
     set half_pad [expr {[pad_width] / 2}]
+    if {$l < [pad_width]} {
+        honwick::paint_box poly [expr {$xc - $half_pad}] [expr {$yc - $half_pad}] \
+            [expr {$xc + $half_pad}] [expr {$yc + $half_pad}]
+    }
     honwick::paint_box metal1 [expr {$xc - $half_pad}] [expr {$yc - $pad_height / 2}] \
         [expr {$xc + $half_pad}] [expr {$yc + $pad_height / 2}]
     honwick::paint_box polycont {*}[honwick::paint_cut cont $xc $yc]
@@ -123,10 +130,11 @@ proc honwick::row::strip_contacts {contact x y0 y1} {
         [expr {$x + $half}] [expr {$y1 - $enclosure}]
 }
 
-# Draw one row. Options: type (n or p), w, l (nm), gates (one net a finger),
-# sds (one net a strip, one more than the fingers), top (gate nets contacted
-# above), rails (strip nets from the diffusion up), straps (net to the x range
-# of its Metal3 strap, which its bus must reach), x0, y0.
+# Draw one row. Options: type (n or p), w, l (nm), gates (one net an active
+# finger), sds (one net a strip, one more than the fingers), dummy (gate net of
+# the two dummies), top (gate nets contacted above), rails (strip nets from the
+# diffusion up), straps (net to the x range of its Metal3 strap, which its bus
+# must reach), x0, y0.
 proc honwick::row::draw {options} {
     variable bus_width
     variable pad_height
@@ -138,54 +146,54 @@ proc honwick::row::draw {options} {
     }
     set diffusion [dict get {n ndiff p pdiff} $type]
     set contact [dict get {n ndc p pdc} $type]
+    set slots [concat [list $dummy] $gates [list $dummy]]
+    set strips [concat [lindex $sds 0] $sds [lindex $sds end]]
+    set last [expr {[llength $slots] - 1}]
 
     set end [sd_end]
     set inner [sd_inner]
     set half_strip [expr {[strip_width] / 2}]
-    set width [active_width $fingers $l]
+    set width [row_width $fingers $l]
     set top_y [expr {$y0 + [top_contact_y $w [llength $rails]]}]
     set bottom_y [expr {$y0 + [bottom_contact_y]}]
-    set endcap [honwick::rule_nm Gat.c]
     set poly_cover [expr {[honwick::rule_nm Cnt.a] / 2 + [honwick::rule_nm Cnt.d]}]
 
-    # Active diffusion and gates
+    # Diffusion and gates
     honwick::paint_box $diffusion $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $w}]
     set buses [dict create]
-    set gate_x $x0
+    set bars [dict create]
     set devices {}
-    for {set i 0} {$i < $fingers} {incr i} {
-        set net [lindex $gates $i]
+    set dummies {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set net [lindex $slots $i]
         set gx [expr {$x0 + $end + $i * ($l + $inner)}]
-        if {$net in $top} {
-            set py0 [expr {$y0 - $endcap}]
-            set py1 [expr {$top_y + $poly_cover}]
-            set yc $top_y
-        } else {
-            set py0 [expr {$bottom_y - $poly_cover}]
-            set py1 [expr {$y0 + $w + $endcap}]
-            set yc $bottom_y
+        set is_dummy [expr {$i == 0 || $i == $last}]
+        set yc [expr {!$is_dummy && $net in $top ? $top_y : $bottom_y}]
+        honwick::paint_box poly $gx [expr {$bottom_y - $poly_cover}] \
+            [expr {$gx + $l}] [expr {$top_y + $poly_cover}]
+        set span [gate_contact $gx $l $yc [expr {!$is_dummy}]]
+        set terminals [list $net [lindex $strips $i] [lindex $strips [expr {$i + 1}]]]
+        if {$is_dummy} {
+            set side [expr {$i == 0 ? "left" : "right"}]
+            dict set bars $side [list [lindex $span 0] [expr {$yc - $pad_height / 2}] \
+                                      [lindex $span 1] [expr {$yc + $pad_height / 2}]]
+            lappend dummies $terminals
+            continue
         }
-        honwick::paint_box poly $gx $py0 [expr {$gx + $l}] $py1
-        set span [gate_contact $gx $l $yc 1]
-        if {[dict exists $buses $net]} {
-            set span [list [expr {min([lindex $span 0], [lindex [dict get $buses $net] 0])}] \
-                           [expr {max([lindex $span 1], [lindex [dict get $buses $net] 2])}]]
-        }
-        dict set buses $net [list [lindex $span 0] [expr {$yc - $bus_width / 2}] \
-                                  [lindex $span 1] [expr {$yc + $bus_width / 2}]]
-        lappend devices [list $net [lindex $sds $i] [lindex $sds [expr {$i + 1}]]]
+        dict set buses $net [list $x0 [expr {$yc - $bus_width / 2}] \
+                                  [expr {$x0 + $width}] [expr {$yc + $bus_width / 2}]]
+        lappend devices $terminals
     }
 
     # Source and drain strips, each up to its rail
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set net [lindex $sds $i]
+    for {set i 0} {$i <= $last + 1} {incr i} {
+        set net [lindex $strips $i]
         if {$i == 0} {
             set xc [expr {$x0 + [honwick::rule_nm Cnt.c] + [honwick::rule_nm Cnt.a] / 2}]
+        } elseif {$i == $last + 1} {
+            set xc [expr {$x0 + $width - [honwick::rule_nm Cnt.c] - [honwick::rule_nm Cnt.a] / 2}]
         } else {
             set xc [expr {$x0 + $end + $i * $l + ($i - 1) * $inner + $inner / 2}]
-            if {$i == $fingers} {
-                set xc [expr {$x0 + $width - [honwick::rule_nm Cnt.c] - [honwick::rule_nm Cnt.a] / 2}]
-            }
         }
         set rail [lsearch -exact $rails $net]
         if {$rail < 0} {
@@ -217,39 +225,23 @@ proc honwick::row::draw {options} {
         dict set buses $net [list $bx0 $by0 $bx1 $by1]
     }
 
-    # Dummies: own islands, everything on one Metal1 bar below the row
-    set island [expr {2 * $end + $l}]
-    set space [honwick::rule_nm Act.b]
-    set bars [dict create]
-    foreach side {left right} {
-        if {$side eq "left"} {
-            set ix [expr {$x0 - $space - $island}]
-        } else {
-            set ix [expr {$x0 + $width + $space}]
-        }
-        honwick::paint_box $diffusion $ix $y0 [expr {$ix + $island}] [expr {$y0 + $w}]
-        set gx [expr {$ix + $end}]
-        honwick::paint_box poly $gx [expr {$bottom_y - $poly_cover}] [expr {$gx + $l}] [expr {$y0 + $w + $endcap}]
-        gate_contact $gx $l $bottom_y 0
-        set outer_x [expr {$ix + [honwick::rule_nm Cnt.c] + [honwick::rule_nm Cnt.a] / 2}]
-        set inner_x [expr {$ix + $island - [honwick::rule_nm Cnt.c] - [honwick::rule_nm Cnt.a] / 2}]
-        set bar_y0 [expr {$bottom_y - $pad_height / 2}]
-        set bar_y1 [expr {$bottom_y + $pad_height / 2}]
-        foreach xc [list $outer_x $inner_x] {
-            strip_contacts $contact $xc $y0 [expr {$y0 + $w}]
-            honwick::paint_box metal1 [expr {$xc - $half_strip}] $bar_y0 \
-                [expr {$xc + $half_strip}] [expr {$y0 + $w - [strip_bottom]}]
-        }
-        set bar [list [expr {$outer_x - $half_strip}] $bar_y0 [expr {$inner_x + $half_strip}] $bar_y1]
-        honwick::paint_box metal1 {*}$bar
-        dict set bars $side $bar
-    }
-
     lassign [extent $w [llength $rails]] low high
-    set margin [dummy_margin $l]
-    set bbox [list [expr {$x0 - $margin}] [expr {$y0 + $low}] \
-                   [expr {$x0 + $width + $margin}] [expr {$y0 + $high}]]
-    return [dict create buses $buses bars $bars bbox $bbox devices $devices width $width]
+    set bbox [list $x0 [expr {$y0 + $low}] [expr {$x0 + $width}] [expr {$y0 + $high}]]
+    return [dict create buses $buses bars $bars bbox $bbox devices $devices \
+                        dummies $dummies width $width]
+}
+
+# The boxes that a row returns, mirrored as its drawing was
+proc honwick::row::mirror {row axis} {
+    foreach key {buses bars} {
+        set boxes [dict create]
+        dict for {name box} [dict get $row $key] {
+            dict set boxes $name [honwick::mirror_box $box $axis]
+        }
+        dict set row $key $boxes
+    }
+    dict set row bbox [honwick::mirror_box [dict get $row bbox] $axis]
+    return $row
 }
 
 # Metal3 straps, one a net, each with a Via2 on every bus of its net.

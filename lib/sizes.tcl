@@ -2,11 +2,11 @@
 
 namespace eval honwick {
     variable sizes {
-        pair_n_small   {pair {type n w 1.0 l 0.5 fingers 2 rows 1}}
-        pair_n_medium  {pair {type n w 2.0 l 1.0 fingers 4 rows 1}}
+        pair_n_small   {pair {type n w 1.0 l 0.5 fingers 2 rows 2}}
+        pair_n_medium  {pair {type n w 2.0 l 1.0 fingers 4 rows 2}}
         pair_n_large   {pair {type n w 4.0 l 2.0 fingers 8 rows 2}}
-        pair_p_small   {pair {type p w 1.0 l 0.5 fingers 2 rows 1}}
-        pair_p_medium  {pair {type p w 2.0 l 1.0 fingers 4 rows 1}}
+        pair_p_small   {pair {type p w 1.0 l 0.5 fingers 2 rows 2}}
+        pair_p_medium  {pair {type p w 2.0 l 1.0 fingers 4 rows 2}}
         pair_p_large   {pair {type p w 4.0 l 2.0 fingers 8 rows 2}}
         ring_psub_small   {ring_psub {inside_width 5.0 inside_height 5.0}}
         ring_psub_medium  {ring_psub {inside_width 10.0 inside_height 20.0}}

@@ -9,11 +9,14 @@ proc pair_netlist {name params} {
     return [list $result $path]
 }
 
-# {G1 count, G2 count, dummies, wrong terminals, wrong sizes, wrong models}
+# {G1 count, G2 count, dummies, wrong terminals, wrong sizes, wrong models,
+# dummies on each strip net}. A dummy's strips are both on one net and its
+# gate is at the body.
 proc pair_summary {path type w l} {
     set body [expr {$type eq "n" ? "B" : "S"}]
     set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set counts [dict create G1 0 G2 0 dummy 0]
+    set loads [dict create D1 0 D2 0 S 0]
     set wrong_nodes 0
     set wrong_sizes 0
     set wrong_models 0
@@ -22,7 +25,11 @@ proc pair_summary {path type w l} {
         lassign $nodes d g s b
         if {[string match DUMMY* $name]} {
             dict incr counts dummy
-            if {$nodes ne [list $body $body $body $body]} { incr wrong_nodes }
+            if {$d ne $s || $g ne $body || $b ne $body || ![dict exists $loads $d]} {
+                incr wrong_nodes
+            } else {
+                dict incr loads $d
+            }
         } else {
             dict incr counts $g
             set drain [dict get {G1 D1 G2 D2} $g]
@@ -32,15 +39,16 @@ proc pair_summary {path type w l} {
         if {$device_model ne $model} { incr wrong_models }
     }
     return [list [dict get $counts G1] [dict get $counts G2] [dict get $counts dummy] \
-                 $wrong_nodes $wrong_sizes $wrong_models]
+                 $wrong_nodes $wrong_sizes $wrong_models $loads]
 }
 
 foreach {serial params expected} {
-    1 {type n w 1.0 l 0.5 fingers 2 rows 1} {2 2 2 0 0 0}
-    2 {type p w 1.0 l 0.5 fingers 2 rows 1} {2 2 2 0 0 0}
-    3 {type n w 2.5 l 0.7 fingers 4 rows 1} {4 4 2 0 0 0}
-    4 {type p w 4.0 l 2.0 fingers 8 rows 2} {8 8 4 0 0 0}
-    5 {type n w 0.3 l 0.3 fingers 12 rows 3} {12 12 6 0 0 0}
+    1 {type n w 1.0 l 0.5 fingers 2 rows 2} {2 2 4 0 0 0 {D1 2 D2 2 S 0}}
+    2 {type p w 1.0 l 0.5 fingers 2 rows 2} {2 2 4 0 0 0 {D1 2 D2 2 S 0}}
+    3 {type n w 2.5 l 0.7 fingers 4 rows 1} {4 4 2 0 0 0 {D1 0 D2 0 S 2}}
+    4 {type p w 4.0 l 2.0 fingers 8 rows 2} {8 8 4 0 0 0 {D1 0 D2 0 S 4}}
+    5 {type n w 0.3 l 0.3 fingers 12 rows 3} {12 12 6 0 0 0 {D1 0 D2 0 S 6}}
+    6 {type p w 0.6 l 0.13 fingers 6 rows 2} {6 6 4 0 0 0 {D1 2 D2 2 S 0}}
 } {
     test netlist-devices-$serial "pair $params: fingers, sizes, drains and dummies" -body {
         lassign [pair_netlist pair_net$serial $params] result path
@@ -73,28 +81,52 @@ test netlist-ports-3 "the layout numbers its port labels in the subcircuit's ord
     set names
 } -result {D1 D2 G1 G2 S B}
 
-# The row pattern: each side's fingers share one centroid, and as many face
-# left (drain on the left) as right.
-proc pattern_balance {per_row swapped} {
-    lassign [honwick::pair_pattern $per_row $swapped] gates sds
-    set sum [dict create G1 0 G2 0]
+# The pattern of a whole cell, row by row as the pair draws it: each side's
+# fingers share one centroid in x and in y, as many face left (drain on the
+# left) as right, and the dummies' outer strips, which repeat each row's end
+# strips, put as many strips on D1 as on D2.
+proc pattern_balance {fingers rows} {
+    set per_row [expr {$fingers / $rows}]
+    set x [dict create G1 0 G2 0]
+    set y [dict create G1 0 G2 0]
     set facing [dict create G1 0 G2 0]
-    for {set i 0} {$i < [llength $gates]} {incr i} {
-        set gate [lindex $gates $i]
-        dict incr sum $gate $i
-        dict incr facing $gate [expr {[lindex $sds $i] eq "S" ? 1 : -1}]
+    set strips [dict create D1 0 D2 0 S 0]
+    for {set r 0} {$r < $rows} {incr r} {
+        lassign [honwick::pair_pattern $per_row [expr {$r % 2}]] gates sds
+        for {set i 0} {$i < [llength $gates]} {incr i} {
+            set gate [lindex $gates $i]
+            dict incr x $gate $i
+            dict incr y $gate $r
+            dict incr facing $gate [expr {[lindex $sds $i] eq "S" ? 1 : -1}]
+        }
+        foreach net [concat [lindex $sds 0] $sds [lindex $sds end]] {
+            dict incr strips $net
+        }
     }
-    return [list [expr {[dict get $sum G1] == [dict get $sum G2]}] [dict get $facing G1] [dict get $facing G2]]
+    return [list [expr {[dict get $x G1] == [dict get $x G2]}] \
+                 [expr {[dict get $y G1] == [dict get $y G2]}] \
+                 [dict get $facing G1] [dict get $facing G2] \
+                 [expr {[dict get $strips D1] == [dict get $strips D2]}]]
 }
 
-foreach per_row {2 4 8 16} {
-    foreach swapped {0 1} {
-        test netlist-pattern-$per_row-$swapped "$per_row fingers a side, swapped $swapped: common centroid" -body {
-            pattern_balance $per_row $swapped
-        } -result {1 0 0}
-    }
+foreach {fingers rows} {2 2  4 2  8 2  4 1  8 1  16 1  6 2  12 3  32 4  8 4} {
+    test netlist-pattern-$fingers-$rows "$fingers fingers a side in $rows row(s): common centroid" -body {
+        pattern_balance $fingers $rows
+    } -result {1 1 0 0 1}
 }
+
+test netlist-pattern-uncentred "two fingers a side in one row, which the pair refuses, are off centre" -body {
+    pattern_balance 2 1
+} -result {0 1 0 0 1}
 
 test netlist-rows "the second row swaps the sides" -body {
     list [honwick::pair_pattern 2 0] [honwick::pair_pattern 2 1]
-} -result {{{G1 G2 G2 G1} {D1 S D2 S D1}} {{G2 G1 G1 G2} {D2 S D1 S D2}}}
+} -result {{{G1 G1 G2 G2} {S D1 S D2 S}} {{G2 G2 G1 G1} {S D2 S D1 S}}}
+
+test netlist-rows-odd "a row with an odd count a side ends in one drain of each side" -body {
+    list [honwick::pair_pattern 1 0] [honwick::pair_pattern 3 1]
+} -result {{{G1 G2} {D1 S D2}} {{G2 G1 G1 G2 G2 G1} {D2 S D1 S D2 S D1}}}
+
+test netlist-rows-four "a row of four fingers a side ends in source strips" -body {
+    honwick::pair_pattern 4 0
+} -result {{G1 G1 G2 G2 G2 G2 G1 G1} {S D1 S D2 S D2 S D1 S}}

@@ -8,10 +8,10 @@ set cases {
         w       {{0.295 "w = 0.295 um is below its limit of 0.3 um"}  {0.3 ok}
                  {20.005 "w = 20.005 um is above its limit of 20.0 um"}  {20.0 ok}
                  {1.003 "w = 1.003 um is off the 0.005 um grid"}  {wide "w must be a length in um, not 'wide'"}}
-        l       {{0.295 "l = 0.295 um is below its limit of 0.3 um"}  {0.3 ok}
+        l       {{0.125 "l = 0.125 um is below its limit of 0.13 um"}  {0.13 ok}
                  {10.005 "l = 10.005 um is above its limit of 10.0 um"}  {10.0 ok}
                  {0.5015 "l = 0.5015 um is off the 0.005 um grid"}  {long "l must be a length in um, not 'long'"}}
-        fingers {{1 "fingers = 1 is below its limit of 2"}  {2 ok}
+        fingers {{1 "fingers = 1 is below its limit of 2"}  {2 ok {rows 2}}
                  {33 "fingers = 33 is above its limit of 32"}  {32 ok}
                  {2.5 "fingers must be a whole number, not '2.5'"}  {two "fingers must be a whole number, not 'two'"}}
         rows    {{0 "rows = 0 is below its limit of 1"}  {1 ok}
@@ -70,25 +70,48 @@ dict for {primitive table} $cases {
     }
 }
 
+proc centre_refused {cell params} {
+    set message [build_error pair $cell $params]
+    set pattern "*fingers = [dict get $params fingers] cannot be centred in [dict get $params rows] row(s)*"
+    list [string match $pattern $message] [written $cell]
+}
+
+proc centre_drawn {cell params} {
+    test_build $cell
+    honwick::pair $cell $params
+    written $cell
+}
+
 test params-centre-1 "three fingers a side cannot be centred in one row" -body {
-    set message [build_error pair pair_centre1 {fingers 3}]
-    list [string match "*fingers = 3 cannot be centred in 1 row(s)*" $message] [written pair_centre1]
+    centre_refused pair_centre1 {fingers 3 rows 1}
 } -result {1 0}
 
-test params-centre-2 "six fingers a side cannot be centred in two rows" -body {
-    set message [build_error pair pair_centre2 {fingers 6 rows 2}]
-    list [string match "*fingers = 6 cannot be centred in 2 row(s)*" $message] [written pair_centre2]
+test params-centre-2 "two fingers a side in one row are not symmetric" -body {
+    centre_refused pair_centre2 {fingers 2 rows 1}
 } -result {1 0}
 
 test params-centre-3 "four fingers a side do not split into three rows" -body {
-    set message [build_error pair pair_centre3 {fingers 4 rows 3}]
-    list [string match "*fingers = 4 cannot be centred in 3 row(s)*" $message] [written pair_centre3]
+    centre_refused pair_centre3 {fingers 4 rows 3}
 } -result {1 0}
 
-test params-centre-4 "eight fingers a side in four rows can be centred" -body {
-    test_build pair_centre4
-    honwick::pair pair_centre4 {fingers 8 rows 4}
-    written pair_centre4
+test params-centre-4 "six fingers a side in three rows leave each row unpaired" -body {
+    centre_refused pair_centre4 {fingers 6 rows 3}
+} -result {1 0}
+
+test params-centre-5 "eight fingers a side in four rows can be centred" -body {
+    centre_drawn pair_centre5 {fingers 8 rows 4}
+} -result 2
+
+test params-centre-6 "six fingers a side in two rows can be centred" -body {
+    centre_drawn pair_centre6 {fingers 6 rows 2}
+} -result 2
+
+test params-centre-7 "twelve fingers a side in three rows can be centred" -body {
+    centre_drawn pair_centre7 {fingers 12 rows 3}
+} -result 2
+
+test params-centre-8 "four fingers a side in one row can be centred" -body {
+    centre_drawn pair_centre8 {fingers 4 rows 1}
 } -result 2
 
 test params-kit-1 "a kit other than ihp-sg13g2 is refused" -body {

@@ -1,0 +1,48 @@
+# Diffusion islands of drawn pairs: each row is one island that carries its dummies.
+
+source [file join [file dirname [info script]] common.tcl]
+
+proc write_gds {cell} {
+    set path [file normalize [file join $honwick::build_dir $cell.gds]]
+    load $cell -silent
+    select top cell
+    gds write $path
+    return $path
+}
+
+# The islands of a cell as islands.py prints them, or its exit status
+proc islands {path cell} {
+    lassign [run_command $::env(PYTHON_EXE) tests/islands.py $path $cell] status output
+    if {$status} {
+        return "exit $status"
+    }
+    return [split [string trim $output] \n]
+}
+
+proc pair_islands {cell params} {
+    test_build $cell
+    honwick::pair $cell $params
+    islands [write_gds $cell] $cell
+}
+
+test layout-islands-1 "a two-row pair at the shortest gate: two islands of two fingers a side and two dummies" -body {
+    pair_islands island_n_min {type n w 0.3 l 0.13 fingers 2 rows 2}
+} -result {ring {row 4} {row 4}}
+
+test layout-islands-2 "a one-row pmos pair: one island of four fingers a side and two dummies" -body {
+    pair_islands island_p_row {type p w 1.0 l 0.5 fingers 4 rows 1}
+} -result {ring {row 10}}
+
+test layout-islands-3 "three rows of four fingers a side" -body {
+    pair_islands island_n_three {type n w 0.5 l 0.3 fingers 12 rows 3}
+} -result {ring {row 10} {row 10} {row 10}}
+
+test layout-islands-split "a dummy on an island of its own shows as a second island" -body {
+    test_build split_island
+    source tests/cases/split_island.tcl
+    islands [write_gds split_island] split_island
+} -result {{row 1} {row 1}}
+
+test layout-islands-missing "islands.py fails on a missing file" -body {
+    islands [file join $::test_build no_such.gds] no_such
+} -result {exit 1}
