@@ -5,14 +5,14 @@ namespace eval honwick {
     variable sizes {
         edge_pair_n_min      {pair {type n w 0.3 l 0.13 fingers 2 rows 2 tap 0.3}}
         edge_pair_p_min      {pair {type p w 0.3 l 0.13 fingers 2 rows 2 tap 0.3}}
-        edge_pair_n_short    {pair {type n w 0.3 l 0.13 fingers 32 rows 1}}
-        edge_pair_p_short    {pair {type p w 0.3 l 0.13 fingers 32 rows 1}}
+        edge_pair_n_short    {pair {type n w 0.3 l 0.13 fingers 32 rows 2}}
+        edge_pair_p_short    {pair {type p w 0.3 l 0.13 fingers 32 rows 2}}
         edge_pair_n_max      {pair {type n w 20.0 l 10.0 fingers 2 rows 2 tap 2.0}}
         edge_pair_p_rows     {pair {type p w 0.5 l 0.3 fingers 32 rows 4}}
-        edge_pair_n_odd      {pair {type n w 0.6 l 0.135 fingers 6 rows 2}}
+        edge_pair_n_odd      {pair {type n w 0.6 l 0.135 fingers 10 rows 2}}
         edge_pair_n_grid     {pair {type n w 1.005 l 0.505 fingers 4 rows 2}}
-        edge_pair_p_grid     {pair {type p w 3.335 l 0.735 fingers 12 rows 3 tap 0.305}}
-        edge_pair_n_wide     {pair {type n w 7.5 l 0.35 fingers 16 rows 1 tap 0.75}}
+        edge_pair_p_grid     {pair {type p w 3.335 l 0.735 fingers 6 rows 2 tap 0.305}}
+        edge_pair_n_wide     {pair {type n w 7.5 l 0.35 fingers 12 rows 4 tap 0.75}}
         edge_ring_psub_min   {ring_psub {inside_width 1.0 inside_height 1.0 tap 0.3}}
         edge_ring_psub_max   {ring_psub {inside_width 200.0 inside_height 200.0 tap 2.0}}
         edge_ring_nwell_min  {ring_nwell {inside_width 1.0 inside_height 1.0 tap 0.3}}

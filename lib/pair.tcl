@@ -1,12 +1,13 @@
 # Common-centroid differential pair of lv MOS fingers inside its guard ring.
 #
 # The fingers of one side come in pairs around a shared drain, ordered ABBA
-# along a row, and the next row takes the swapped order, so both sides share
-# one centroid and have as many fingers facing left as right. A row with an
-# odd number of fingers a side starts with a lone finger of one side and ends
-# with one of the other. Each row ends in a dummy on its own diffusion, whose
-# gate sits at the ring's potential: an nmos pair sits in a p+ ring tied to its
-# body port B, a pmos pair in an n-well tied to its tail S.
+# along a row, and a row with an odd count a side starts with a lone finger of
+# one side and ends with one of the other. Rows come in twins: the second is
+# the first with the sides swapped and drawn upside down, so both sides share
+# one centroid, face left as often as right and see the same gate and drain
+# wiring. Each row ends in a dummy on its own diffusion, with its gate at the
+# ring's potential: an nmos pair sits in a p+ ring tied to its body port B, a
+# pmos pair in an n-well tied to its tail S.
 
 # A finger holds a contact across its width
 proc honwick::pair_spec {} {
@@ -16,7 +17,7 @@ proc honwick::pair_spec {} {
         [list w length 1.0 $w_min 20.0] \
         [list l length 0.5 [rule Gat.a] 10.0] \
         {fingers count 4 2 32} \
-        {rows count 2 1 4} \
+        {rows count 2 2 4} \
         [list tap length 0.4 $w_min 2.0]]
 }
 
@@ -62,22 +63,20 @@ proc honwick::pair_rails {swapped} {
     return [expr {$swapped ? {S D2 D1} : {S D1 D2}}]
 }
 
-# A row is symmetric when it holds a multiple of four fingers a side; any
-# other row needs its swapped twin in the next row.
 proc honwick::pair_centred {fingers rows} {
-    if {$fingers % $rows != 0} {
-        return 0
-    }
-    set per_row [expr {$fingers / $rows}]
-    return [expr {$per_row % 4 == 0 || $rows % 2 == 0}]
+    return [expr {$rows % 2 == 0 && $fingers % $rows == 0}]
 }
 
 proc honwick::pair {name params} {
     set p [check_params $name [pair_spec] $params]
     dict with p {}
+    if {$rows % 2 != 0} {
+        error "$name: parameter rows = $rows must be even:\
+               each row needs its swapped twin for equal wiring on both sides"
+    }
     if {![pair_centred $fingers $rows]} {
-        error "$name: parameter fingers = $fingers cannot be centred in $rows row(s):\
-               each row needs a multiple of four fingers a side, or an even number of rows"
+        error "$name: parameter fingers = $fingers cannot be centred in $rows rows:\
+               each row needs the same number of fingers a side"
     }
     set per_row [expr {$fingers / $rows}]
     set ring_net [expr {$type eq "n" ? "B" : "S"}]

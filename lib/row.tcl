@@ -2,11 +2,13 @@
 #
 # Gates named in "top" are contacted above the row and the others below it,
 # each gate net on its own Metal2 bus, and every source or drain strip climbs
-# on Metal1 to its own Metal2 rail above the diffusion. The dummies stand on
-# the same diffusion at the same pitch, so every active finger sees a gate on
-# both sides. Both strips of a dummy are on the net of the row's end strip, and
-# its gate, which keeps it off, is contacted below on a Metal1 bar that the
-# caller joins to the ring.
+# on Metal1 to its own Metal2 rail above the diffusion. Every gate's poly runs
+# from the bottom pads to the top pads and every bus spans the row, whichever
+# gate it serves, so that a row and its upside-down twin give both gate nets
+# the same wiring. The dummies stand on the same diffusion at the same pitch,
+# so every active finger sees a gate on both sides. Both strips of a dummy are
+# on the net of the row's end strip, and its gate, which keeps it off, is
+# contacted below on a Metal1 bar that the caller joins to the ring.
 
 namespace eval honwick::row {
     # Vertical plan of a row, in nm from the bottom edge of its diffusion.

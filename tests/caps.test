@@ -90,3 +90,34 @@ test caps-ngspice-1 "the tally of pair_n_small's G1 equals ngspice's reading of 
     set simulated [ngspice_gate_cap $netlist $dir]
     list [expr {$tally > 1.0}] [expr {abs($simulated / $tally - 1) < 0.01}]
 } -result {1 1}
+
+# G1 over G2 and D1 over D2, in percent from one, of a pair drawn in the test
+proc balance {cell params {extra ""}} {
+    set dir [test_build $cell]
+    set result [honwick::pair $cell $params]
+    if {$extra ne ""} {
+        load $cell -silent
+        lassign [dict get $result pins G1 box] x0 y0 x1 y1
+        box values $x0 $y1 $x1 [expr {$y1 + $extra}]
+        paint metal3
+        honwick::save_cell $cell
+    }
+    set totals [pair_caps::tally [pair_caps::extract_cell $cell $dir $dir] {G1 G2 D1 D2}]
+    dict with totals {}
+    return [list [format %.1f [expr {100 * ($G1 / $G2 - 1)}]] [format %.1f [expr {100 * ($D1 / $D2 - 1)}]]]
+}
+
+test caps-balance-1 "an nmos pair's two gates and two drains carry the same wiring" -body {
+    lassign [balance caps_balance_n {type n w 1.0 l 0.5 fingers 2 rows 2}] gates drains
+    list [expr {abs($gates) <= 1}] [expr {abs($drains) <= 1}]
+} -result {1 1}
+
+test caps-balance-2 "a pmos pair with odd rows of three fingers a side balances too" -body {
+    lassign [balance caps_balance_p {type p w 0.6 l 0.13 fingers 6 rows 2}] gates drains
+    list [expr {abs($gates) <= 1}] [expr {abs($drains) <= 1}]
+} -result {1 1}
+
+test caps-balance-3 "10 um of extra Metal3 on G1 shows in the balance" -body {
+    lassign [balance caps_balance_extra {type n w 1.0 l 0.5 fingers 2 rows 2} 10] gates drains
+    list [expr {$gates > 5}] [expr {abs($drains) <= 1}]
+} -result {1 1}

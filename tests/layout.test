@@ -29,13 +29,13 @@ test layout-islands-1 "a two-row pair at the shortest gate: two islands of two f
     pair_islands island_n_min {type n w 0.3 l 0.13 fingers 2 rows 2}
 } -result {ring {row 4} {row 4}}
 
-test layout-islands-2 "a one-row pmos pair: one island of four fingers a side and two dummies" -body {
-    pair_islands island_p_row {type p w 1.0 l 0.5 fingers 4 rows 1}
-} -result {ring {row 10}}
+test layout-islands-2 "a pmos pair in two rows of two fingers a side" -body {
+    pair_islands island_p_two {type p w 1.0 l 0.5 fingers 4 rows 2}
+} -result {ring {row 6} {row 6}}
 
-test layout-islands-3 "three rows of four fingers a side" -body {
-    pair_islands island_n_three {type n w 0.5 l 0.3 fingers 12 rows 3}
-} -result {ring {row 10} {row 10} {row 10}}
+test layout-islands-3 "four rows of three fingers a side" -body {
+    pair_islands island_n_four {type n w 0.5 l 0.3 fingers 12 rows 4}
+} -result {ring {row 8} {row 8} {row 8} {row 8}}
 
 test layout-islands-split "a dummy on an island of its own shows as a second island" -body {
     test_build split_island

@@ -45,9 +45,9 @@ proc pair_summary {path type w l} {
 foreach {serial params expected} {
     1 {type n w 1.0 l 0.5 fingers 2 rows 2} {2 2 4 0 0 0 {D1 2 D2 2 S 0}}
     2 {type p w 1.0 l 0.5 fingers 2 rows 2} {2 2 4 0 0 0 {D1 2 D2 2 S 0}}
-    3 {type n w 2.5 l 0.7 fingers 4 rows 1} {4 4 2 0 0 0 {D1 0 D2 0 S 2}}
+    3 {type n w 2.5 l 0.7 fingers 4 rows 2} {4 4 4 0 0 0 {D1 0 D2 0 S 4}}
     4 {type p w 4.0 l 2.0 fingers 8 rows 2} {8 8 4 0 0 0 {D1 0 D2 0 S 4}}
-    5 {type n w 0.3 l 0.3 fingers 12 rows 3} {12 12 6 0 0 0 {D1 0 D2 0 S 6}}
+    5 {type n w 0.3 l 0.3 fingers 12 rows 4} {12 12 8 0 0 0 {D1 4 D2 4 S 0}}
     6 {type p w 0.6 l 0.13 fingers 6 rows 2} {6 6 4 0 0 0 {D1 2 D2 2 S 0}}
 } {
     test netlist-devices-$serial "pair $params: fingers, sizes, drains and dummies" -body {
@@ -109,13 +109,13 @@ proc pattern_balance {fingers rows} {
                  [expr {[dict get $strips D1] == [dict get $strips D2]}]]
 }
 
-foreach {fingers rows} {2 2  4 2  8 2  4 1  8 1  16 1  6 2  12 3  32 4  8 4} {
+foreach {fingers rows} {2 2  4 2  6 2  8 2  32 2  4 4  8 4  12 4  32 4} {
     test netlist-pattern-$fingers-$rows "$fingers fingers a side in $rows row(s): common centroid" -body {
         pattern_balance $fingers $rows
     } -result {1 1 0 0 1}
 }
 
-test netlist-pattern-uncentred "two fingers a side in one row, which the pair refuses, are off centre" -body {
+test netlist-pattern-uncentred "one row of two fingers a side, which the pair refuses, is off centre" -body {
     pattern_balance 2 1
 } -result {0 1 0 0 1}
 

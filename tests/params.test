@@ -14,7 +14,7 @@ set cases {
         fingers {{1 "fingers = 1 is below its limit of 2"}  {2 ok {rows 2}}
                  {33 "fingers = 33 is above its limit of 32"}  {32 ok}
                  {2.5 "fingers must be a whole number, not '2.5'"}  {two "fingers must be a whole number, not 'two'"}}
-        rows    {{0 "rows = 0 is below its limit of 1"}  {1 ok}
+        rows    {{1 "rows = 1 is below its limit of 2"}  {2 ok}  {3 "rows = 3 must be even"}
                  {5 "rows = 5 is above its limit of 4"}  {4 ok {fingers 8}}
                  {1.5 "rows must be a whole number, not '1.5'"}  {one "rows must be a whole number, not 'one'"}}
         tap     {{0.295 "tap = 0.295 um is below its limit of 0.3 um"}  {0.3 ok}
@@ -72,7 +72,7 @@ dict for {primitive table} $cases {
 
 proc centre_refused {cell params} {
     set message [build_error pair $cell $params]
-    set pattern "*fingers = [dict get $params fingers] cannot be centred in [dict get $params rows] row(s)*"
+    set pattern "*fingers = [dict get $params fingers] cannot be centred in [dict get $params rows] rows*"
     list [string match $pattern $message] [written $cell]
 }
 
@@ -82,36 +82,28 @@ proc centre_drawn {cell params} {
     written $cell
 }
 
-test params-centre-1 "three fingers a side cannot be centred in one row" -body {
-    centre_refused pair_centre1 {fingers 3 rows 1}
+test params-centre-1 "three fingers a side cannot be shared by two rows" -body {
+    centre_refused pair_centre1 {fingers 3 rows 2}
 } -result {1 0}
 
-test params-centre-2 "two fingers a side in one row are not symmetric" -body {
-    centre_refused pair_centre2 {fingers 2 rows 1}
+test params-centre-2 "six fingers a side do not split into four rows" -body {
+    centre_refused pair_centre2 {fingers 6 rows 4}
 } -result {1 0}
 
-test params-centre-3 "four fingers a side do not split into three rows" -body {
-    centre_refused pair_centre3 {fingers 4 rows 3}
+test params-centre-3 "two fingers a side do not fill four rows" -body {
+    centre_refused pair_centre3 {fingers 2 rows 4}
 } -result {1 0}
 
-test params-centre-4 "six fingers a side in three rows leave each row unpaired" -body {
-    centre_refused pair_centre4 {fingers 6 rows 3}
-} -result {1 0}
-
-test params-centre-5 "eight fingers a side in four rows can be centred" -body {
-    centre_drawn pair_centre5 {fingers 8 rows 4}
+test params-centre-4 "eight fingers a side in four rows can be centred" -body {
+    centre_drawn pair_centre4 {fingers 8 rows 4}
 } -result 2
 
-test params-centre-6 "six fingers a side in two rows can be centred" -body {
-    centre_drawn pair_centre6 {fingers 6 rows 2}
+test params-centre-5 "six fingers a side in two rows can be centred" -body {
+    centre_drawn pair_centre5 {fingers 6 rows 2}
 } -result 2
 
-test params-centre-7 "twelve fingers a side in three rows can be centred" -body {
-    centre_drawn pair_centre7 {fingers 12 rows 3}
-} -result 2
-
-test params-centre-8 "four fingers a side in one row can be centred" -body {
-    centre_drawn pair_centre8 {fingers 4 rows 1}
+test params-centre-6 "twelve fingers a side in four rows can be centred" -body {
+    centre_drawn pair_centre6 {fingers 12 rows 4}
 } -result 2
 
 test params-kit-1 "a kit other than ihp-sg13g2 is refused" -body {

@@ -16,12 +16,14 @@ reason, in `signoff/pending`.
     make signoff    # build every layout and netlist from source, then sign them off
     make test       # run the tests; prints "N passed, N failed"
 
-`make` alone builds the cells into `build/` (`build/mag/*.mag` and
-`build/spice/*.spice`). `make check-rings` runs our own stand-in for lvs on
-the ring cells (see `signoff/pending`). `make edges` draws each primitive at
-the edges of its parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc
-and lvs on those cells. `.ci/run` is what CI runs: it installs,
-builds, tests, signs off and prints the open items.
+`make` alone builds the cells of the size table `lib/sizes.tcl` into `build/`
+(`build/mag/*.mag` and `build/spice/*.spice`). `make check-rings` runs our own
+stand-in for lvs on the ring cells (see `signoff/pending`). `make edges` draws
+each primitive at the edges of its parameter ranges (`lib/edge_sizes.tcl`) and
+runs signoff's drc and lvs on those cells. `make check-lists` checks that each
+signoff configuration lists the cells of its size table, and `make pair-caps`
+prints the wiring capacitance of each pair's gates and drains. `.ci/run` is
+what CI runs: it installs, builds, tests, signs off and prints the open items.
 
 ## Sign-off
 
@@ -38,7 +40,8 @@ edited here.
 
 | Tool | Used for |
 |---|---|
-| Magic 8.3 | drawing the cells (`lib/run_magic` runs every Magic script and exits 1 on any Tcl error) |
+| Magic 8.3 | drawing and extracting the cells (`lib/run_magic` runs every Magic script and exits 1 on any Tcl error) |
+| KLayout's Python module, on `$PYTHON_EXE` | reading the cells' GDS in tests |
 | ngspice 45 | benches |
 | KLayout and Netgen | DRC, LVS and extraction, run by `signoff` |
 | signoff | the project's sign-off |
@@ -54,6 +57,7 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | lib/ | the primitive procs, `tech.tcl` (the kit's rules), `sizes.tcl` (the sizes) and the package index |
 | benches/ | ngspice decks |
 | rules/ | our own layout checks |
+| characterise/ | measurements of the drawn cells beside the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
 | doc/ | design notes (`primitives.rst`) and the table of the design review's findings (`design_review.rst`) |
