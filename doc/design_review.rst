@@ -77,13 +77,18 @@ CI runs on every build.
      - Dummies at VDD in an n-well tied to the tail: +33 % pair current at
        ff, 125 C, 1.32 V
      - medium
-     - Every dummy of a pair has gate, drain and source on one Metal1 bar
-       joined to its ring, so an nmos pair's dummies sit at the body B and a
-       pmos pair's at the tail S, which also ties the n-well
-     - Tests netlist-devices-1 to 5 check that every dummy has all four
-       terminals on B (nmos) or S (pmos). LVS drops shorted dummies, so the
-       signoff run's lvs can't see their potential in the layout. The
-       structure check of the mirror issue will check it in the layout.
+     - Every dummy of a pair stands on its row's diffusion with both strips
+       on the row's end strip net (S, or D1 at one end and D2 at the other)
+       and its gate on a Metal1 bar joined to its ring, so an nmos pair's
+       dummy gates sit at the body B and a pmos pair's at the tail S, which
+       also ties the n-well. A pmos dummy's p+ is at S or at a drain, never
+       at VDD.
+     - Tests netlist-devices-1 to 6 check that every dummy has its gate and
+       body on B (nmos) or S (pmos) and both strips on one of S, D1 or D2,
+       and that D1 and D2 carry as many dummies. Tests layout-islands-1 to 3
+       find each row and its two dummies on one diffusion island. The
+       signoff run's lvs cannot see the dummies' potential in the layout.
+       The structure check of the mirror issue will check it there.
    * - 9
      - Equation 13 as printed sizes M8 2.2 times too wide
      - The factor Cc/(Cc + CL) belongs outside the root

@@ -19,14 +19,17 @@ The differential pair
 ---------------------
 
 ``honwick::pair`` draws an sg13_lv_nmos or sg13_lv_pmos pair from its own
-fingers. Each row runs the pattern ABBA ABBA ..., where A is a finger of the
-first device (gate G1, drain D1) and B one of the second (G2, D2). The two
-fingers of each ABBA share a drain, and the strips between A and B are the
-common source S. Both sides then have the same centroid, and each side has as
-many fingers with its drain on the left as on the right. A second row runs the
-swapped pattern, BAAB, so the large pair is common-centroid in both
-directions. A finger count that the pattern can't centre (an odd number of
-fingers a side in a row) is refused.
+fingers. A is a finger of the first device (gate G1, drain D1) and B one of
+the second (G2, D2). The fingers of one side come in twos around a shared
+drain strip, with source strips between the twos, and the twos run ABBA along
+the row. Four fingers a side give AABBBBAA, and a row with an odd count a side
+starts with a lone finger of one side and ends with one of the other (AB, or
+ABBAAB for three a side). Rows come in twins: the second row of each twin is
+the first with the sides swapped, drawn upside down. Over a twin both sides
+then share one centroid in x and in y, each side has as many fingers with its
+drain on the left as on the right, and each side's gate and drain see the same
+wiring. A pair therefore has two or four rows, and a finger count that does
+not split evenly into its rows is refused.
 
 .. list-table::
    :header-rows: 1
@@ -42,33 +45,191 @@ fingers a side in a row) is refused.
      - 0.3 (a contact across the finger, Cnt.a + 2 Cnt.c) to 20
    * - l
      - gate length, um
-     - 0.3 (a gate contact along the gate, Cnt.a + 2 Cnt.d) to 10
+     - 0.13 (Gat.a) to 10
    * - fingers
      - fingers a side
-     - 2 to 32, an even number in each row
+     - 2 to 32, the same number in each row
    * - rows
      - rows of fingers
-     - 1 to 4
+     - 2 or 4
    * - tap
      - width of the ring's tap, um
      - 0.3 to 2
 
 Each source and drain strip climbs on Metal1 to its own Metal2 rail above the
-diffusion (S nearest, then D1 and D2). The G1 fingers are contacted above the
-rails and the G2 fingers below the diffusion, each gate net on its own Metal2
-bus. Five Metal3 straps (G1, D1, S, D2, G2, symmetric about S) cross every
-row, join the buses and rails of their nets and carry the port labels.
+diffusion (S nearest, then the two drains). One gate net is contacted above
+the rails and the other below the diffusion, each on its own Metal2 bus. Five
+Metal3 straps (G1, D1, S, D2, G2, symmetric about S) cross every row, join the
+buses and rails of their nets and carry the port labels. A gate contact needs
+0.30 um of poly (Cnt.a + 2 Cnt.d), so a shorter gate gets a 0.30 um square
+poly head around its contact. The heads sit beyond the diffusion, at least
+0.23 um from it, and at L = 0.13 um two neighbouring heads are 0.21 um apart,
+more than Gat.b.
 
-Every row has a dummy finger at each end, on a diffusion island of its own one
-Activ space away. Its gate, source and drain sit on one Metal1 bar that joins
-the ring. An nmos pair sits in a p+ ring that is its body port B. A pmos pair
-sits in an n-well ring tied to the tail S (its S strap climbs to the ring), so
-its dummies are at the tail too and no p+ at VDD sits in that well. LVS drops
-the dummies because all their terminals are on one net, so the netlist tests
-check their connections and the structure check will check them in the
-layout.
+Every row's diffusion runs one gate pitch past each end finger and carries a
+dummy gate there, so every active finger has a gate at the same pitch on both
+sides on the same diffusion. Nothing in the kit's models (no SA or SB) would
+show the stress of a finger at the diffusion's edge, so the layout has to
+prevent it. The dummy's inner strip is the row's end strip, and its outer
+strip is on the same net, so no current can flow through it. Its gate sits at
+the ring's potential (B for nmos, the tail S for pmos), which keeps it off.
+Rows with an even count a side end in source strips, so their dummies load
+only the tail. Rows with an odd count end in D1 at one end and D2 at the
+other, so each side carries one dummy a row. The pattern tests in
+``tests/netlist.test`` count the strips on each net, dummies' outer strips
+included, and find as many on D1 as on D2 for every drawable count.
+
+An nmos pair sits in a p+ ring that is its body port B. A pmos pair sits in an
+n-well ring tied to the tail S (its S strap climbs to the ring). A pmos
+dummy's p+ strips are at S or at a drain, so none sits at VDD in that well.
+Each dummy's gate pad sits on a Metal1 bar that joins the ring.
 
 The ports are D1 D2 G1 G2 S B for pair_n and D1 D2 G1 G2 S for pair_p.
+
+Gate and drain wiring
+~~~~~~~~~~~~~~~~~~~~~
+
+``make pair-caps`` extracts each pair with Magic, keeping coupling
+capacitance and no resistance, and sums the capacitors on G1, G2, D1 and D2
+(``characterise/pair_caps.tcl``). These are wiring figures. The devices' own
+gate and junction capacitance comes from the models, and the drains' strips
+are equal in count and size on both sides.
+
+Before this change the G1 fingers were contacted above the rails and the G2
+fingers below the row, in every row. The same tool, run on cells built from
+commit 93e9d89, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - G1, fF
+     - G2, fF
+     - D1, fF
+     - D2, fF
+   * - pair_n_small, pair_p_small
+     - 2.73, 2.75
+     - 1.56, 1.56
+     - 3.73, 3.73
+     - 3.25, 3.26
+   * - pair_n_medium, pair_p_medium
+     - 7.60, 7.62
+     - 3.93, 3.93
+     - 8.35, 8.35
+     - 7.52, 7.52
+   * - pair_n_large, pair_p_large
+     - 28.84, 28.85
+     - 18.65, 18.65
+     - 26.08, 26.08
+     - 24.35, 24.35
+
+G1 carried 55 to 94 % more wiring than G2, since its poly ran up under the
+rails and its bus lay next to the D2 rail, and D1 carried 7 to 15 % more than
+D2. Three changes balance them. Every gate's poly runs from the bottom pads to
+the top pads, whichever end it is contacted at. Every gate bus spans the whole
+row. The second row of each twin is the first drawn upside down with the sides
+swapped, so one side's bus lies next to a drain rail in one row and the other
+side's in the other. After the change, on commit 7e1a3b5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - G1, fF
+     - G2, fF
+     - D1, fF
+     - D2, fF
+   * - pair_n_small
+     - 4.95
+     - 4.95
+     - 7.31
+     - 7.30
+   * - pair_n_medium
+     - 10.17
+     - 10.17
+     - 12.23
+     - 12.23
+   * - pair_n_large
+     - 30.74
+     - 30.74
+     - 29.61
+     - 29.61
+   * - pair_p_small
+     - 4.97
+     - 4.95
+     - 7.31
+     - 7.30
+   * - pair_p_medium
+     - 10.18
+     - 10.17
+     - 12.23
+     - 12.23
+   * - pair_p_large
+     - 30.76
+     - 30.74
+     - 29.61
+     - 29.61
+
+The two gates now differ by at most 0.3 % and the two drains by less than
+0.1 %. The ten edge cells give at most 0.6 % (edge_pair_p_min). The cost is
+more gate wiring, 4.95 fF on each gate of pair_n_small against 2.73 and 1.56
+fF before. Tests caps-balance-1 and 2 hold both gates and both drains within
+1 % on a two-row nmos pair and on a pmos pair at L = 0.13 um with three
+fingers a side a row, and caps-balance-3 adds 10 um of Metal3 to G1 and sees
+more than 5 %.
+
+A single row cannot be balanced this way. On commit 911f77b, which still drew
+one-row and three-row pairs, the same run gave G1 41 % above G2 and D1 2.8 %
+below D2 for one row of 32 fingers a side at L = 0.13 um, G1 31 % above G2 and
+D1 1.5 % below D2 for one row of 16, and G1 10 % above G2 for three rows of
+four. The pair therefore takes two or four rows only.
+
+We compared the extracted G1 of pair_n_small, 4.95 fF, with a hand estimate
+from the drawn geometry and the coefficients of the kit's Magic extraction
+rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of G1
+     - Estimate
+     - fF
+   * - Metal2 bus beside the drain rail, 0.21 um apart
+     - 3.82 um at 41.0/(0.21 - 0.033) aF/um
+     - 0.88
+   * - Metal2 bus beside the G2 bus of the twin row, 0.34 um apart
+     - 3.82 um at 41.0/(0.34 - 0.033) aF/um
+     - 0.51
+   * - Metal2 outer bus, fringe on both edges, and both buses' area
+     - 7.64 um at 34.8 aF/um, 2.29 um2 at 18.2 aF/um2
+     - 0.31
+   * - Metal3 strap beside the D1 strap, 0.30 um apart
+     - 7.46 um at 37.7/(0.30 - 0.045) aF/um
+     - 1.10
+   * - Metal3 strap, outer fringe and area
+     - 7.46 um at 31.4 aF/um, 2.24 um2 at 12.0 aF/um2
+     - 0.26
+   * - Poly over the field, two fingers of 0.5 x 2.56 um
+     - area at 87.4 aF/um2, ends at 44.5 aF/um, long edges to the
+       neighbouring gates at 11.7/(0.38 - 0.023) aF/um
+     - 0.65
+   * - Poly beside the Metal1 strips above the diffusion, 0.085 um away
+     - about 1.75 um a finger at 23.2 + 49.4 aF/um
+     - 0.25
+   * - Gate pads
+     - Metal1 area and fringe
+     - 0.11
+   * - Total
+     -
+     - 4.07
+
+The estimate is 18 % below the extraction. It leaves out the crossings of the
+buses and straps with other nets and the shielding that Magic works out, but
+it would catch an extraction or a tally that was off by a factor of 2. The
+tally itself is checked against a second reading of the same netlist: test
+caps-ngspice-1 drives G1 of pair_n_small's extracted capacitors at 1 GHz in
+ngspice with every other node at AC ground and finds the same capacitance
+within 1 %.
 
 The guard rings
 ---------------
@@ -105,14 +266,14 @@ The sizes
      - Parameters
      - Area, um2
    * - pair_n_small, pair_p_small
-     - W 1 um, L 0.5 um, 2 fingers a side
-     - 49.0, 55.2
+     - W 1 um, L 0.5 um, 2 fingers a side in two rows
+     - 56.2, 62.9
    * - pair_n_medium, pair_p_medium
-     - W 2 um, L 1 um, 4 fingers a side
-     - 114.4, 124.6
+     - W 2 um, L 1 um, 4 fingers a side in two rows
+     - 123.0, 132.5
    * - pair_n_large, pair_p_large
      - W 4 um, L 2 um, 8 fingers a side in two rows
-     - 422.9, 441.1
+     - 407.1, 424.8
    * - ring_psub_small, ring_nwell_small
      - 5 x 5 um inside
      - 34.3, 39.4
@@ -124,15 +285,24 @@ The sizes
      - 1669.5, 1704.0
 
 The areas are signoff's figures from ``signoff run signoff/primitives.toml``
-on commit d1ba5e2.
+on commit 7e1a3b5.
 
-Beside these sizes, ``make edges`` draws eleven cells at the edges of the
-parameter ranges (``lib/edge_sizes.tcl``): the smallest finger and gate with
-the narrowest tap, the widest finger with the longest gate and the widest tap,
-32 fingers a side in four rows, three rows, sizes on odd 5 nm steps, a
-16-finger row, and the smallest, largest and narrowest rings. CI runs
-signoff's drc and lvs on them, which found no DRC violation and matched every
-pair in ``make edges`` on commit 9977a99.
+``lib/sizes.tcl`` is the one list of the library's cells. The Makefile reads
+the cell names from it, and ``rules/cell_lists.tcl`` (``make check-lists``,
+and tests cells-project-1 and 2) fails when a signoff configuration lists
+other cells than its size table. A configured cell that the table lacks passes
+only while ``signoff/pending`` holds its drc and lvs rows, which is how the
+mirror and capacitor-array cells stand until they are drawn.
+
+Beside these sizes, ``make edges`` draws fourteen cells at the edges of the
+parameter ranges (``lib/edge_sizes.tcl``): the narrowest finger at L = 0.13 um
+with the narrowest tap, nmos and pmos; 32 fingers a side at L = 0.13 um, nmos
+and pmos; the widest finger with the longest gate and the widest tap; 32
+fingers a side in four rows; five fingers a side a row at L = 0.135 um; sizes
+on odd 5 nm steps; twelve wide fingers a side in four rows; and the smallest,
+largest and narrowest rings. CI runs signoff's drc and lvs on them, which
+found no DRC violation and matched every pair in ``make edges`` on commit
+7e1a3b5.
 
 The pair bench
 --------------
@@ -150,8 +320,8 @@ The tests in ``tests/bench_pair.test`` plant 251 uV and 99 uV in series with
 one gate of two cells, in both orders and both signs, and the bench reads them
 back to 0.1 uV on the schematic at tt.
 
-After Magic's RC extraction the six pairs balance to within 2 uV at the three
-corners of the specification, against a limit of 250 uV:
+After Magic's RC extraction the six pairs balance to within 0.002 uV at the
+three corners of the specification, against a limit of 250 uV:
 
 .. list-table::
    :header-rows: 1
@@ -160,29 +330,31 @@ corners of the specification, against a limit of 250 uV:
      - Worst offset, uV
      - at
    * - pair_n_small
-     - 1.95
+     - 0.000018
      - ss_1v08_hot
    * - pair_n_medium
-     - 0.84
+     - 0.00098
      - ss_1v08_hot
    * - pair_n_large
-     - 0.041
+     - 0.00010
      - ss_1v08_hot
    * - pair_p_small
-     - 0.44
-     - ff_1v32_cold
+     - 0.0000012
+     - ss_1v08_hot
    * - pair_p_medium
-     - 0.14
+     - 0.0013
      - ff_1v32_cold
    * - pair_p_large
-     - 0.0054
+     - 0.00069
      - ff_1v32_cold
 
-These figures come from the same run, ``signoff run signoff/primitives.toml``
-on commit d1ba5e2. Such small offsets are expected, since the centroid
-pattern cancels the source strips' drops and what remains comes from the
-drain wiring through the output conductance. These figures say nothing about
-random mismatch, which the specification takes at the op-amp.
+These figures come from ``signoff run signoff/primitives.toml`` on commit
+7e1a3b5. With the one-row layouts of commit d1ba5e2 the worst was 1.95 uV
+(pair_n_small). Now that each twin of rows mirrors the other's wiring, what is
+left is far below the 0.1 uV to which the bench reads a planted offset, so the
+layout adds no systematic offset that this bench can resolve. These figures
+say nothing about random mismatch, which the specification takes at the
+op-amp.
 
 What is open
 ------------
