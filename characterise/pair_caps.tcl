@@ -5,18 +5,11 @@
 # on it. The devices' own gate and junction capacitance is left to the models.
 # Usage: lib/run_magic characterise/pair_caps.tcl CELL...
 
+lappend auto_path $env(HONWICK_LIB)
+package require honwick
+
 namespace eval pair_caps {
     variable nets {G1 G2 D1 D2}
-}
-
-proc pair_caps::read_file {path} {
-    if {![file isfile $path]} {
-        error "there is no file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
 }
 
 # A SPICE number with an optional scale letter, in SI units
@@ -35,7 +28,7 @@ proc pair_caps::tally {path nets} {
         dict set totals $net 0.0
     }
     set seen {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [honwick::read_file $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [lindex $words 0]
         if {$first eq "" || [string index $first 0] eq "*" || $first in {.ends .end}} {
@@ -68,14 +61,7 @@ proc pair_caps::tally {path nets} {
 }
 
 proc pair_caps::extract_cell {cell build scratch} {
-    set layout [file join $build mag $cell.mag]
-    if {![file isfile $layout]} {
-        error "there is no file $layout"
-    }
-    load [file rootname $layout]
-    select top cell
-    extract path $scratch
-    extract all
+    honwick::extract_built $cell $build $scratch {{do capacitance} {do coupling} {no resistance}}
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice subcircuit top on

@@ -82,6 +82,35 @@ proc honwick::check_cell_name {name} {
     }
 }
 
+# Files
+
+proc honwick::read_file {path} {
+    if {![file isfile $path]} {
+        error "there is no file $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Load a cell that the build wrote and extract it into scratch after the given
+# "extract" settings; returns the .ext file
+proc honwick::extract_built {cell build scratch {settings {}}} {
+    set layout [file join $build mag $cell.mag]
+    if {![file isfile $layout]} {
+        error "there is no file $layout"
+    }
+    load [file rootname $layout]
+    select top cell
+    extract path $scratch
+    foreach setting $settings {
+        extract {*}$setting
+    }
+    extract all
+    return [file join $scratch $cell.ext]
+}
+
 # Units
 #
 # Geometry is kept in integer nm and painted in um, on the 5 nm grid.

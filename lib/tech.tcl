@@ -9,9 +9,7 @@ namespace eval honwick {
     foreach {name value} {
         grid    0.005
         NW.e    0.24
-        Act.b   0.21
         Gat.a   0.13
-        Gat.c   0.18
         Cnt.a   0.16
         Cnt.b   0.18
         Cnt.c   0.07
@@ -33,9 +31,7 @@ namespace eval honwick {
 
     # grid   manufacturing grid of every drawn edge
     # NW.e   NWell enclosure of an NWell tie in N+Activ
-    # Act.b  Activ space
     # Gat.a  GatPoly width, the shortest gate
-    # Gat.c  GatPoly extension over Activ (end cap)
     # Cnt.a  Cont width, the one size of a contact
     # Cnt.b  Cont space
     # Cnt.c  Activ enclosure of Cont

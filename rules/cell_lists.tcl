@@ -4,17 +4,9 @@
 # pending list holds its drc and lvs rows, which say it is not built yet.
 # Usage: tclsh rules/cell_lists.tcl SIZES CONFIG PENDING
 
-namespace eval cell_lists {}
+source [file join [file dirname [file normalize [info script]]] .. lib common.tcl]
 
-proc cell_lists::read_file {path} {
-    if {![file isfile $path]} {
-        error "there is no file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
+namespace eval cell_lists {}
 
 proc cell_lists::size_table {path} {
     namespace eval ::honwick {}
@@ -30,7 +22,7 @@ proc cell_lists::size_table {path} {
 
 # The configuration's name and the cells of its [library] list
 proc cell_lists::config {path} {
-    set text [read_file $path]
+    set text [honwick::read_file $path]
     set name [file rootname [file tail $path]]
     regexp -line {^name\s*=\s*"([^"]+)"\s*$} $text -> name
     if {![regexp {(?:^|\n)cells\s*=\s*\[([^\]]*)\]} $text -> body]} {
@@ -58,7 +50,7 @@ proc cell_lists::config {path} {
 
 proc cell_lists::pending_keys {path} {
     set keys {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [honwick::read_file $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue

@@ -4,17 +4,10 @@
 # schematic's, in order, every extracted node is one of those ports, and
 # neither side holds a device.  Usage: lib/run_magic rules/ring_lvs.tcl CELL...
 
-namespace eval ring_lvs {}
+lappend auto_path $env(HONWICK_LIB)
+package require honwick
 
-proc ring_lvs::read_file {path} {
-    if {![file isfile $path]} {
-        error "there is no file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
+namespace eval ring_lvs {}
 
 # Ports and device lines of the one subcircuit in a schematic
 proc ring_lvs::schematic {path cell} {
@@ -22,7 +15,7 @@ proc ring_lvs::schematic {path cell} {
     set devices 0
     set inside 0
     set found 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [honwick::read_file $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -56,7 +49,7 @@ proc ring_lvs::extracted {path} {
     set nodes {}
     set substrate {}
     set devices 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [honwick::read_file $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             port      { lappend ports [list [lindex $words 2] [string trim [lindex $words 1] \"]] }
@@ -74,16 +67,8 @@ proc ring_lvs::extracted {path} {
 
 proc ring_lvs::judge {cell build scratch} {
     lassign [schematic [file join $build spice $cell.spice] $cell] wanted wanted_devices
-    set layout [file join $build mag $cell.mag]
-    if {![file isfile $layout]} {
-        error "there is no file $layout"
-    }
-    load [file rootname $layout]
-    select top cell
-    extract path $scratch
-    extract no all
-    extract all
-    lassign [extracted [file join $scratch $cell.ext]] ports nodes substrate devices
+    set ext [honwick::extract_built $cell $build $scratch {{no all}}]
+    lassign [extracted $ext] ports nodes substrate devices
 
     if {$wanted_devices || $devices} {
         error "$wanted_devices devices in the schematic and $devices in the layout; this check is for cells with none"

@@ -9,7 +9,7 @@ set pair_cells {pair_n_small pair_n_medium pair_n_large pair_p_small pair_p_medi
 proc planted_netlists {plants} {
     set text ""
     foreach cell $::pair_cells {
-        set netlist [read_text [file join build spice $cell.spice]]
+        set netlist [honwick::read_file [file join build spice $cell.spice]]
         if {[dict exists $plants $cell]} {
             lassign [dict get $plants $cell] gate volts
             regsub -line "^\\.subckt $cell " $netlist ".subckt ${cell}_core " netlist
@@ -30,7 +30,7 @@ proc run_pair_bench {name netlists} {
     file mkdir $dir
     write_text $dir/cells.spice $netlists
     file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
-    set lines [split [read_text benches/pair.sp] \n]
+    set lines [split [honwick::read_file benches/pair.sp] \n]
     set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set deck [join [list [lindex $lines 0] ".lib $kit/cornerMOSlv.lib mos_tt" ".temp 27" \
         ".param vdd=1.2" ".include cells.spice" {*}[lrange $lines 1 end]] \n]

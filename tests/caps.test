@@ -48,7 +48,7 @@ proc ngspice_gate_cap {netlist dir} {
     set ports {}
     set nodes {}
     set lines {}
-    foreach line [split [read_text $netlist] \n] {
+    foreach line [split [honwick::read_file $netlist] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -glob -- [lindex $words 0] {
             .subckt { set ports [lrange $words 2 end]; lappend lines $line }

@@ -25,13 +25,6 @@ proc written {name} {
     return [expr {[file exists [file join $dir mag $name.mag]] + [file exists [file join $dir spice $name.spice]]}]
 }
 
-proc read_text {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set out [open $path w]
@@ -42,7 +35,7 @@ proc write_text {path text} {
 # Instances of a generated subcircuit: {name nodes model w l}
 proc netlist_devices {path} {
     set devices {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [honwick::read_file $path] \n] {
         if {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+)u l=(\S+)u ng=1$} $line \
                 -> name d g s b model w l]} {
             lappend devices [list $name [list $d $g $s $b] $model $w $l]

@@ -58,18 +58,18 @@ foreach {serial params expected} {
 
 test netlist-ports-1 "an nmos pair has its body as a port" -body {
     lassign [pair_netlist pair_ports1 {type n}] result path
-    list [lindex [regexp -inline -line {^\.subckt .*$} [read_text $path]] 0] [dict keys [dict get $result pins]]
+    list [lindex [regexp -inline -line {^\.subckt .*$} [honwick::read_file $path]] 0] [dict keys [dict get $result pins]]
 } -result {{.subckt pair_ports1 D1 D2 G1 G2 S B} {D1 D2 G1 G2 S B}}
 
 test netlist-ports-2 "a pmos pair's well is its tail, so it has no body port" -body {
     lassign [pair_netlist pair_ports2 {type p}] result path
-    list [lindex [regexp -inline -line {^\.subckt .*$} [read_text $path]] 0] [dict keys [dict get $result pins]]
+    list [lindex [regexp -inline -line {^\.subckt .*$} [honwick::read_file $path]] 0] [dict keys [dict get $result pins]]
 } -result {{.subckt pair_ports2 D1 D2 G1 G2 S} {D1 D2 G1 G2 S}}
 
 test netlist-ports-3 "the layout numbers its port labels in the subcircuit's order" -body {
     test_build pair_ports3
     honwick::pair pair_ports3 {type n}
-    set text [read_text [file join $honwick::build_dir mag pair_ports3.mag]]
+    set text [honwick::read_file [file join $honwick::build_dir mag pair_ports3.mag]]
     set order {}
     foreach {all name index} [regexp -all -inline {[fr]label \S+ [^\n]* (\S+)\nport (\d+)} $text] {
         lappend order [list $index $name]
