@@ -10,7 +10,8 @@ namespace eval honwick {
 #
 # A spec is a list of {name kind default ...}: kind "length" takes a minimum
 # and a maximum in um and must sit on the layout grid, "count" takes integer
-# limits, "choice" a list of words and "net" a SPICE node name.
+# limits, "units" a list of whole numbers with their limits and the most
+# entries, "choice" a list of words and "net" a SPICE node name.
 proc honwick::check_params {cell spec params} {
     set known {}
     foreach entry $spec {
@@ -45,6 +46,19 @@ proc honwick::check_params {cell spec params} {
                 }
                 check_range $cell $name $value "" {*}[lrange $entry 3 4]
                 dict set result $name [expr {int($value)}]
+            }
+            units {
+                lassign [lrange $entry 3 5] low high most
+                if {[catch {llength $value} entries] || $entries < 1 || $entries > $most} {
+                    error "$cell: parameter $name must be a list of 1 to $most whole numbers, not '$value'"
+                }
+                foreach item $value {
+                    if {![string is integer -strict $item]} {
+                        error "$cell: parameter $name must be a list of whole numbers, not '$value'"
+                    }
+                    check_range $cell $name $item "" $low $high
+                }
+                dict set result $name [lmap item $value {expr {int($item)}}]
             }
             choice {
                 set words [lindex $entry 3]

@@ -80,41 +80,26 @@ proc honwick::pair {name params} {
     }
     set per_row [expr {$fingers / $rows}]
     set ring_net [expr {$type eq "n" ? "B" : "S"}]
-    set rails [pair_rails 0]
 
     new_cell $name
 
-    # Outline of the rows, and the ring around it
-    set fingers_row [expr {2 * $per_row}]
-    set width [row::row_width $fingers_row $l]
-    lassign [row::extent $w [llength $rails]] low high
-    set row_pitch [expr {$high - $low + $row::row_space}]
-    set content [list 0 $low $width [expr {($rows - 1) * $row_pitch + $high}]]
-    # Room between the rows' outline and the ring, for the implants and wells
-    set clearance 600
-    lassign $content cx0 cy0 cx1 cy1
-    set inside [list [expr {$cx0 - $clearance}] [expr {$cy0 - $clearance}] \
-                     [expr {$cx1 + $clearance}] [expr {$cy1 + $clearance}]]
-
-    # Rows
-    set straps [row::strap_spans {G1 D1 S D2 G2} [snap [expr {$width / 2}]]]
-    set drawn {}
-    set lines {}
-    set count [dict create G1 0 G2 0]
+    set specs {}
     for {set r 0} {$r < $rows} {incr r} {
         set swapped [expr {$r % 2}]
-        set y0 [expr {$r * $row_pitch}]
         lassign [pair_pattern $per_row $swapped] gates sds
-        set options [dict create type $type w $w l $l gates $gates sds $sds \
-            dummy $ring_net top [lindex $gates 0] rails [pair_rails $swapped] \
-            straps $straps x0 0 y0 $y0]
-        if {$swapped} {
-            set axis [expr {$y0 + [snap [expr {($low + $high) / 2}]]}]
-            set row [row::mirror [mirrored $axis {row::draw $options}] $axis]
-        } else {
-            set row [row::draw $options]
-        }
-        lappend drawn $row
+        lappend specs [dict create gates $gates sds $sds top [lindex $gates 0] \
+            rails [pair_rails $swapped] flip $swapped]
+    }
+    set block [row::ringed $type $w $l $specs {G1 D1 S D2 G2} $ring_net $tap]
+    set strap_boxes [dict get $block straps]
+    set ring [dict get $block ring]
+    set iy1 [lindex [dict get $block inside] 3]
+
+    # Netlist
+    set lines {}
+    set count [dict create G1 0 G2 0]
+    set r 0
+    foreach row [dict get $block rows] {
         foreach device [dict get $row devices] {
             lassign $device gate left right
             set drain [expr {$left eq "S" ? $right : $left}]
@@ -126,25 +111,7 @@ proc honwick::pair {name params} {
             lassign $dummy gate left right
             lappend lines [mos_line "DUMMY_R${r}_$side" $left $gate $right $ring_net $type $w $l]
         }
-    }
-
-    # Straps over all rows, and the ring
-    set strap_y0 [lindex [dict get [lindex $drawn 0] bbox] 3]
-    set strap_y1 [lindex [dict get [lindex $drawn 0] bbox] 1]
-    foreach row $drawn {
-        dict for {net bus} [dict get $row buses] {
-            set strap_y0 [expr {min($strap_y0, [lindex $bus 1])}]
-            set strap_y1 [expr {max($strap_y1, [lindex $bus 3])}]
-        }
-    }
-    set strap_boxes [row::straps $straps $drawn $strap_y0 $strap_y1]
-    set ring [ring_[expr {$type eq "n" ? "psub" : "nwell"}]_draw $inside $tap]
-    lassign $inside ix0 iy0 ix1 iy1
-    foreach row $drawn {
-        lassign [dict get $row bars left] bx0 by0 bx1 by1
-        paint_box metal1 $ix0 $by0 $bx0 $by1
-        lassign [dict get $row bars right] bx0 by0 bx1 by1
-        paint_box metal1 $bx1 $by0 $ix1 $by1
+        incr r
     }
 
     # A pmos pair's tail strap climbs to the ring, which ties the well

@@ -280,3 +280,62 @@ proc honwick::row::strap_spans {nets centre} {
     }
     return $spans
 }
+
+# Rows of equal length inside a guard ring, joined by Metal3 straps. Each spec
+# holds the row::draw options gates, sds, top and rails, and flip, which draws
+# that row upside down. The dummies' gates and the ring are on ring_net.
+# Returns the drawn rows, the straps' boxes and the ring.
+proc honwick::row::ringed {type w l specs strap_nets ring_net tap} {
+    variable row_space
+    set fingers [llength [dict get [lindex $specs 0] gates]]
+    set width [row_width $fingers $l]
+    set rails 0
+    foreach spec $specs {
+        set rails [expr {max($rails, [llength [dict get $spec rails]])}]
+    }
+    lassign [extent $w $rails] low high
+    set pitch [expr {$high - $low + $row_space}]
+    set straps [strap_spans $strap_nets [honwick::snap [expr {$width / 2}]]]
+    set left [lindex [dict get $straps [lindex $strap_nets 0]] 0]
+    set right [lindex [dict get $straps [lindex $strap_nets end]] 1]
+
+    # Room between the rows' outline and the ring, for the implants and wells
+    set clearance 600
+    set inside [list [expr {min(0, $left) - $clearance}] [expr {$low - $clearance}] \
+                     [expr {max($width, $right) + $clearance}] \
+                     [expr {([llength $specs] - 1) * $pitch + $high + $clearance}]]
+
+    set drawn {}
+    set index 0
+    foreach spec $specs {
+        set y0 [expr {$index * $pitch}]
+        set options [dict merge [dict remove $spec flip] \
+            [dict create type $type w $w l $l dummy $ring_net straps $straps x0 0 y0 $y0]]
+        if {[dict get $spec flip]} {
+            set axis [expr {$y0 + [honwick::snap [expr {($low + $high) / 2}]]}]
+            lappend drawn [mirror [honwick::mirrored $axis {draw $options}] $axis]
+        } else {
+            lappend drawn [draw $options]
+        }
+        incr index
+    }
+
+    # Straps over all rows, the ring, and the dummies' bars out to it
+    lassign [dict get [lindex $drawn 0] bbox] x0 strap_y1 x1 strap_y0
+    foreach row $drawn {
+        dict for {net bus} [dict get $row buses] {
+            set strap_y0 [expr {min($strap_y0, [lindex $bus 1])}]
+            set strap_y1 [expr {max($strap_y1, [lindex $bus 3])}]
+        }
+    }
+    set boxes [straps $straps $drawn $strap_y0 $strap_y1]
+    set ring [honwick::ring_[expr {$type eq "n" ? "psub" : "nwell"}]_draw $inside $tap]
+    lassign $inside ix0 iy0 ix1 iy1
+    foreach row $drawn {
+        lassign [dict get $row bars left] bx0 by0 bx1 by1
+        honwick::paint_box metal1 $ix0 $by0 $bx0 $by1
+        lassign [dict get $row bars right] bx0 by0 bx1 by1
+        honwick::paint_box metal1 $bx1 $by0 $ix1 $by1
+    }
+    return [dict create rows $drawn straps $boxes ring $ring inside $inside]
+}

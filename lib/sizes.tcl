@@ -8,6 +8,12 @@ namespace eval honwick {
         pair_p_small   {pair {type p w 1.0 l 0.5 fingers 2 rows 2}}
         pair_p_medium  {pair {type p w 2.0 l 1.0 fingers 4 rows 2}}
         pair_p_large   {pair {type p w 4.0 l 2.0 fingers 8 rows 2}}
+        mirror_n_small    {mirror {type n w 1.0 l 1.0 ratio {1 1}}}
+        mirror_n_medium   {mirror {type n w 2.0 l 1.0 ratio {1 2}}}
+        mirror_n_large    {mirror {type n w 2.0 l 2.0 ratio {1 4 2}}}
+        mirror_p_small    {mirror {type p w 1.0 l 1.0 ratio {1 1}}}
+        mirror_p_medium   {mirror {type p w 2.0 l 1.0 ratio {1 2}}}
+        mirror_p_large    {mirror {type p w 2.0 l 2.0 ratio {1 4 2}}}
         ring_psub_small   {ring_psub {inside_width 5.0 inside_height 5.0}}
         ring_psub_medium  {ring_psub {inside_width 10.0 inside_height 20.0}}
         ring_psub_large   {ring_psub {inside_width 40.0 inside_height 40.0}}

@@ -22,6 +22,20 @@ set cases {
                  {0.403 "tap = 0.403 um is off the 0.005 um grid"}  {thin "tap must be a length in um, not 'thin'"}}
         width   {{1.0 "unknown parameter width"}}
     }
+    mirror {
+        type    {{q "type = 'q' is not one of n, p"}  {p ok}}
+        w       {{0.295 "w = 0.295 um is below its limit of 0.3 um"}  {0.3 ok}
+                 {20.005 "w = 20.005 um is above its limit of 20.0 um"}  {20.0 ok}}
+        l       {{0.125 "l = 0.125 um is below its limit of 0.13 um"}  {0.13 ok}
+                 {10.005 "l = 10.005 um is above its limit of 10.0 um"}  {10.0 ok}}
+        ratio   {{{0 1} "ratio = 0 is below its limit of 1"}  {{1 1} ok}  {1 ok}
+                 {{1 9} "ratio = 9 is above its limit of 8"}  {{8 1} ok}
+                 {{1 1 1 1 1} "ratio must be a list of 1 to 4 whole numbers"}  {{1 2 1 2} ok}
+                 {{} "ratio must be a list of 1 to 4 whole numbers"}
+                 {{1 1.5} "ratio must be a list of whole numbers, not '1 1.5'"}}
+        pattern {{interdigitated ok}  {spiral "pattern = 'spiral' is not one of centroid, interdigitated"}}
+        tap     {{0.295 "tap = 0.295 um is below its limit of 0.3 um"}  {2.0 ok}}
+    }
     ring_psub {
         inside_width  {{0.995 "inside_width = 0.995 um is below its limit of 1.0 um"}  {1.0 ok}
                        {200.005 "inside_width = 200.005 um is above its limit of 200.0 um"}  {200.0 ok}
