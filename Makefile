@@ -25,7 +25,7 @@ endif
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells spiceinit signoff test check-rings check-lists pair-caps edges clean
+.PHONY: all cells spiceinit signoff test check-rings check-structure check-lists pair-caps edges clean
 
 all: cells spiceinit
 
@@ -50,8 +50,15 @@ benches/.spiceinit: $(SPICEINIT)
 check-rings: cells
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) rules/ring_lvs.tcl $(RINGS)
 
-signoff: all check-rings
+signoff: all check-rings check-structure
 	signoff run signoff/primitives.toml
+
+# Guard rings, end dummies and dummy potentials, read from each cell's GDS
+check-structure: cells
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl $(CELLS) > $(BUILD)/write_gds.log 2>&1 \
+		|| { cat $(BUILD)/write_gds.log; exit 1; }
+	$(if $(PYTHON_EXE),$(PYTHON_EXE),$(error PYTHON_EXE is not set)) rules/structure.py \
+		$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(cell))
 
 # Each signoff configuration lists the cells of its size table
 check-lists:
@@ -60,7 +67,7 @@ check-lists:
 
 # The primitives at the edges of their parameter ranges, for drc and lvs
 edges:
-	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl check-rings
+	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl check-rings check-structure
 	signoff run signoff/edges.toml --only drc,lvs
 
 # Gate and drain wiring capacitance of the pairs, for doc/primitives.rst

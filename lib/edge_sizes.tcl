@@ -13,6 +13,15 @@ namespace eval honwick {
         edge_pair_n_grid     {pair {type n w 1.005 l 0.505 fingers 4 rows 2}}
         edge_pair_p_grid     {pair {type p w 3.335 l 0.735 fingers 6 rows 2 tap 0.305}}
         edge_pair_n_wide     {pair {type n w 7.5 l 0.35 fingers 12 rows 4 tap 0.75}}
+        edge_mirror_n_min    {mirror {type n w 0.3 l 0.13 ratio 1 pattern interdigitated tap 0.3}}
+        edge_mirror_p_four   {mirror {type p w 0.3 l 0.13 ratio {1 2 3 4}}}
+        edge_mirror_n_max    {mirror {type n w 20.0 l 10.0 ratio {2 1} tap 2.0}}
+        edge_mirror_p_eight  {mirror {type p w 2.0 l 1.0 ratio {8 1}}}
+        edge_mirror_n_named  {mirror {type n w 1.005 l 0.505 ratio {1 1} group named}}
+        edge_mirror_p_named  {mirror {type p w 0.5 l 0.13 ratio {2 1} group named pattern interdigitated}}
+        edge_caparray_min    {caparray {unit 4.0 ratio 1}}
+        edge_caparray_max    {caparray {unit 20.0 ratio {1 2}}}
+        edge_caparray_four   {caparray {unit 4.505 ratio {8 1 2 3}}}
         edge_ring_psub_min   {ring_psub {inside_width 1.0 inside_height 1.0 tap 0.3}}
         edge_ring_psub_max   {ring_psub {inside_width 200.0 inside_height 200.0 tap 2.0}}
         edge_ring_nwell_min  {ring_nwell {inside_width 1.0 inside_height 1.0 tap 0.3}}

@@ -1,13 +1,14 @@
-# Ratioed group of lv MOS unit devices with a shared gate and source, inside
-# its guard ring.
+# Ratioed group of lv MOS unit devices inside its guard ring.
 #
 # A unit is two fingers around a drain strip, with source strips on both
-# sides, so every row ends in source strips and its end dummies load only S.
-# The units run in an order that spreads each device along the row. In the
-# centroid pattern a second row takes the reverse order and is drawn upside
-# down, so every device's centroid falls on the cell's centre; the
-# interdigitated pattern is the first row alone. The ring is the body B, and
-# the dummies' gates sit on it.
+# sides, so every row ends in source strips and its end dummies load only a
+# source. The units run in an order that spreads each device along the row.
+# In the centroid pattern a second row takes the reverse order and is drawn
+# upside down, so every device's centroid falls on the cell's centre; the
+# interdigitated pattern is the first row alone. In a mirror the devices share
+# one gate G and one source S. In a named group each device has its own gate
+# and source, and where two devices' units meet, a dummy finger parts their
+# sources. The ring is the body B, and every dummy's gate sits on it.
 
 proc honwick::mirror_spec {} {
     set w_min [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]) / 1000.0}]
@@ -17,15 +18,31 @@ proc honwick::mirror_spec {} {
         [list l length 1.0 [rule Gat.a] 10.0] \
         {ratio units {1 1} 1 8 4} \
         {pattern choice centroid {centroid interdigitated}} \
+        {group choice shared {shared named}} \
         [list tap length 0.4 $w_min 2.0]]
 }
 
-proc honwick::mirror_ports {devices} {
-    set ports {}
+proc honwick::mirror_ports {devices group} {
+    set drains {}
+    set gates {}
+    set sources {}
     for {set k 1} {$k <= $devices} {incr k} {
-        lappend ports D$k
+        lappend drains D$k
+        lappend gates G$k
+        lappend sources S$k
     }
-    return [concat $ports G S B]
+    if {$group eq "shared"} {
+        return [concat $drains G S B]
+    }
+    return [concat $drains $gates $sources B]
+}
+
+# Gate and source nets of device k, counted from 0
+proc honwick::mirror_nets {group k} {
+    if {$group eq "shared"} {
+        return {G S}
+    }
+    return [list G[expr {$k + 1}] S[expr {$k + 1}]]
 }
 
 # Device index of each unit along a row: at each place the device furthest
@@ -50,13 +67,20 @@ proc honwick::mirror_order {ratio} {
     return $order
 }
 
-# Gate nets of one row and the net of each strip, from its units' order
-proc honwick::mirror_row {order} {
+# Gate nets of one row and the net of each strip, from its units' order; a
+# finger on B parts two devices' sources
+proc honwick::mirror_row {order group} {
+    lassign [mirror_nets $group [lindex $order 0]] gate source
     set gates {}
-    set sds {S}
+    set sds [list $source]
     foreach device $order {
-        lappend gates G G
-        lappend sds D[expr {$device + 1}] S
+        lassign [mirror_nets $group $device] gate next
+        if {$next ne [lindex $sds end]} {
+            lappend gates B
+            lappend sds $next
+        }
+        lappend gates $gate $gate
+        lappend sds D[expr {$device + 1}] $next
     }
     return [list $gates $sds]
 }
@@ -65,25 +89,42 @@ proc honwick::mirror {name params} {
     set p [check_params $name [mirror_spec] $params]
     dict with p {}
     set devices [llength $ratio]
-    set ports [mirror_ports $devices]
-    set rails [lrange $ports 0 end-3]
-    set rails [linsert $rails 0 S]
+    if {$group eq "named" && $devices > 2} {
+        error "$name: parameter ratio = '$ratio' names $devices devices:\
+               a named group holds one or two, one gate above the rows and one below"
+    }
+    set ports [mirror_ports $devices $group]
+    set drains [lrange $ports 0 [expr {$devices - 1}]]
+    set gates [expr {$group eq "shared" ? "G" : [lrange $ports $devices [expr {2 * $devices - 1}]]}]
+    set sources [expr {$group eq "shared" ? "S" : [lrange $ports [expr {2 * $devices}] end-1]}]
 
     new_cell $name
 
+    # A twin row swaps the named gates and the rails, as the pair does
     set order [mirror_order $ratio]
-    set specs {}
     set orders [list $order]
     if {$pattern eq "centroid"} {
         lappend orders [lreverse $order]
     }
+    set specs {}
     set flip 0
     foreach row_order $orders {
-        lassign [mirror_row $row_order] gates sds
-        lappend specs [dict create gates $gates sds $sds top G rails $rails flip $flip]
+        lassign [mirror_row $row_order $group] row_gates sds
+        set rails [concat $sources $drains]
+        set top [lindex $gates 0]
+        if {$flip} {
+            set rails [concat [lreverse $sources] [lreverse $drains]]
+            set top [lindex $gates end]
+        }
+        lappend specs [dict create gates $row_gates sds $sds top $top rails $rails flip $flip]
         set flip 1
     }
-    set strap_nets [concat G [lrange $ports 0 end-3] S]
+    if {$group eq "shared"} {
+        set strap_nets [concat G $drains S]
+    } else {
+        set strap_nets [concat [lindex $gates 0] [lindex $drains 0] $sources \
+                               [lrange $drains 1 end] [lrange $gates 1 end]]
+    }
     set block [row::ringed $type $w $l $specs $strap_nets B $tap]
 
     # Netlist
@@ -93,14 +134,20 @@ proc honwick::mirror {name params} {
     foreach row [dict get $block rows] {
         foreach device [dict get $row devices] {
             lassign $device gate left right
-            set drain [expr {$left eq "S" ? $right : $left}]
+            set drain [expr {[string index $left 0] eq "D" ? $left : $right}]
+            set source [expr {$drain eq $left ? $right : $left}]
             dict incr count $drain
             lappend lines [mos_line "M[string range $drain 1 end]_[dict get $count $drain]" \
-                $drain G S B $type $w $l]
+                $drain $gate $source B $type $w $l]
         }
         foreach side {left right} dummy [dict get $row dummies] {
             lassign $dummy gate left right
             lappend lines [mos_line "DUMMY_R${r}_$side" $left $gate $right B $type $w $l]
+        }
+        set index 0
+        foreach isolator [dict get $row isolators] {
+            lassign $isolator gate left right
+            lappend lines [mos_line "PART_R${r}_[incr index]" $left $gate $right B $type $w $l]
         }
         incr r
     }

@@ -134,7 +134,8 @@ proc honwick::row::strip_contacts {contact x y0 y1} {
 
 # Draw one row. Options: type (n or p), w, l (nm), gates (one net an active
 # finger), sds (one net a strip, one more than the fingers), dummy (gate net of
-# the two dummies), top (gate nets contacted above), rails (strip nets from the
+# the two end dummies; a finger on this net inside the row is a dummy that
+# parts two strip nets), top (gate nets contacted above), rails (strip nets from the
 # diffusion up), straps (net to the x range of its Metal3 strap, which its bus
 # must reach), x0, y0.
 proc honwick::row::draw {options} {
@@ -164,22 +165,30 @@ proc honwick::row::draw {options} {
     honwick::paint_box $diffusion $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $w}]
     set buses [dict create]
     set bars [dict create]
+    set ties [dict create]
+    set isolators {}
     set devices {}
     set dummies {}
     for {set i 0} {$i <= $last} {incr i} {
         set net [lindex $slots $i]
         set gx [expr {$x0 + $end + $i * ($l + $inner)}]
-        set is_dummy [expr {$i == 0 || $i == $last}]
+        set is_end [expr {$i == 0 || $i == $last}]
+        set is_dummy [expr {$is_end || $net eq $dummy}]
         set yc [expr {!$is_dummy && $net in $top ? $top_y : $bottom_y}]
         honwick::paint_box poly $gx [expr {$bottom_y - $poly_cover}] \
             [expr {$gx + $l}] [expr {$top_y + $poly_cover}]
         set span [gate_contact $gx $l $yc [expr {!$is_dummy}]]
         set terminals [list $net [lindex $strips $i] [lindex $strips [expr {$i + 1}]]]
-        if {$is_dummy} {
-            set side [expr {$i == 0 ? "left" : "right"}]
-            dict set bars $side [list [lindex $span 0] [expr {$yc - $pad_height / 2}] \
-                                      [lindex $span 1] [expr {$yc + $pad_height / 2}]]
+        set pad [list [lindex $span 0] [expr {$yc - $pad_height / 2}] \
+                      [lindex $span 1] [expr {$yc + $pad_height / 2}]]
+        if {$is_end} {
+            dict set bars [expr {$i == 0 ? "left" : "right"}] $pad
             lappend dummies $terminals
+            continue
+        }
+        if {$is_dummy} {
+            dict set ties $i $pad
+            lappend isolators $terminals
             continue
         }
         dict set buses $net [list $x0 [expr {$yc - $bus_width / 2}] \
@@ -229,13 +238,14 @@ proc honwick::row::draw {options} {
 
     lassign [extent $w [llength $rails]] low high
     set bbox [list $x0 [expr {$y0 + $low}] [expr {$x0 + $width}] [expr {$y0 + $high}]]
-    return [dict create buses $buses bars $bars bbox $bbox devices $devices \
+    return [dict create buses $buses bars $bars ties $ties isolators $isolators \
+                        bbox $bbox devices $devices \
                         dummies $dummies width $width]
 }
 
 # The boxes that a row returns, mirrored as its drawing was
 proc honwick::row::mirror {row axis} {
-    foreach key {buses bars} {
+    foreach key {buses bars ties} {
         set boxes [dict create]
         dict for {name box} [dict get $row $key] {
             dict set boxes $name [honwick::mirror_box $box $axis]
@@ -336,6 +346,19 @@ proc honwick::row::ringed {type w l specs strap_nets ring_net tap} {
         honwick::paint_box metal1 $ix0 $by0 $bx0 $by1
         lassign [dict get $row bars right] bx0 by0 bx1 by1
         honwick::paint_box metal1 $bx1 $by0 $ix1 $by1
+    }
+
+    # A dummy inside a row has its gate pad tied straight down (or up, in an
+    # upside-down row) to the ring, under the gate bus on that side
+    foreach row $drawn spec $specs {
+        dict for {slot box} [dict get $row ties] {
+            lassign $box tx0 ty0 tx1 ty1
+            if {[dict get $spec flip]} {
+                honwick::paint_box metal1 $tx0 $ty1 $tx1 $iy1
+            } else {
+                honwick::paint_box metal1 $tx0 $iy0 $tx1 $ty0
+            }
+        }
     }
     return [dict create rows $drawn straps $boxes ring $ring inside $inside]
 }

@@ -34,7 +34,15 @@ set cases {
                  {{} "ratio must be a list of 1 to 4 whole numbers"}
                  {{1 1.5} "ratio must be a list of whole numbers, not '1 1.5'"}}
         pattern {{interdigitated ok}  {spiral "pattern = 'spiral' is not one of centroid, interdigitated"}}
+        group   {{named ok}  {own "group = 'own' is not one of shared, named"}}
         tap     {{0.295 "tap = 0.295 um is below its limit of 0.3 um"}  {2.0 ok}}
+    }
+    caparray {
+        unit    {{3.995 "unit = 3.995 um is below its limit of 4.0 um"}  {4.0 ok}
+                 {20.005 "unit = 20.005 um is above its limit of 20.0 um"}  {20.0 ok}
+                 {6.002 "unit = 6.002 um is off the 0.005 um grid"}}
+        ratio   {{{1 0} "ratio = 0 is below its limit of 1"}  {{1 9} "ratio = 9 is above its limit of 8"}
+                 {{1 1 2 4 8} "ratio must be a list of 1 to 4 whole numbers"}  {{8 1} ok}  {1 ok}}
     }
     ring_psub {
         inside_width  {{0.995 "inside_width = 0.995 um is below its limit of 1.0 um"}  {1.0 ok}
