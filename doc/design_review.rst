@@ -8,8 +8,9 @@ finding whose part is not built yet names the part of the work that will
 carry it.
 
 The tests named below run in ``make test``. The runs named below are
-``signoff run signoff/primitives.toml`` and ``make check-rings``, both of which
-CI runs on every build.
+``signoff run signoff/primitives.toml``, ``make check-rings``,
+``make check-structure`` and ``make edges``, all of which CI runs on every
+build.
 
 .. list-table::
    :header-rows: 1
@@ -64,14 +65,23 @@ CI runs on every build.
      - Tests build-driver-1 to 4 (an error, an unparsed script, a missing
        script, a clean script), build-make-1 to 3 (a bad parameter in the
        size table fails make and writes no cell, the kit nokit fails, a good
-       build passes) and build-runner-1 to 3. The build steps of the faults
-       are carried by the mirror issue, which plants the first faults.
+       build passes) and build-runner-1 to 3. The faults mirror_gate and
+       ring_segment in ``signoff/primitives.toml`` remake the cells with
+       ``make cells`` after their patches, and the signoff run's faults check
+       caught both.
    * - 7
      - M8 and M10 fit no primitive
      - Neither shares a source with another device
      - high
-     - The mirror proc takes a gate and a source net for each device
-     - Not built yet: the mirror primitive carries it
+     - The mirror takes ``group named``, with a gate and a source for each
+       device. Where two devices' units meet on a row, a dummy finger with
+       its gate on the body parts their sources, so the row stays one
+       diffusion with its end dummies.
+     - Tests mirror-named-1 to 5 (the netlist of a named pair, a 2:1
+       interdigitated pair, a group of one, three devices refused, the
+       ports) and mirror-islands-2 (one diffusion island a row). The edge
+       cells edge_mirror_n_named and edge_mirror_p_named pass signoff's drc
+       and lvs and the structure check in ``make edges``.
    * - 8
      - pmos pair dummies forward-bias the pair's well
      - Dummies at VDD in an n-well tied to the tail: +33 % pair current at
@@ -87,8 +97,11 @@ CI runs on every build.
        body on B (nmos) or S (pmos) and both strips on one of S, D1 or D2,
        and that D1 and D2 carry as many dummies. Tests layout-islands-1 to 3
        find each row and its two dummies on one diffusion island. The
-       signoff run's lvs cannot see the dummies' potential in the layout.
-       The structure check of the mirror issue will check it there.
+       signoff run's lvs cannot see the dummies' potential in the layout, so
+       ``make check-structure`` (``rules/structure.py``, in CI) fails any row
+       whose end dummy's gate is not on its body's net, for every primitive
+       and every edge cell. Test structure-7 draws dummies at VDD in an
+       n-well tied to the tail and sees both ends fail.
    * - 9
      - Equation 13 as printed sizes M8 2.2 times too wide
      - The factor Cc/(Cc + CL) belongs outside the root
@@ -103,8 +116,9 @@ CI runs on every build.
      - The six rings and the three capacitor arrays have
        ``parasitics = "c"`` in ``signoff/primitives.toml``, and the pairs
        keep ``"rc"``
-     - The signoff run's pex items for the six rings pass with ``"c"``. The
-       capacitor arrays are carried by the mirror issue, which draws them.
+     - The signoff run's pex items for the six rings and the three capacitor
+       arrays pass with ``"c"``, and the arrays' ratio rows are met on that
+       extraction.
    * - 11
      - Slew equations on the wrong edges
      - The report's equations miss a swapped edge by a factor of 1.7

@@ -231,6 +231,121 @@ caps-ngspice-1 drives G1 of pair_n_small's extracted capacitors at 1 GHz in
 ngspice with every other node at AC ground and finds the same capacitance
 within 1 %.
 
+The mirror
+----------
+
+``honwick::mirror`` draws a ratioed group of sg13_lv_nmos or sg13_lv_pmos
+unit devices on the same rows as the pair. A unit is two fingers around a
+drain strip with a source strip on each side, so a device of ratio r has 2r
+fingers, and every row ends in source strips. The units run in an order that
+spreads each device along the row: at each place the device that has fallen
+furthest behind its share goes next (1:2 gives B A B, 1:4:2 gives B C B A B C
+B). In the centroid pattern a second row takes the reverse order and is drawn
+upside down, so every device's centroid lies on the cell's centre whatever the
+ratio. The interdigitated pattern is the first row alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - type
+     - n (sg13_lv_nmos) or p (sg13_lv_pmos)
+     -
+   * - w, l
+     - width and length of one finger, um
+     - w 0.3 to 20, l 0.13 to 10
+   * - ratio
+     - units of each device
+     - 1 to 4 devices of 1 to 8 units
+   * - pattern
+     - centroid (two rows) or interdigitated (one row)
+     -
+   * - group
+     - shared (one gate G and one source S) or named (a gate and a source
+       for each device)
+     -
+   * - tap
+     - width of the ring's tap, um
+     - 0.3 to 2
+
+In a shared group (a mirror) the ports are D1 ... Dn G S B. In a named group
+the ports are D1 ... Dn G1 ... Gn S1 ... Sn B, for matched devices that share
+neither gate nor source, such as M8 with M10 or M6 with M11. Where units of
+two named devices meet, a dummy finger with its gate on B parts their source
+strips, so the row stays one diffusion. Its gate pad is tied straight down to
+the ring, under the gate bus (straight up in the upside-down row). A named
+group holds one or two devices, since one gate bus runs above the rows and one
+below. The ring is the body B for both types, and every dummy's gate sits on
+it.
+
+``benches/mirror.sp`` feeds 10 uA a unit into D1, which the bench ties to the
+gate, and holds every other drain at D1's voltage through a follower and a
+zero-volt source that reads its current. It prints, for each cell, the worst
+magnitude of any output's error against its drawn ratio, in percent. The tests
+in ``tests/bench_mirror.test`` plant currents beside the outputs: +0.3 % on D2
+with -0.6 % on D3 of mirror_n_large, and the reverse, both read as 0.600 %,
+and 0.51 % and 0.49 % read as 0.510 % and 0.490 %.
+
+The capacitor array
+-------------------
+
+``honwick::caparray`` draws cap_cmim units (MiM over a common Metal5 bottom
+plate) with one top-plate net for each group. The active units stand in one
+column, placed so that the column reads the same from either end, which puts
+every group's centroid on the array's centre. Where more than one group has an
+odd count, every count is doubled first. The largest group takes the ends.
+A dummy unit stands between every two active units and on both sides of each,
+so every active unit has the same neighbours. The dummies' top plates are
+joined on TopMetal1 and tied to the bottom plate through TopVia1.
+
+Each active top plate climbs by TopVia2 to a TopMetal2 stub. Every stub has the
+same length, runs over the right-hand dummy to the bus field, and lands on its
+group's TopMetal1 bus there. The bus field stands 10 um from the bottom plate.
+
+Two earlier layouts missed the ratio rows, in signoff runs on the working tree
+before commit 1dd7370. In the first, the active units stood next to each other
+between one dummy row at each end, and the bus field stood 5 um from the
+plate. The group at the ends of the column, beside the dummy rows, carried
+1.5 fF more wiring to the bottom plate than the inner group, and
+caparray_small was 1.2 to 1.4 % off its ratio. With a dummy between every two
+active units, caparray_medium came to 0.09 %, but caparray_small was still
+1.1 to 1.3 % off and caparray_large 3.2 to 3.8 %, since the group whose bus ran
+longer beside the plate carried 1.4 fF more (in caparray_small). With the bus
+field moved out to 8, 10, 12 and 20 um, Magic extractions of caparray_small
+that we ran aside (their script is not kept) gave both groups 6.84 fF of
+wiring to the bottom plate, and we took 10 um. The coupling left at 10 um is
+below what the extraction resolves, not zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - unit
+     - side of one square MiM unit, um
+     - 4 to 20
+   * - ratio
+     - units of each group
+     - 1 to 4 groups of 1 to 8 units
+
+The ports are T1 ... Tn BOT, and every unit's line in the subcircuit names its
+top plate first. Each unit is 6 x 6 um in the library's three cells.
+
+``benches/caparray.sp`` sets each array's bottom plate at half the supply,
+drives it with 1 V of AC at 1 MHz and holds every top-plate net at ground
+through a source that reads its current. A group's capacitance is that
+current over 2 pi f. It therefore takes in the wiring between the group's top
+plate and the bottom plate, which is the capacitance that shares charge with
+the bottom plate, and leaves out what couples the group to another group or
+to the substrate. The bench prints the worst magnitude of any group's error
+against its drawn ratio, in percent. The tests in
+``tests/bench_caparray.test`` plant ideal capacitors beside the groups, sized
+from one unit's capacitance at tt, and read back 0.600 % for +0.3 % and -0.6 %
+in both orders, and 0.510 % and 0.490 % for single plants.
+
 The guard rings
 ---------------
 
@@ -274,6 +389,24 @@ The sizes
    * - pair_n_large, pair_p_large
      - W 4 um, L 2 um, 8 fingers a side in two rows
      - 407.1, 424.8
+   * - mirror_n_small, mirror_p_small
+     - 1:1, W 1 um, L 1 um
+     - 101.7, 110.4
+   * - mirror_n_medium, mirror_p_medium
+     - 1:2, W 2 um, L 1 um
+     - 154.9, 165.6
+   * - mirror_n_large, mirror_p_large
+     - 1:4:2, W 2 um, L 2 um
+     - 508.7, 531.2
+   * - caparray_small
+     - 1:1, 6 um units
+     - 2807.0
+   * - caparray_medium
+     - 1:2, 6 um units
+     - 2179.6
+   * - caparray_large
+     - 1:1:2:4, 6 um units
+     - 12159.4
    * - ring_psub_small, ring_nwell_small
      - 5 x 5 um inside
      - 34.3, 39.4
@@ -285,7 +418,8 @@ The sizes
      - 1669.5, 1704.0
 
 The areas are signoff's figures from ``signoff run signoff/primitives.toml``
-on commit 7e1a3b5.
+on commit 1dd7370. Since only one active unit in six stands in a capacitor
+array, with dummies around it, the arrays are large for their capacitance.
 
 ``lib/sizes.tcl`` is the one list of the library's cells. The Makefile reads
 the cell names from it, and ``rules/cell_lists.tcl`` (``make check-lists``,
@@ -294,15 +428,20 @@ other cells than its size table. A configured cell that the table lacks passes
 only while ``signoff/pending`` holds its drc and lvs rows, which is how the
 mirror and capacitor-array cells stand until they are drawn.
 
-Beside these sizes, ``make edges`` draws fourteen cells at the edges of the
-parameter ranges (``lib/edge_sizes.tcl``): the narrowest finger at L = 0.13 um
-with the narrowest tap, nmos and pmos; 32 fingers a side at L = 0.13 um, nmos
-and pmos; the widest finger with the longest gate and the widest tap; 32
-fingers a side in four rows; five fingers a side a row at L = 0.135 um; sizes
-on odd 5 nm steps; twelve wide fingers a side in four rows; and the smallest,
-largest and narrowest rings. CI runs signoff's drc and lvs on them, which
-found no DRC violation and matched every pair in ``make edges`` on commit
-7e1a3b5.
+Beside these sizes, ``make edges`` draws 23 cells at the edges of the
+parameter ranges (``lib/edge_sizes.tcl``). For the pair: the narrowest finger
+at L = 0.13 um with the narrowest tap, nmos and pmos; 32 fingers a side at
+L = 0.13 um, nmos and pmos; the widest finger with the longest gate and the
+widest tap; 32 fingers a side in four rows; five fingers a side a row at
+L = 0.135 um; sizes on odd 5 nm steps; and twelve wide fingers a side in four
+rows. For the mirror: one unit at the smallest size in one row, four devices
+of 1:2:3:4 at L = 0.13 um, the widest and longest finger, 8:1, and a named
+pair of each type, one of them interdigitated at L = 0.13 um. For the
+capacitor array: one unit at the smallest size, 1:2 at the largest unit, and
+8:1:2:3 on an odd 5 nm step. And the smallest, largest and narrowest rings.
+CI runs signoff's drc and lvs and the structure check on them. On commit
+1dd7370 they found no DRC violation, matched every cell that holds a device,
+and passed the structure check.
 
 The pair bench
 --------------
@@ -355,6 +494,43 @@ left is far below the 0.1 uV to which the bench reads a planted offset, so the
 layout adds no systematic offset that this bench can resolve. These figures
 say nothing about random mismatch, which the specification takes at the
 op-amp.
+
+The structure check
+-------------------
+
+LVS sees neither the guard rings nor the dummies' potentials, and extraction
+does not either. ``rules/structure.py`` reads the GDS that Magic writes from
+each cell (``make check-structure``, which CI runs) and extracts its
+connectivity with KLayout. A MOS cell fails when a device is not enclosed by a
+closed tap ring, when a row of devices (one diffusion island) does not begin
+and end with a dummy, or when a dummy's gate is not at its body's potential,
+the substrate for nmos and its n-well for pmos. An end device counts as a
+dummy when its source and drain are one net. A ring cell fails when its tap
+is not a closed loop. A capacitor array fails when an active unit (one whose
+top plate is not tied to its bottom plate) lies on the array's outer edge.
+
+The tests in ``tests/structure.test`` draw their layouts at test time
+(``tests/cases/structure_cases.tcl``): a clean pair, a 5 nm gap in the ring, a
+ring without its left side and one without its right, a row without its left
+dummy and one without its right, dummies at VDD in an n-well tied to the tail,
+a capacitor array whose right column of dummies is erased, a ring cell with a
+5 nm gap, a missing file, a garbled GDS and a GDS without the named cell.
+
+The check does not know the nets' voltages. It cannot tell that a pmos
+dummy's strips sit above its well, only that its gate is on the well's net,
+and it takes the first ring it finds around a device without checking that
+the ring is on the body's net.
+
+Faults
+------
+
+``signoff/primitives.toml`` plants two faults, each a patch in
+``tests/faults/`` that signoff applies to a copy of the project before it
+remakes the cells. ``mirror_gate`` joins a mirror's G strap to its D2 strap
+above the rows, in the layout only, and lvs must fail on mirror_n_medium.
+``ring_segment`` erases the left side of every p+ substrate ring, and
+``make check-structure`` must fail and print that a device is not enclosed by
+a closed guard ring. Both were caught in the run on commit 1dd7370.
 
 What is open
 ------------

@@ -307,16 +307,32 @@ proc honwick::tap_ring {diffusion contact inside tap} {
         outer [list [expr {$x0 - $tap}] [expr {$y0 - $tap}] [expr {$x1 + $tap}] [expr {$y1 + $tap}]]]
 }
 
+# The narrowest diffusion that holds a line of contacts, in um
+proc honwick::contact_width {} {
+    return [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]) / 1000.0}]
+}
+
+# Parameters of a transistor primitive: its fingers, its own, and its ring's
+# tap. A finger holds a contact across its width.
+proc honwick::mos_spec {l_default own} {
+    set narrow [contact_width]
+    return [concat \
+        [list {type choice n {n p}} \
+              [list w length 1.0 $narrow 20.0] \
+              [list l length $l_default [rule Gat.a] 10.0]] \
+        $own \
+        [list [list tap length 0.4 $narrow 2.0]]]
+}
+
 # Ring cells
 #
 # A ring primitive on its own: the inside box from the origin, its one net
 # labelled on the bottom side, and a subcircuit with that net as its port.
 proc honwick::ring_spec {} {
-    set tap_min [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]) / 1000.0}]
     return [list \
         {inside_width length 5.0 1.0 200.0} \
         {inside_height length 5.0 1.0 200.0} \
-        [list tap length 0.4 $tap_min 2.0] \
+        [list tap length 0.4 [contact_width] 2.0] \
         {net net B}]
 }
 

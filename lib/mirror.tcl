@@ -11,15 +11,11 @@
 # sources. The ring is the body B, and every dummy's gate sits on it.
 
 proc honwick::mirror_spec {} {
-    set w_min [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]) / 1000.0}]
-    return [list \
-        {type choice n {n p}} \
-        [list w length 1.0 $w_min 20.0] \
-        [list l length 1.0 [rule Gat.a] 10.0] \
-        {ratio units {1 1} 1 8 4} \
-        {pattern choice centroid {centroid interdigitated}} \
-        {group choice shared {shared named}} \
-        [list tap length 0.4 $w_min 2.0]]
+    return [mos_spec 1.0 {
+        {ratio units {1 1} 1 8 4}
+        {pattern choice centroid {centroid interdigitated}}
+        {group choice shared {shared named}}
+    }]
 }
 
 proc honwick::mirror_ports {devices group} {

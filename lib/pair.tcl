@@ -9,16 +9,8 @@
 # ring's potential: an nmos pair sits in a p+ ring tied to its body port B, a
 # pmos pair in an n-well tied to its tail S.
 
-# A finger holds a contact across its width
 proc honwick::pair_spec {} {
-    set w_min [expr {([rule_nm Cnt.a] + 2 * [rule_nm Cnt.c]) / 1000.0}]
-    return [list \
-        {type choice n {n p}} \
-        [list w length 1.0 $w_min 20.0] \
-        [list l length 0.5 [rule Gat.a] 10.0] \
-        {fingers count 4 2 32} \
-        {rows count 2 2 4} \
-        [list tap length 0.4 $w_min 2.0]]
+    return [mos_spec 0.5 {{fingers count 4 2 32} {rows count 2 2 4}}]
 }
 
 proc honwick::pair_ports {type} {

@@ -4,70 +4,31 @@ source [file join [file dirname [info script]] common.tcl]
 
 set mirror_cells {mirror_n_small mirror_n_medium mirror_n_large mirror_p_small mirror_p_medium mirror_p_large}
 
-# The generated netlists, each cell named in plants wrapped with a current
-# source beside each named drain: amps added to the current into an nmos
-# drain, or to the current out of a pmos drain.
-proc mirror_netlists {plants} {
-    set text ""
-    foreach cell $::mirror_cells {
-        set netlist [honwick::read_file [file join build spice $cell.spice]]
-        if {[dict exists $plants $cell]} {
-            set ports [lrange [regexp -inline -line "^\\.subckt $cell (.*)\$" $netlist] 1 1]
-            set ports [lindex $ports 0]
-            regsub -line "^\\.subckt $cell " $netlist ".subckt ${cell}_core " netlist
-            regsub -line "^\\.ends $cell\$" $netlist ".ends ${cell}_core" netlist
-            append netlist ".subckt $cell $ports\nxcore $ports ${cell}_core\n"
-            foreach {drain amps} [dict get $plants $cell] {
-                if {[string match mirror_n* $cell]} {
-                    append netlist "iplant_$drain $drain S dc $amps\n"
-                } else {
-                    append netlist "iplant_$drain S $drain dc $amps\n"
-                }
-            }
-            append netlist ".ends $cell\n"
-        }
-        append text $netlist
-    }
-    return $text
-}
-
-# Run benches/mirror.sp at tt on the given netlists; {status figures}
-proc run_mirror_bench {name netlists} {
-    set dir [file normalize [file join $::test_build bench_$name]]
-    file delete -force $dir
-    file mkdir $dir
-    write_text $dir/cells.spice $netlists
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
-    set lines [split [honwick::read_file benches/mirror.sp] \n]
-    set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-    set deck [join [list [lindex $lines 0] ".lib $kit/cornerMOSlv.lib mos_tt" ".temp 27" \
-        ".param vdd=1.2" ".include cells.spice" {*}[lrange $lines 1 end]] \n]
-    write_text $dir/run.sp $deck
-    set here [pwd]
-    cd $dir
-    set ::env(PDK) ihp-sg13g2
-    lassign [run_command ngspice -b run.sp] status output
-    cd $here
-    set figures [dict create]
-    foreach {all key value} [regexp -all -inline -line {^ratio_err_pct_(\w+) = (\S+)$} $output] {
-        dict set figures $key $value
-    }
-    return [list $status $figures]
-}
-
-# Each cell's figure rounded to 0.001 %, or its text where it is no number
-proc mirror_figures {figures} {
-    set out {}
-    foreach cell $::mirror_cells {
-        if {![dict exists $figures $cell]} {
-            lappend out $cell none
-        } elseif {![string is double -strict [dict get $figures $cell]]} {
-            lappend out $cell text
+# A mirror with a current source beside each named drain: amps added to the
+# current into an nmos drain, or to the current out of a pmos drain
+proc mirror_plant {cell plant} {
+    set lines {}
+    foreach {drain amps} $plant {
+        if {[string match mirror_n* $cell]} {
+            lappend lines "iplant_$drain $drain S dc $amps"
         } else {
-            lappend out $cell [format %.3f [dict get $figures $cell]]
+            lappend lines "iplant_$drain S $drain dc $amps"
         }
     }
-    return $out
+    wrapped_cell $cell $lines
+}
+
+proc mirror_netlists {plants} {
+    planted_netlists $::mirror_cells $plants mirror_plant
+}
+
+proc run_mirror_bench {name netlists} {
+    run_bench $name benches/mirror.sp $netlists {ratio_err_pct_(\w+)}
+}
+
+# Each cell's figure rounded to 0.001 %, or none or text where it is no number
+proc mirror_figures {figures} {
+    bench_figures $figures $::mirror_cells %.3f
 }
 
 test bench_mirror-1 "with nothing planted every mirror copies within 0.001 %" -body {

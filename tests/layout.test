@@ -2,14 +2,6 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-proc write_gds {cell} {
-    set path [file normalize [file join $honwick::build_dir $cell.gds]]
-    load $cell -silent
-    select top cell
-    gds write $path
-    return $path
-}
-
 # The islands of a cell as islands.py prints them, or its exit status
 proc islands {path cell} {
     lassign [run_command $::env(PYTHON_EXE) tests/islands.py $path $cell] status output

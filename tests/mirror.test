@@ -120,19 +120,11 @@ test mirror-ports-1 "ports: each drain, then G, S and B" -body {
 test mirror-islands-1 "each row of a mirror is one island with its dummies" -body {
     test_build mirror_island
     honwick::mirror mirror_island {type n w 0.5 l 0.13 ratio {1 2}}
-    load mirror_island -silent
-    select top cell
-    set path [file normalize [file join $honwick::build_dir mirror_island.gds]]
-    gds write $path
-    lindex [run_command $::env(PYTHON_EXE) tests/islands.py $path mirror_island] 1
+    lindex [run_command $::env(PYTHON_EXE) tests/islands.py [write_gds mirror_island] mirror_island] 1
 } -result "ring\nrow 8\nrow 8"
 
 test mirror-islands-2 "a named group's row, parting dummy included, is one island" -body {
     test_build mirror_island2
     honwick::mirror mirror_island2 {type p w 0.5 l 0.13 ratio {1 1} group named}
-    load mirror_island2 -silent
-    select top cell
-    set path [file normalize [file join $honwick::build_dir mirror_island2.gds]]
-    gds write $path
-    lindex [run_command $::env(PYTHON_EXE) tests/islands.py $path mirror_island2] 1
+    lindex [run_command $::env(PYTHON_EXE) tests/islands.py [write_gds mirror_island2] mirror_island2] 1
 } -result "ring\nrow 7\nrow 7"

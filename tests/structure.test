@@ -6,13 +6,9 @@ source tests/cases/structure_cases.tcl
 # Draw a case, write its GDS, and run the check: {exit status, FAIL lines}
 proc structure_run {case} {
     set cell structure_$case
-    set dir [test_build $cell]
+    test_build $cell
     structure_cases::$case $cell
-    load $cell -silent
-    select top cell
-    set path [file normalize [file join $dir $cell.gds]]
-    gds write $path
-    structure_on $path $cell
+    structure_on [write_gds $cell] $cell
 }
 
 proc structure_on {path cell} {
@@ -78,13 +74,9 @@ test structure-11 "a garbled GDS fails" -body {
 } -result 1
 
 test structure-12 "a GDS without the named cell fails" -body {
-    set dir [test_build structure_named]
+    test_build structure_named
     structure_cases::clean structure_named
-    load structure_named -silent
-    select top cell
-    set path [file normalize [file join $dir structure_named.gds]]
-    gds write $path
-    structure_on $path other
+    structure_on [write_gds structure_named] other
 } -match glob -result {1 {{FAIL other: * holds no cell other}}}
 
 test structure-13 "the check fails with no arguments" -body {

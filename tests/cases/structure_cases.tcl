@@ -54,22 +54,23 @@ proc structure_cases::dummy_gate {side} {
     return [list $x 0 [expr {$x + $l}] $w]
 }
 
-proc structure_cases::no_left_dummy {cell} {
+# A pair whose first row has the gate of one end dummy erased over its
+# diffusion, which leaves an active finger at that end
+proc structure_cases::no_dummy {cell side} {
     variable pair
     honwick::pair $cell $pair
     load $cell -silent
-    box values {*}[honwick::box_um [dummy_gate left]]
+    box values {*}[honwick::box_um [dummy_gate $side]]
     erase poly
     honwick::save_cell $cell
 }
 
+proc structure_cases::no_left_dummy {cell} {
+    no_dummy $cell left
+}
+
 proc structure_cases::no_right_dummy {cell} {
-    variable pair
-    honwick::pair $cell $pair
-    load $cell -silent
-    box values {*}[honwick::box_um [dummy_gate right]]
-    erase poly
-    honwick::save_cell $cell
+    no_dummy $cell right
 }
 
 # A pmos row in an n-well tied to its tail S, whose dummies' gates sit on a

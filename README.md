@@ -6,10 +6,10 @@ Each primitive is one Tcl proc that draws its cell in Magic and writes the
 matching SPICE subcircuit. The first block is a two-stage Miller op-amp, the
 input driver of an 8-bit SAR ADC that follows.
 
-The library now holds the common-centroid pair (`pair_n`, `pair_p`) and the
-two guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The mirror
-and the capacitor array come next. What is still open is listed, with its
-reason, in `signoff/pending`.
+The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
+mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`) and the two
+guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp comes
+next. What is still open is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -18,12 +18,14 @@ reason, in `signoff/pending`.
 
 `make` alone builds the cells of the size table `lib/sizes.tcl` into `build/`
 (`build/mag/*.mag` and `build/spice/*.spice`). `make check-rings` runs our own
-stand-in for lvs on the ring cells (see `signoff/pending`). `make edges` draws
-each primitive at the edges of its parameter ranges (`lib/edge_sizes.tcl`) and
-runs signoff's drc and lvs on those cells. `make check-lists` checks that each
-signoff configuration lists the cells of its size table, and `make pair-caps`
-prints the wiring capacitance of each pair's gates and drains. `.ci/run` is
-what CI runs: it installs, builds, tests, signs off and prints the open items.
+stand-in for lvs on the ring cells (see `signoff/pending`), and
+`make check-structure` checks every cell's guard ring and dummies in its GDS
+(`rules/structure.py`). `make edges` draws each primitive at the edges of its
+parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc and lvs and the
+structure check on those cells. `make check-lists` checks that each signoff
+configuration lists the cells of its size table, and `make pair-caps` prints
+the wiring capacitance of each pair's gates and drains. `.ci/run` is what CI
+runs: it installs, builds, tests, signs off and prints the open items.
 
 ## Sign-off
 
@@ -41,7 +43,7 @@ edited here.
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | drawing and extracting the cells (`lib/run_magic` runs every Magic script and exits 1 on any Tcl error) |
-| KLayout's Python module, on `$PYTHON_EXE` | reading the cells' GDS in tests |
+| KLayout's Python module, on `$PYTHON_EXE` | the structure check (`rules/structure.py`) and reading the cells' GDS in tests |
 | ngspice 45 | benches |
 | KLayout and Netgen | DRC, LVS and extraction, run by `signoff` |
 | signoff | the project's sign-off |
