@@ -513,8 +513,9 @@ The tests in ``tests/structure.test`` draw their layouts at test time
 (``tests/cases/structure_cases.tcl``): a clean pair, a 5 nm gap in the ring, a
 ring without its left side and one without its right, a row without its left
 dummy and one without its right, dummies at VDD in an n-well tied to the tail,
-a capacitor array whose right column of dummies is erased, a ring cell with a
-5 nm gap, a missing file, a garbled GDS and a GDS without the named cell.
+a pair with no ring at all, a capacitor array whose right column of dummies
+is erased, a ring cell with a 5 nm gap, a missing file, a garbled GDS and a
+GDS without the named cell.
 
 The check does not know the nets' voltages. It cannot tell that a pmos
 dummy's strips sit above its well, only that its gate is on the well's net,

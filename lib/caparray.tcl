@@ -27,32 +27,33 @@ proc honwick::caparray_ports {groups} {
 # Group index of each active unit, bottom to top, reading the same from
 # either end; the largest group takes the ends
 proc honwick::caparray_order {ratio} {
+    # Only one group can take the middle place, so when more than one count
+    # is odd every count is doubled
     set odd 0
     foreach count $ratio {
         incr odd [expr {$count % 2}]
     }
     set scale [expr {$odd > 1 ? 2 : 1}]
-    set half {}
+
     set middle {}
-    foreach count $ratio {
-        set units [expr {$count * $scale}]
-        lappend half [expr {$units / 2}]
-    }
+    set ranked {}
     for {set k 0} {$k < [llength $ratio]} {incr k} {
-        if {([lindex $ratio $k] * $scale) % 2} {
+        set units [expr {[lindex $ratio $k] * $scale}]
+        if {$units % 2} {
             set middle $k
         }
+        lappend ranked [list $k [expr {$units / 2}]]
     }
-    # Largest group first, so that it takes the ends
-    set ranked [lsort -integer -decreasing -index 1 [lmap k [lsearch -all $ratio *] {list $k [lindex $half $k]}]]
+    set ranked [lsort -integer -decreasing -index 1 $ranked]
+
+    set half {}
     set counts [lmap entry $ranked {lindex $entry 1}]
-    set first {}
     if {[tcl::mathop::+ {*}$counts] > 0} {
-        foreach place [mirror_order [lmap count $counts {expr {max($count, 0)}}]] {
-            lappend first [lindex $ranked $place 0]
+        foreach place [mirror_order $counts] {
+            lappend half [lindex $ranked $place 0]
         }
     }
-    return [concat $first $middle [lreverse $first]]
+    return [concat $half $middle [lreverse $half]]
 }
 
 namespace eval honwick::caparray {
@@ -63,10 +64,11 @@ namespace eval honwick::caparray {
     # TopVia2 area, TV2.a with its enclosures, and its space to the Vmim area
     variable via6 1900
     variable via6_space 300
-    # TopVia1 area and its distance from a dummy's MiM edge (MiM contact to
-    # TopVia1 space, less the Vmim inset)
+    # TopVia1 area, its distance from a dummy's MiM edge (MiM contact to
+    # TopVia1 space, less the Vmim inset), and its TopMetal1 landing (TM1.a)
     variable via5 620
     variable via5_offset 1000
+    variable landing 1640
     # TopMetal2 stubs, TopMetal1 buses, and the bus field's distance from Metal5
     variable stub_width 2000
     variable bus_width 2000
@@ -96,8 +98,9 @@ proc honwick::caparray::unit {x y size} {
 proc honwick::caparray::tie {top side x y size} {
     variable via5
     variable via5_offset
-    lassign $top tx0 ty0 tx1 ty1
+    variable landing
     set half [expr {$via5 / 2}]
+    set reach [expr {$landing / 2}]
     set cy [expr {$y + $size / 2}]
     if {$side eq "left"} {
         set cx [expr {$x - $via5_offset - $half}]
@@ -105,8 +108,8 @@ proc honwick::caparray::tie {top side x y size} {
         set cx [expr {$x + $size + $via5_offset + $half}]
     }
     set via [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
-    honwick::paint_box metal6 {*}[honwick::box_union $top [list [expr {$cx - 820}] [expr {$cy - 820}] \
-                                                             [expr {$cx + 820}] [expr {$cy + 820}]]]
+    honwick::paint_box metal6 {*}[honwick::box_union $top [list [expr {$cx - $reach}] [expr {$cy - $reach}] \
+                                                             [expr {$cx + $reach}] [expr {$cy + $reach}]]]
     honwick::paint_box via5 {*}$via
     return $via
 }
@@ -175,8 +178,7 @@ proc honwick::caparray {name params} {
     set bus_x [expr {$px1 + $field_offset}]
     set buses [dict create]
     for {set k 1} {$k <= $groups} {incr k} {
-        set bx [expr {$bus_x + ($k - 1) * ($bus_width + $bus_space)}]
-        dict set buses $k [list $bx $bx]
+        dict set buses $k [expr {$bus_x + ($k - 1) * ($bus_width + $bus_space)}]
     }
     set stub_end [expr {$bus_x + $groups * ($bus_width + $bus_space) - $bus_space}]
     set half_stub [expr {$stub_width / 2}]
@@ -186,8 +188,7 @@ proc honwick::caparray {name params} {
         lassign $stub group vx vy
         paint_box via6 [expr {$vx - $half_via}] [expr {$vy - $half_via}] [expr {$vx + $half_via}] [expr {$vy + $half_via}]
         paint_box metal7 [expr {$vx - $half_via}] [expr {$vy - $half_stub}] $stub_end [expr {$vy + $half_stub}]
-        set bx [lindex [dict get $buses $group] 0]
-        set cx [expr {$bx + $bus_width / 2}]
+        set cx [expr {[dict get $buses $group] + $bus_width / 2}]
         paint_box via6 [expr {$cx - $half_via}] [expr {$vy - $half_via}] [expr {$cx + $half_via}] [expr {$vy + $half_via}]
         if {[dict exists $spans $group]} {
             lassign [dict get $spans $group] low high
@@ -199,7 +200,7 @@ proc honwick::caparray {name params} {
     set pins [dict create]
     set index 1
     for {set k 1} {$k <= $groups} {incr k} {
-        set bx [lindex [dict get $buses $k] 0]
+        set bx [dict get $buses $k]
         lassign [dict get $spans $k] low high
         set box [list $bx [expr {$low - $half_via}] [expr {$bx + $bus_width}] [expr {$high + $half_via}]]
         paint_box metal6 {*}$box

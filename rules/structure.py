@@ -51,7 +51,7 @@ def flat(region):
 
 
 class Nets:
-    """Connectivity of one cell, with MOS devices from its diffusion and poly."""
+    """Connectivity of one cell. Gates part the source and drain strips."""
 
     def __init__(self, layout, cell):
         self.dbu = layout.dbu
@@ -82,10 +82,6 @@ class Nets:
         self.psd = self.pdiff - layer["poly"]
         for name in ("ptap", "ntap", "ndiff", "pdiff", "ngate", "pgate", "nsd", "psd"):
             self.l2n.register(getattr(self, name), "derived_" + name)
-        self.l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"),
-                                 {"SD": self.nsd, "G": self.ngate, "P": layer["poly"]})
-        self.l2n.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"),
-                                 {"SD": self.psd, "G": self.pgate, "P": layer["poly"]})
 
         # Conductors and what joins them
         connect = self.l2n.connect
@@ -158,7 +154,9 @@ def check_dummy(nets, gate, nmos, substrate):
         body, body_name = substrate, "the substrate"
     else:
         body, body_name = nets.net_at(nets.layer["nwell"], center), "its n-well"
-    if left is None or right is None or gate_net is None or body is None:
+    if body is None:
+        return f"no tap ties the body of the device at {nets.where(box)}"
+    if left is None or right is None or gate_net is None:
         return f"the device at {nets.where(box)} has an unconnected terminal"
     if left != right:
         return f"the end device at {nets.where(box)} joins two nets, {left} and {right}"

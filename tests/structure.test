@@ -63,6 +63,11 @@ test structure-9 "a ring cell with a 5 nm gap fails" -body {
     structure_run ring_cell_gap
 } -result {1 {{FAIL structure_ring_cell_gap: the tap at (x,y) is not a closed ring}}}
 
+test structure-14 "a pair with no ring at all leaves its dummies' bodies untied" -body {
+    lassign [structure_run no_ring] status lines
+    list $status [lsearch -all -inline -glob $lines "*lacks its dummy*"]
+} -result {1 {{FAIL structure_no_ring: the row at (x,y) lacks its dummy at the left end: no tap ties the body of the device at (x,y)} {FAIL structure_no_ring: the row at (x,y) lacks its dummy at the right end: no tap ties the body of the device at (x,y)} {FAIL structure_no_ring: the row at (x,y) lacks its dummy at the left end: no tap ties the body of the device at (x,y)} {FAIL structure_no_ring: the row at (x,y) lacks its dummy at the right end: no tap ties the body of the device at (x,y)}}}
+
 test structure-10 "a missing file fails" -body {
     structure_on [file join $::test_build no_such.gds] no_such
 } -match glob -result {1 {{FAIL no_such: there is no file *no_such.gds}}}

@@ -44,6 +44,19 @@ proc structure_cases::ring_no_right {cell} {
     erase_and_save $cell [list [expr {$x1 - 400}] [expr {$y0 + 400}] $x1 [expr {$y1 - 400}]]
 }
 
+# The ring erased whole, which leaves the substrate untied
+proc structure_cases::no_ring {cell} {
+    variable pair
+    lassign [outer [honwick::pair $cell $pair]] x0 y0 x1 y1
+    load $cell -silent
+    foreach side [list [list $x0 $y0 $x1 [expr {$y0 + 400}]] [list $x0 [expr {$y1 - 400}] $x1 $y1] \
+                       [list $x0 $y0 [expr {$x0 + 400}] $y1] [list [expr {$x1 - 400}] $y0 $x1 $y1]] {
+        box values {*}[honwick::box_um $side]
+        erase
+    }
+    honwick::save_cell $cell
+}
+
 # The gate of the first row's left or right dummy, over its diffusion
 proc structure_cases::dummy_gate {side} {
     set w 1000
