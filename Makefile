@@ -25,7 +25,8 @@ endif
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells spiceinit signoff test check-rings check-structure check-lists pair-caps edges clean
+.PHONY: all cells spiceinit signoff test check-rings check-structure check-lists pair-caps edges \
+        tables sizing clean
 
 all: cells spiceinit
 
@@ -77,7 +78,22 @@ pair-caps: cells
 	HONWICK_BUILD=build/edges $(MAGIC_RUN) characterise/pair_caps.tcl \
 		$(shell tclsh lib/cell_names.tcl lib/edge_sizes.tcl pair)
 
-test: all
+# Device tables at every MOS corner and temperature, one ngspice run each
+SIZING_RUNS := $(foreach corner,tt ss ff,$(foreach temp,m40 27 125,$(corner)_$(temp)))
+SIZING_TABLES := $(SIZING_RUNS:%=build/sizing/nmos_%.tbl)
+
+build/sizing/nmos_%.tbl build/sizing/pmos_%.tbl: sizing/sweep.sp sizing/tables.tcl sizing/table.tcl
+	tclsh sizing/tables.tcl $(subst _, ,$*)
+
+tables: $(SIZING_TABLES)
+
+# The hand design with its budgets, and the gain study
+sizing: tables
+	tclsh sizing/opamp.tcl > build/sizing/report.txt
+	tclsh sizing/opamp.tcl study > build/sizing/study.txt
+	cat build/sizing/report.txt
+
+test: all tables
 	$(MAGIC_RUN) tests/run.tcl
 
 clean:
