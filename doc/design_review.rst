@@ -28,31 +28,47 @@ build.
        and the plan's search reached 59.2 dB at ff, 125 C, 1.08 V
      - high
      - Gain is the first study of the sizing
-     - Not built yet: the sizing procedure and the gain study carry it
+     - The gain study of ``make sizing`` (doc/sizing.rst, on commit 7a8bc84):
+       over the pair's and the mirror's lengths, M6's gm/Id and Cc, the best
+       worst-corner gain whose mirror pole meets equation 7 is 59.8 dB at
+       ff, 125 C, 1.08 V. The hand design takes that point. The gain row
+       stays open until the schematic runs decide it.
    * - 2
      - p2 rule ignores the first-stage node and the mirror doublet
      - Doublet at 23 and 46 MHz costs 17 deg at ss, 125 C, wcs
      - high
      - The sizing models the first-stage node and the mirror pole
-     - Not built yet: the sizing procedure carries it
+     - ``make sizing`` places p2 with Cgs6 and part of the gate charge of M2
+       and M4 at the first-stage node, adds the pole of Rz and that node, and
+       the mirror's pole and zero, at every corner (the corner table of
+       doc/sizing.rst). The model is an estimate, and the schematic runs
+       replace it.
    * - 3
      - Mirror pole against the offset row at Cc 0.5 pF
      - Equation 7 at 10 GB allows 2.9 um2 of mirror device
      - high
      - Cc starts at 1 pF, equation 7 with a ratio of at least 3
-     - Not built yet: the sizing procedure carries it
+     - The budget "mirror pole over UGF" in ``make sizing``: 3.94 at ss,
+       125 C against 3, with the offset at 3 sigma at 2.42 mV against
+       4.5 mV. The gain study shows the mirror at 4 um falling to 0.97.
    * - 4
      - UGF and supply current close only with a working zero
      - GB 22.7 MHz falls to 18.8 MHz after the doublet
      - high
      - gm1 targets 2 pi x 28 MHz x Cc at the worst corner
-     - Not built yet: the sizing and the op-amp's schematic runs carry it
+     - ``make sizing`` sizes gm1 at ss, 125 C with Cc at wcs, and its budget
+       is met at 1.037 of the target. The supply current comes to 148.8 uA,
+       under the 150 uA row and 49 uA over the 100 uA target, which the
+       schematic runs carry on.
    * - 5
      - M8 bias stack lacks headroom
      - 0.04 to 0.09 V left for M12 at ss, -40 C, 1.08 V
      - high
      - Sweeps over Vsb, budget with the body effect of M10
-     - Not built yet: the device sweeps and the sizing carry it
+     - The sweeps cover Vsb from 0 to 0.6 V, and ``make sizing`` takes M10 at
+       Vsb = Vgs11: the stack leaves 0.182 V at ss, -40 C, 1.08 V against the
+       0.1 V budget. Tests sizing-budget-1 to 6 hold the budget logic to
+       values just past each side of its limit, in both orders.
    * - 6
      - Magic batch mode and the test runner hide failures
      - A proc that raises an error under ``magic -dnull -noconsole`` exits 0,
@@ -107,7 +123,8 @@ build.
      - The factor Cc/(Cc + CL) belongs outside the root
      - medium
      - M8 is sized as (W/L)10 (gm6/gm10) Cc/(Cc + CL)
-     - Not built yet: the sizing procedure and its tests carry it
+     - Tests sizing-triode-1 (the formula) and sizing-rz-1 (Rz gm6 = 1 + CL/Cc
+       within 5 % at the design point, from the triode tables)
    * - 10
      - RC extraction on cells with no MOS
      - Magic's resistance extraction can fail on the rings and capacitor
@@ -124,13 +141,17 @@ build.
      - The report's equations miss a swapped edge by a factor of 1.7
      - medium
      - SR- = I5/Cc and SR+ = min(I5/Cc, I7/(CL + Cc))
-     - Not built yet: the sizing and the step bench carry it
+     - Tests sizing-slew-1 (finding 11's example, 16.4 V/us on both edges)
+       and sizing-slew-2 (the rising edge set by I7). The step bench is not
+       built yet.
    * - 12
      - The yield row has no margin
      - 38 of 40 needs about 2 sigma of margin
      - medium
      - Budget targets at both ss, 1.08 V corners
-     - Not built yet: the sizing and the op-amp's runs carry it
+     - ``make sizing`` meets the three yield-corner budgets in its model:
+       gain 60.8 dB, UGF 29.0 MHz and phase margin 61.7 deg at their worst.
+       The yield bench is not built yet.
    * - 13
      - The shortened-input fault could not fail LVS
      - The pair proc draws and netlists from one call

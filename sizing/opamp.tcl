@@ -32,7 +32,7 @@ namespace eval sizing {
         l_pair 1 gm_id_pair 20 \
         l_mirror 2 l_driver 1 gm_id_driver 8 \
         l_source 1 gm_id_bias 10 \
-        l_triode 1 gm_id_m10 18 i_branch 5e-6]
+        l_triode 1 gm_id_m10 18 i_branch 5e-6 rz_scale 1.0]
 
     # The corners of the specification: MOS corner, temperature, supply, cap
     variable corners {
@@ -168,7 +168,7 @@ proc sizing::design {choices} {
     dict set d M12 [dict create type pmos l $l_source i $i_branch]
 
     # M8 from its triode conductance at Vgs10 with its source at Vgs6
-    set rz [rz_target [dict get $t6 gm] $cl $cc]
+    set rz [expr {$rz_scale * [rz_target [dict get $t6 gm] $cl $cc]}]
     set g8 [triode tt 27 $l_triode 1.0 $vgs10 $vgs6_tt]
     # M8 carries no current, so its width goes to the nearest whole finger
     set w8 [expr {max(1, round(1.0 / ($rz * $g8) / $sizing::finger)) * $sizing::finger}]
@@ -383,7 +383,7 @@ proc sizing::report {d evaluations} {
 # The gain study: the design at each combination of the given choices, with
 # its worst gain, its least phase margin and mirror-pole ratio, and its current
 proc sizing::study {base grid} {
-    set lines [list [format "%-40s %8s %-12s %7s %7s %7s %6s" choices gain_dB at PM mirror Idd_uA missed]]
+    set lines [list [format "%-56s %8s %-12s %7s %7s %7s %7s %6s" choices gain_dB at PM mirror gmId3 Idd_uA missed]]
     set names [dict keys $grid]
     set combos {{}}
     foreach name $names {
@@ -399,9 +399,13 @@ proc sizing::study {base grid} {
         set choices [dict merge $base $combo]
         if {[catch {
             set d [design $choices]
-            set rows [budgets [evaluate_all $d]]
+            set evaluations [evaluate_all $d]
+            set rows [budgets $evaluations]
+            set m3 [operate nmos tt 27 [dict get $d M3 l] [dict get $d M3 w] \
+                [dict get $evaluations tt_27_1v20 vgs3] 0 [dict get $d M3 i]]
+            set gm_id3 [expr {[dict get $m3 gm] / [dict get $d M3 i]}]
         } message]} {
-            lappend lines [format "%-40s %s" $combo "no design: $message"]
+            lappend lines [format "%-56s %s" $combo "no design: $message"]
             continue
         }
         set missed 0
@@ -418,20 +422,23 @@ proc sizing::study {base grid} {
             }
         }
         set shown [lmap {name value} $combo {expr {$name eq "cc" ? "cc [expr {$value * 1e12}]p" : "$name $value"}}]
-        lappend lines [format "%-40s %8.1f %-12s %7.1f %7.2f %7.1f %6d" [join $shown] \
-            [lindex $gain 0] [lindex $gain 1] $pm $ratio $idd $missed]
+        lappend lines [format "%-56s %8.1f %-12s %7.1f %7.2f %7.1f %7.1f %6d" [join $shown] \
+            [lindex $gain 0] [lindex $gain 1] $pm $ratio $gm_id3 $idd $missed]
     }
     return [join $lines \n]
 }
 
-# The gain study of doc/sizing.rst: the lengths of the pair and the mirror,
-# the driver's inversion level and Cc around the design's choices
+# The gain study of doc/sizing.rst: the lengths of the pair, the mirror and
+# the driver, the driver's inversion level, Cc and Rz around the design's
+# choices
 namespace eval sizing {
     variable study_grid {
         l_pair       {0.5 1}
         l_mirror     {1 2 4}
+        l_driver     {1 2}
         gm_id_driver {8 10 13}
         cc           {1e-12 1.5e-12}
+        rz_scale     {1.0 1.3}
     }
 }
 

@@ -24,8 +24,10 @@ stand-in for lvs on the ring cells (see `signoff/pending`), and
 parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc and lvs and the
 structure check on those cells. `make check-lists` checks that each signoff
 configuration lists the cells of its size table, and `make pair-caps` prints
-the wiring capacitance of each pair's gates and drains. `.ci/run` is what CI
-runs: it installs, builds, tests, signs off and prints the open items.
+the wiring capacitance of each pair's gates and drains. `make sizing` sweeps
+the kit's lv devices into tables and runs the op-amp's sizing procedure
+(`doc/sizing.rst`). `.ci/run` is what CI runs: it installs, builds, tests,
+signs off and prints the open items.
 
 ## Sign-off
 
@@ -58,8 +60,9 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 |---|---|
 | lib/ | the primitive procs, `tech.tcl` (the kit's rules), `sizes.tcl` (the sizes) and the package index |
 | benches/ | ngspice decks |
+| sizing/ | device sweeps, their tables and the op-amp's sizing procedure |
 | rules/ | our own layout checks |
 | characterise/ | measurements of the drawn cells beside the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`) and the table of the design review's findings (`design_review.rst`) |
