@@ -9,8 +9,8 @@ carry it.
 
 The tests named below run in ``make test``. The runs named below are
 ``signoff run signoff/primitives.toml``, ``make check-rings``,
-``make check-structure`` and ``make edges``, all of which CI runs on every
-build.
+``make check-structure``, ``make edges`` and ``make sizing``, all of which CI
+runs on every build.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,9 @@ build.
        and the plan's search reached 59.2 dB at ff, 125 C, 1.08 V
      - high
      - Gain is the first study of the sizing
-     - The gain study of ``make sizing`` (doc/sizing.rst, on commit 7a8bc84):
-       over the pair's and the mirror's lengths, M6's gm/Id and Cc, the best
+     - The gain study of ``make sizing`` (doc/sizing.rst, on commit 711e7d5):
+       over the lengths of the pair, the mirror and M6, M6's gm/Id, Cc and
+       Rz, the best
        worst-corner gain whose mirror pole meets equation 7 is 59.8 dB at
        ff, 125 C, 1.08 V. The hand design takes that point. The gain row
        stays open until the schematic runs decide it.

@@ -9,7 +9,7 @@ ngspice sweeps of the kit's lv devices rather than from square-law constants,
 so every step reads W, Vgs, gm, gds and Cgg from tables at the corner that
 binds it.
 
-All figures below come from ``make sizing`` on commit 7a8bc84, which writes
+All figures below come from ``make sizing`` on commit 711e7d5, which writes
 ``build/sizing/report.txt`` (the hand design, its corners and its budgets) and
 ``build/sizing/study.txt`` (the gain study). They are estimates from the
 tables and a small-signal model. The benches of the next issue decide.
@@ -279,58 +279,81 @@ The gain study
 
 The gain row is the design's hardest (finding 1). In our polarity the
 first stage's gain is gm1/(gds2 + gds4) and the second's gm6/(gds6 + gds7),
-and at ff, 125 C both are held down by the nmos devices: M4's intrinsic gain,
-and M6's. ``make sizing`` runs the procedure over the pair's length (0.5 and
-1 um), the mirror's length (1, 2 and 4 um), M6's gm/Id (8, 10 and 13) and Cc
-(1 and 1.5 pF). Some of its rows:
+and at ff, 125 C both are held down by the nmos devices, M4 and M6. ``make
+sizing`` runs the procedure over the pair's length (0.5 and 1 um), the
+mirror's (1, 2 and 4 um), M6's (1 and 2 um), M6's gm/Id (8, 10 and 13), Cc (1
+and 1.5 pF) and a factor of 1 or 1.3 on Rz, 144 designs in all. The mirror's
+gm/Id follows from its length, since it takes M6's Vgs. Some of its rows,
+each with Rz at its formula unless noted:
 
 .. list-table::
    :header-rows: 1
 
-   * - Pair L, mirror L, M6 gm/Id, Cc
+   * - Pair L, mirror L, M6 L, M6 gm/Id, Cc
      - Worst gain, dB
      - Least PM, deg
      - Mirror pole over UGF
+     - Mirror gm/Id at tt
      - Current, uA
-   * - 1, 2, 8, 1 pF (the design)
+   * - 1, 2, 1, 8, 1 pF (the design)
      - 59.8
      - 48.4
      - 3.94
+     - 10.3
      - 148.8
-   * - 1, 4, 8, 1 pF
+   * - the design with Rz 1.3 times larger
+     - 59.8
+     - 52.4
+     - 3.94
+     - 10.3
+     - 148.8
+   * - 1, 4, 1, 8, 1 pF
      - 61.2
      - 34.0
      - 0.97
+     - 10.4
      - 148.8
-   * - 1, 1, 8, 1 pF
+   * - 1, 1, 1, 8, 1 pF
      - 56.3
      - 55.0
      - 11.8
+     - 13.2
      - 148.8
-   * - 1, 2, 10, 1 pF
+   * - 1, 2, 2, 8, 1 pF
+     - 59.9
+     - 17.2
+     - 3.25
+     - 12.1
+     - 149.1
+   * - 1, 2, 1, 10, 1 pF
      - 57.3
      - 41.4
      - 2.83
+     - 13.4
      - 128.0
-   * - 1, 2, 13, 1 pF
+   * - 1, 2, 1, 13, 1 pF
      - 56.5
      - 31.7
      - 2.19
+     - 16.2
      - 104.4
-   * - 0.5, 2, 8, 1 pF
+   * - 0.5, 2, 1, 8, 1 pF
      - 58.7
      - 59.7
      - 3.94
+     - 10.3
      - 148.8
-   * - 0.5, 1, 8, 1 pF
+   * - 0.5, 1, 1, 8, 1 pF
      - 55.6
      - 66.1
      - 11.8
+     - 13.2
      - 148.8
-   * - 1, 2, 8, 1.5 pF
+   * - 1, 2, 1, 8, 1.5 pF
      - 59.8
      - 48.3
      - 3.94
+     - 10.3
      - 158.8
 
 What the study shows:
@@ -338,21 +361,29 @@ What the study shows:
 - The mirror's length buys gain, 56.3 dB at 1 um, 59.8 at 2 um and 61.2 at
   4 um, but at 4 um the mirror pole falls to the UGF and the phase margin
   collapses. Equation 7 with a ratio of 3 (finding 3) allows 2 um.
-- M6's inversion level matters as much as its length. At gm/Id = 13 M6 needs
+- M6's length buys almost nothing here (59.9 dB at 2 um against 59.8 at
+  1 um), since the first stage limits the gain at ff, 125 C, and its gate
+  capacitance at the first-stage node takes the phase margin down to 17 deg
+  (finding 2).
+- M6's inversion level matters more than its length. At gm/Id = 13 M6 needs
   less current, but its Vgs, which is also the drain voltage of M4, falls to
   0.20 V at ff, 125 C (0.33 V at gm/Id = 8), close to M4's saturation
-  voltage. At gm/Id = 8 the gain is 3.3 dB higher and the current 44 uA
-  more.
+  voltage, and the mirror runs at a higher gm/Id with it. At gm/Id = 8 the
+  gain is 3.3 dB higher and the current 44 uA more.
 - A shorter pair lowers the first-stage node's capacitance and buys phase
   margin (59.7 against 48.4 deg) at 1.1 dB of gain.
+- The zero carries the margin at the fast corners. With Rz 1.3 times the
+  formula's value the zero moves down towards p2 and the least margin rises
+  from 48.4 to 52.4 deg at no cost in gain or current.
 - Cc moves little here, since gm1 and gm6 scale with it, and 1.5 pF costs
   10 uA.
 
-No point of the grid meets every budget at once. The design point is the
-best gain whose mirror pole meets equation 7, and it leaves the fast-corner
-phase margin and the current to the schematic runs. If three recorded attempts
-and an analysis there show the 60 dB row out of reach, it stays printed as
-unmet, as the plan says.
+No point of the grid meets every budget at once. The design point is the best
+gain whose mirror pole meets equation 7, with Rz at its formula so that the
+procedure stays the report's. It leaves the fast-corner phase margin, where
+the zero is the first thing to move, and the current to the schematic runs. If
+three recorded attempts and an analysis there show the 60 dB row out of reach,
+it stays printed as unmet, as the plan says.
 
 What the model leaves out
 -------------------------
