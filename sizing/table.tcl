@@ -1,25 +1,19 @@
 # Device tables of the sizing: reading the sweeps, writing and reading the
 # tables, and looking figures up between their grid points.
 
+if {[info commands honwick::read_file] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] lib common.tcl]
+}
+
 namespace eval sizing {
     variable columns {l vds vsb vgs id_w gm_id gm_gds cgg_w gm_w gds_w}
     # Width of the one finger that sizing/sweep.sp sweeps, in um
     variable finger 2.0
 }
 
-proc sizing::read_file {path} {
-    if {![file isfile $path]} {
-        error "there is no file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 # The points of one wrdata file: {l vgs id gm gds cgg} for each length and Vgs
 proc sizing::read_sweep {path prefix lengths} {
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [honwick::read_file $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set model [expr {$prefix eq "n" ? "nsg13_lv_nmos" : "nsg13_lv_pmos"}]
     set points {}
@@ -73,7 +67,7 @@ proc sizing::write_table {path rows title} {
 # the columns
 proc sizing::load_table {path} {
     variable columns
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [honwick::read_file $path]] \n]
     if {[lindex $lines 1] ne "# per um of width: [join $columns]"} {
         error "$path is not a device table: its header is '[lindex $lines 1]'"
     }
