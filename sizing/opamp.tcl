@@ -184,8 +184,16 @@ proc sizing::design {choices} {
     return $d
 }
 
-proc sizing::device {d name key} {
-    return [dict get $d $name $key]
+# A device of the design at a corner and bias
+proc sizing::at {d name corner temp vds vsb} {
+    return [operate [dict get $d $name type] $corner $temp [dict get $d $name l] \
+        [dict get $d $name w] $vds $vsb [dict get $d $name i]]
+}
+
+# A diode-connected device, whose drain sits at its own Vgs
+proc sizing::diode {d name corner temp vsb} {
+    set point [at $d $name $corner $temp 0.4 $vsb]
+    return [at $d $name $corner $temp [dict get $point vgs] $vsb]
 }
 
 # The design at one corner: operating points and the small-signal estimates
@@ -196,40 +204,26 @@ proc sizing::evaluate {d corner_name} {
     dict with targets {}
     lassign [dict get $corners $corner_name] corner temp vdd cap
     set cc [expr {[dict get $d cc] * ($cap eq "wcs" ? $cap_wcs : ($cap eq "bcs" ? $cap_bcs : 1.0))}]
-    set ibias_ratio 1.0
 
-    foreach name {M1 M3 M5 M6 M7 M8 M9 M10 M11 M12} {
-        foreach key {type l w i} {
-            set $name.$key [device $d $name $key]
-        }
-    }
-    # First guess of the nodes, then the devices at them. A drain voltage
-    # beyond the tables' 0 to 1 V is taken at the table's edge; the headroom
-    # budget reports the case where M5 or M1 would leave saturation.
-    set m3 [operate nmos $corner $temp ${M3.l} ${M3.w} 0.4 0 ${M3.i}]
+    # The devices at their nodes. The first-stage output rests at Vgs6, and a
+    # drain voltage beyond the tables' 0 to 1 V is taken at the table's edge;
+    # the headroom budget reports where M5 or M1 would leave saturation.
+    set m3 [diode $d M3 $corner $temp 0]
     set vgs3 [dict get $m3 vgs]
-    set m3 [operate nmos $corner $temp ${M3.l} ${M3.w} $vgs3 0 ${M3.i}]
-    set vgs3 [dict get $m3 vgs]
-    set m1 [operate pmos $corner $temp ${M1.l} ${M1.w} 0.3 0 ${M1.i}]
-    set vgs1 [dict get $m1 vgs]
-    set vds1 [expr {max(0.0, min(1.0, $vcm + $vgs1 - $vgs3))}]
-    set m1 [operate pmos $corner $temp ${M1.l} ${M1.w} $vds1 0 ${M1.i}]
-    set vgs1 [dict get $m1 vgs]
-    set m4 [operate nmos $corner $temp ${M3.l} ${M3.w} $vgs3 0 ${M3.i}]
-    set m6 [operate nmos $corner $temp ${M6.l} ${M6.w} $vcm 0 ${M6.i}]
-    set vds7 [expr {min(1.0, $vdd - $vcm)}]
-    set m7 [operate pmos $corner $temp ${M7.l} ${M7.w} $vds7 0 ${M7.i}]
-    set vds5 [expr {max(0.0, min(1.0, $vdd - $vcm - $vgs1))}]
-    set m5 [operate pmos $corner $temp ${M5.l} ${M5.w} $vds5 0 ${M5.i}]
-    set m11 [operate nmos $corner $temp ${M11.l} ${M11.w} 0.4 0 ${M11.i}]
-    set vgs11 [dict get $m11 vgs]
-    set m11 [operate nmos $corner $temp ${M11.l} ${M11.w} $vgs11 0 ${M11.i}]
-    set vgs11 [dict get $m11 vgs]
-    set m10 [operate nmos $corner $temp ${M10.l} ${M10.w} 0.4 $vgs11 ${M10.i}]
-    set vgs10 [dict get $m10 vgs]
+    set m6 [at $d M6 $corner $temp $vcm 0]
     set vgs6 [dict get $m6 vgs]
+    set m4 [at $d M3 $corner $temp $vgs6 0]
+    set m1 [at $d M1 $corner $temp 0.3 0]
+    set vds1 [expr {max(0.0, min(1.0, $vcm + [dict get $m1 vgs] - $vgs6))}]
+    set m1 [at $d M1 $corner $temp $vds1 0]
+    set vgs1 [dict get $m1 vgs]
+    set m7 [at $d M7 $corner $temp [expr {min(1.0, $vdd - $vcm)}] 0]
+    set m11 [diode $d M11 $corner $temp 0]
+    set vgs11 [dict get $m11 vgs]
+    set m10 [diode $d M10 $corner $temp $vgs11]
+    set vgs10 [dict get $m10 vgs]
     set vgs8 [expr {$vgs11 + $vgs10 - $vgs6}]
-    set g8 [triode $corner $temp ${M8.l} ${M8.w} $vgs8 $vgs6]
+    set g8 [triode $corner $temp [dict get $d M8 l] [dict get $d M8 w] $vgs8 $vgs6]
     set rz [expr {1.0 / $g8}]
 
     # Gain, poles and zeros
@@ -250,12 +244,14 @@ proc sizing::evaluate {d corner_name} {
                      - atan($wu / (2 * $pm_mirror)) - ($z > 0 ? atan($wu / $z) : -atan($wu / -$z))}]
     set pm [expr {90.0 - $phase * 180.0 / $pi}]
 
-    set idd [expr {$ibias + ${M5.i} + ${M7.i} + ${M12.i}}]
+    set i5 [dict get $d M5 i]
+    set i7 [dict get $d M7 i]
+    set idd [expr {$ibias + $i5 + $i7 + [dict get $d M12 i]}]
 
     # Offset at 3 sigma from the kit's Vth mismatch (per um of sqrt(WL)),
     # the mirror's referred to the input by gm3/gm1
-    set sigma1 [expr {sqrt(2) * $avt_p / sqrt(${M1.w} * ${M1.l})}]
-    set sigma3 [expr {sqrt(2) * $avt_n / sqrt(${M3.w} * ${M3.l}) * $gm3 / $gm1}]
+    set sigma1 [expr {sqrt(2) * $avt_p / sqrt([dict get $d M1 w] * [dict get $d M1 l])}]
+    set sigma3 [expr {sqrt(2) * $avt_n / sqrt([dict get $d M3 w] * [dict get $d M3 l]) * $gm3 / $gm1}]
     set offset [expr {3 * sqrt($sigma1 ** 2 + $sigma3 ** 2)}]
     return [dict create corner $corner_name vdd $vdd cc $cc \
         vgs1 $vgs1 vgs3 $vgs3 vgs6 $vgs6 vgs10 $vgs10 vgs11 $vgs11 vgs8 $vgs8 \
@@ -263,7 +259,7 @@ proc sizing::evaluate {d corner_name} {
         gain_db $gain_db ugf [expr {$wu / (2 * $pi)}] p2 [expr {$p2 / (2 * $pi)}] \
         z [expr {$z / (2 * $pi)}] mirror_pole [expr {$pm_mirror / (2 * $pi)}] pm $pm \
         headroom [expr {$vdd - $vcm - $vgs1}] stack [expr {$vdd - $vgs11 - $vgs10}] \
-        idd $idd offset $offset slew_fall [slew_fall ${M5.i} $cc] slew_rise [slew_rise ${M5.i} ${M7.i} $cc $cl]]
+        idd $idd offset $offset slew_fall [slew_fall $i5 $cc] slew_rise [slew_rise $i5 $i7 $cc $cl]]
 }
 
 # The worst of one figure over corners: {corner value}, the least for a
