@@ -28,12 +28,12 @@ runs on every build.
        and the plan's search reached 59.2 dB at ff, 125 C, 1.08 V
      - high
      - Gain is the first study of the sizing
-     - The gain study of ``make sizing`` (doc/sizing.rst, on commit 711e7d5):
+     - The gain study of ``make sizing`` (doc/sizing.rst, on commit 37d2ae1):
        over the lengths of the pair, the mirror and M6, M6's gm/Id, Cc and
-       Rz, the best
-       worst-corner gain whose mirror pole meets equation 7 is 59.8 dB at
-       ff, 125 C, 1.08 V. The hand design takes that point. The gain row
-       stays open until the schematic runs decide it.
+       Rz, the hand design reaches 59.8 dB at ff, 125 C, 1.08 V with its
+       mirror pole meeting equation 7. M6 at 2 um reaches 61.0 dB but leaves
+       17 deg of phase margin. The gain row stays open until the schematic
+       runs decide it.
    * - 2
      - p2 rule ignores the first-stage node and the mirror doublet
      - Doublet at 23 and 46 MHz costs 17 deg at ss, 125 C, wcs
@@ -58,7 +58,7 @@ runs on every build.
      - high
      - gm1 targets 2 pi x 28 MHz x Cc at the worst corner
      - ``make sizing`` sizes gm1 at ss, 125 C with Cc at wcs, and its budget
-       is met at 1.037 of the target. The supply current comes to 148.8 uA,
+       is met at 1.036 of the target. The supply current comes to 148.8 uA,
        under the 150 uA row and 49 uA over the 100 uA target, which the
        schematic runs carry on.
    * - 5
@@ -67,7 +67,7 @@ runs on every build.
      - high
      - Sweeps over Vsb, budget with the body effect of M10
      - The sweeps cover Vsb from 0 to 0.6 V, and ``make sizing`` takes M10 at
-       Vsb = Vgs11: the stack leaves 0.182 V at ss, -40 C, 1.08 V against the
+       Vsb = Vgs11: the stack leaves 0.183 V at ss, -40 C, 1.08 V against the
        0.1 V budget. Tests sizing-budget-1 to 6 hold the budget logic to
        values just past each side of its limit, in both orders.
    * - 6
@@ -151,7 +151,7 @@ runs on every build.
      - medium
      - Budget targets at both ss, 1.08 V corners
      - ``make sizing`` meets the three yield-corner budgets in its model:
-       gain 60.8 dB, UGF 29.0 MHz and phase margin 61.7 deg at their worst.
+       gain 60.8 dB, UGF 29.0 MHz and phase margin 61.1 deg at their worst.
        The yield bench is not built yet.
    * - 13
      - The shortened-input fault could not fail LVS

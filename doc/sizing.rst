@@ -9,7 +9,7 @@ ngspice sweeps of the kit's lv devices rather than from square-law constants,
 so every step reads W, Vgs, gm, gds and Cgg from tables at the corner that
 binds it.
 
-All figures below come from ``make sizing`` on commit 711e7d5, which writes
+All figures below come from ``make sizing`` on commit 37d2ae1, which writes
 ``build/sizing/report.txt`` (the hand design, its corners and its budgets) and
 ``build/sizing/study.txt`` (the gain study). They are estimates from the
 tables and a small-signal model. The benches of the next issue decide.
@@ -92,7 +92,7 @@ The tests in ``tests/sizing.test`` feed the report's own inputs (GB 50 MHz,
 Cc 0.5 pF) and get its 157 uS for gm2 (sizing-report-1), check equation 11,
 both slew edges on finding 11's example (16.4 V/us on both edges with
 I5 = 9 uA, Cc = 0.55 pF, I7 = 55 uA), finding 9's form of equation 13, and
-Rz gm6 = 1 + CL/Cc at the design point. Rz gm6 comes out at 3.10 against 3,
+Rz gm6 = 1 + CL/Cc at the design point. Rz gm6 comes out at 2.98 against 3,
 since M8 is rounded to whole fingers, and the test allows 5 %.
 
 The hand design
@@ -189,9 +189,9 @@ Each budget of the plan, at its worst corner:
    * - M8 bias stack, VDD - Vgs11 - Vgs10 with M10's body effect, V
      - met
      - ss, -40 C, 1.08 V
-     - 0.182
+     - 0.183
      - 0.1
-     - 0.082
+     - 0.083
    * - supply current, uA
      - met
      - tt, 27 C, 1.2 V
@@ -207,9 +207,9 @@ Each budget of the plan, at its worst corner:
    * - gm1 over 2 pi 28 MHz Cc (Cc at wcs)
      - met
      - ss, 125 C, 1.08 V
-     - 1.037
+     - 1.036
      - 1
-     - 0.037
+     - 0.036
    * - mirror pole over the UGF (equation 7)
      - met
      - ss, 125 C, 1.08 V
@@ -242,16 +242,16 @@ Each budget of the plan, at its worst corner:
      - 8.0
    * - phase margin at the yield corners, deg
      - met
-     - ss, -40 C, 1.08 V
-     - 61.7
+     - ss, 125 C, 1.08 V
+     - 61.1
      - 58
-     - 3.7
+     - 3.1
    * - phase margin at every corner, deg
      - missed
      - ff, -40 C, 1.08 V
-     - 48.4
+     - 47.6
      - 55
-     - -6.6
+     - -7.4
    * - slower slew rate, V/us
      - met
      - ss, -40 C, 1.08 V
@@ -267,8 +267,8 @@ Each budget of the plan, at its worst corner:
 
 Four budgets are missed in the hand design. The gain misses 60 dB at ff,
 125 C by 0.2 dB and 64 dB at tt by 0.6 dB. The phase margin at the fast
-corners is 48 to 49 deg, since the UGF there rises to 58 MHz while the zero,
-which Rz places at gm6/CL with C1 left out, lands above p2 (123 against
+corners is 47.6 to 47.7 deg, since the UGF there rises to 58 MHz while the
+zero, which Rz places at gm6/CL with C1 left out, lands above p2 (133 against
 70 MHz at ff, -40 C). The supply current sits 1.2 uA under the 150 uA row and
 49 uA over the plan's 100 uA target. These are the rows that the schematic
 runs of the next issue have to work on, with the zero and the current as the
@@ -297,90 +297,90 @@ each with Rz at its formula unless noted:
      - Current, uA
    * - 1, 2, 1, 8, 1 pF (the design)
      - 59.8
-     - 48.4
+     - 47.6
      - 3.94
      - 10.3
      - 148.8
    * - the design with Rz 1.3 times larger
      - 59.8
-     - 52.4
+     - 51.6
      - 3.94
      - 10.3
      - 148.8
    * - 1, 4, 1, 8, 1 pF
      - 61.2
-     - 34.0
+     - 33.3
      - 0.97
      - 10.4
      - 148.8
    * - 1, 1, 1, 8, 1 pF
-     - 56.3
-     - 55.0
-     - 11.8
+     - 57.2
+     - 54.2
+     - 11.9
      - 13.2
      - 148.8
    * - 1, 2, 2, 8, 1 pF
-     - 59.9
-     - 17.2
-     - 3.25
+     - 61.0
+     - 17.0
+     - 3.26
      - 12.1
      - 149.1
    * - 1, 2, 1, 10, 1 pF
-     - 57.3
-     - 41.4
-     - 2.83
+     - 57.7
+     - 40.9
+     - 2.84
      - 13.4
      - 128.0
    * - 1, 2, 1, 13, 1 pF
-     - 56.5
-     - 31.7
+     - 56.0
+     - 31.1
      - 2.19
      - 16.2
      - 104.4
    * - 0.5, 2, 1, 8, 1 pF
      - 58.7
-     - 59.7
+     - 57.6
      - 3.94
      - 10.3
      - 148.8
    * - 0.5, 1, 1, 8, 1 pF
-     - 55.6
-     - 66.1
-     - 11.8
+     - 56.4
+     - 64.0
+     - 11.9
      - 13.2
      - 148.8
    * - 1, 2, 1, 8, 1.5 pF
      - 59.8
-     - 48.3
-     - 3.94
+     - 46.7
+     - 3.95
      - 10.3
      - 158.8
 
 What the study shows:
 
-- The mirror's length buys gain, 56.3 dB at 1 um, 59.8 at 2 um and 61.2 at
+- The mirror's length buys gain, 57.2 dB at 1 um, 59.8 at 2 um and 61.2 at
   4 um, but at 4 um the mirror pole falls to the UGF and the phase margin
   collapses. Equation 7 with a ratio of 3 (finding 3) allows 2 um.
-- M6's length buys almost nothing here (59.9 dB at 2 um against 59.8 at
-  1 um), since the first stage limits the gain at ff, 125 C, and its gate
-  capacitance at the first-stage node takes the phase margin down to 17 deg
-  (finding 2).
-- M6's inversion level matters more than its length. At gm/Id = 13 M6 needs
-  less current, but its Vgs, which is also the drain voltage of M4, falls to
-  0.20 V at ff, 125 C (0.33 V at gm/Id = 8), close to M4's saturation
-  voltage, and the mirror runs at a higher gm/Id with it. At gm/Id = 8 the
-  gain is 3.3 dB higher and the current 44 uA more.
+- M6's length buys gain too (61.0 dB at 2 um against 59.8 at 1 um), but its
+  gate capacitance at the first-stage node takes the phase margin down to
+  17 deg (finding 2).
+- M6's inversion level matters as much. At gm/Id = 13 M6 needs less current,
+  but its Vgs, which is also the drain voltage of M4, falls to 0.20 V at ff,
+  125 C (0.33 V at gm/Id = 8), close to M4's saturation voltage, and the
+  mirror runs at a higher gm/Id with it. At gm/Id = 8 the gain is 3.8 dB
+  higher than at 13 and the current 44 uA more.
 - A shorter pair lowers the first-stage node's capacitance and buys phase
-  margin (59.7 against 48.4 deg) at 1.1 dB of gain.
+  margin (57.6 against 47.6 deg) at 1.1 dB of gain.
 - The zero carries the margin at the fast corners. With Rz 1.3 times the
   formula's value the zero moves down towards p2 and the least margin rises
-  from 48.4 to 52.4 deg at no cost in gain or current.
+  from 47.6 to 51.6 deg at no cost in gain or current.
 - Cc moves little here, since gm1 and gm6 scale with it, and 1.5 pF costs
   10 uA.
 
 No point of the grid meets every budget at once. The design point is the best
-gain whose mirror pole meets equation 7, with Rz at its formula so that the
-procedure stays the report's. It leaves the fast-corner phase margin, where
+gain whose mirror pole meets equation 7 without giving up most of the phase
+margin (M6 at 2 um gains 1.2 dB more and loses 31 deg), with Rz at its formula
+so that the procedure stays the report's. It leaves the fast-corner phase margin, where
 the zero is the first thing to move, and the current to the schematic runs. If
 three recorded attempts and an analysis there show the 60 dB row out of reach,
 it stays printed as unmet, as the plan says.
