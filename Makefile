@@ -25,12 +25,21 @@ endif
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells spiceinit signoff test check-rings check-structure check-lists pair-caps edges \
-        tables sizing clean
+.PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-lists pair-caps \
+        edges tables sizing clean
 
-all: cells spiceinit
+all: cells opamp spiceinit
 
 cells: $(LAYOUTS) $(NETLISTS)
+
+# The op-amp's netlist, from its primitives as blocks/miller_opamp/sizes.tcl sets them
+OPAMP = $(BUILD)/spice/miller_opamp.spice
+
+opamp: $(OPAMP)
+
+$(OPAMP): blocks/miller_opamp/netlist.tcl blocks/miller_opamp/sizes.tcl $(LIBRARY) | $(BUILD)
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/miller_opamp/netlist.tcl > $(BUILD)/miller_opamp.log 2>&1 \
+		|| { cat $(BUILD)/miller_opamp.log; exit 1; }
 
 # One Magic run draws a cell's layout and its netlist together
 $(BUILD)/mag/%.mag $(BUILD)/spice/%.spice: $(LIBRARY) $(HONWICK_SIZES)
@@ -53,6 +62,7 @@ check-rings: cells
 
 signoff: all check-rings check-structure
 	signoff run signoff/primitives.toml
+	signoff run signoff/miller_opamp.toml
 
 # Guard rings, end dummies and dummy potentials, read from each cell's GDS
 check-structure: cells

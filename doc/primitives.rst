@@ -258,7 +258,7 @@ ratio. The interdigitated pattern is the first row alone.
      - w 0.3 to 20, l 0.13 to 10
    * - ratio
      - units of each device
-     - 1 to 4 devices of 1 to 8 units
+     - 1 to 4 devices of 1 to 16 units
    * - pattern
      - centroid (two rows) or interdigitated (one row)
      -
@@ -435,7 +435,7 @@ L = 0.13 um, nmos and pmos; the widest finger with the longest gate and the
 widest tap; 32 fingers a side in four rows; five fingers a side a row at
 L = 0.135 um; sizes on odd 5 nm steps; and twelve wide fingers a side in four
 rows. For the mirror: one unit at the smallest size in one row, four devices
-of 1:2:3:4 at L = 0.13 um, the widest and longest finger, 8:1, and a named
+of 1:2:3:4 at L = 0.13 um, the widest and longest finger, 16:1, and a named
 pair of each type, one of them interdigitated at L = 0.13 um. For the
 capacitor array: one unit at the smallest size, 1:2 at the largest unit, and
 8:1:2:3 on an odd 5 nm step. And the smallest, largest and narrowest rings.

@@ -16,7 +16,7 @@ namespace eval honwick {
         edge_mirror_n_min    {mirror {type n w 0.3 l 0.13 ratio 1 pattern interdigitated tap 0.3}}
         edge_mirror_p_four   {mirror {type p w 0.3 l 0.13 ratio {1 2 3 4}}}
         edge_mirror_n_max    {mirror {type n w 20.0 l 10.0 ratio {2 1} tap 2.0}}
-        edge_mirror_p_eight  {mirror {type p w 2.0 l 1.0 ratio {8 1}}}
+        edge_mirror_p_many   {mirror {type p w 2.0 l 1.0 ratio {16 1}}}
         edge_mirror_n_named  {mirror {type n w 1.005 l 0.505 ratio {1 1} group named}}
         edge_mirror_p_named  {mirror {type p w 0.5 l 0.13 ratio {2 1} group named pattern interdigitated}}
         edge_caparray_min    {caparray {unit 4.0 ratio 1}}

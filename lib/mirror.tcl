@@ -12,7 +12,7 @@
 
 proc honwick::mirror_spec {} {
     return [mos_spec 1.0 {
-        {ratio units {1 1} 1 8 4}
+        {ratio units {1 1} 1 16 4}
         {pattern choice centroid {centroid interdigitated}}
         {group choice shared {shared named}}
     }]

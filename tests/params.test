@@ -29,7 +29,7 @@ set cases {
         l       {{0.125 "l = 0.125 um is below its limit of 0.13 um"}  {0.13 ok}
                  {10.005 "l = 10.005 um is above its limit of 10.0 um"}  {10.0 ok}}
         ratio   {{{0 1} "ratio = 0 is below its limit of 1"}  {{1 1} ok}  {1 ok}
-                 {{1 9} "ratio = 9 is above its limit of 8"}  {{8 1} ok}
+                 {{1 17} "ratio = 17 is above its limit of 16"}  {{16 1} ok}
                  {{1 1 1 1 1} "ratio must be a list of 1 to 4 whole numbers"}  {{1 2 1 2} ok}
                  {{} "ratio must be a list of 1 to 4 whole numbers"}
                  {{1 1.5} "ratio must be a list of whole numbers, not '1 1.5'"}}
