@@ -32,8 +32,10 @@ runs on every build.
        over the lengths of the pair, the mirror and M6, M6's gm/Id, Cc and
        Rz, the hand design reaches 59.8 dB at ff, 125 C, 1.08 V with its
        mirror pole meeting equation 7. M6 at 2 um reaches 61.0 dB but leaves
-       17 deg of phase margin. The gain row stays open until the schematic
-       runs decide it.
+       17 deg of phase margin. On the schematic (doc/opamp_schematic.rst,
+       signoff sim on commit cc64a22) the gain is 60.37 dB at its worst
+       corner, ff, 125 C, 1.08 V, and 60.45 dB in the loop bench. The row
+       stays open until the layout is drawn and extracted.
    * - 2
      - p2 rule ignores the first-stage node and the mirror doublet
      - Doublet at 23 and 46 MHz costs 17 deg at ss, 125 C, wcs
@@ -51,7 +53,10 @@ runs on every build.
      - Cc starts at 1 pF, equation 7 with a ratio of at least 3
      - The budget "mirror pole over UGF" in ``make sizing``: 3.94 at ss,
        125 C against 3, with the offset at 3 sigma at 2.42 mV against
-       4.5 mV. The gain study shows the mirror at 4 um falling to 0.97.
+       4.5 mV. The gain study shows the mirror at 4 um falling to 0.97. On
+       the schematic the offset is 1.89 mV at mean plus three sigma at its
+       worst corner, and the phase margin at least 58.0 deg (open loop) and
+       63.4 deg (loop bench), doublet included (commit cc64a22).
    * - 4
      - UGF and supply current close only with a working zero
      - GB 22.7 MHz falls to 18.8 MHz after the doublet
@@ -59,8 +64,10 @@ runs on every build.
      - gm1 targets 2 pi x 28 MHz x Cc at the worst corner
      - ``make sizing`` sizes gm1 at ss, 125 C with Cc at wcs, and its budget
        is met at 1.036 of the target. The supply current comes to 148.8 uA,
-       under the 150 uA row and 49 uA over the 100 uA target, which the
-       schematic runs carry on.
+       under the 150 uA row and 49 uA over the 100 uA target. On the
+       schematic (commit cc64a22) the UGF is at least 24.5 MHz open-loop and
+       21.1 MHz in the loop bench, and the supply current at most 142.8 uA at
+       1.2 V, over the 100 uA target.
    * - 5
      - M8 bias stack lacks headroom
      - 0.04 to 0.09 V left for M12 at ss, -40 C, 1.08 V
@@ -69,7 +76,9 @@ runs on every build.
      - The sweeps cover Vsb from 0 to 0.6 V, and ``make sizing`` takes M10 at
        Vsb = Vgs11: the stack leaves 0.183 V at ss, -40 C, 1.08 V against the
        0.1 V budget. Tests sizing-budget-1 to 6 hold the budget logic to
-       values just past each side of its limit, in both orders.
+       values just past each side of its limit, in both orders. The
+       schematic runs on commit cc64a22 meet every binding row with M8
+       biased from that stack, but no bench prints the stack's headroom.
    * - 6
      - Magic batch mode and the test runner hide failures
      - A proc that raises an error under ``magic -dnull -noconsole`` exits 0,
@@ -152,7 +161,9 @@ runs on every build.
      - Budget targets at both ss, 1.08 V corners
      - ``make sizing`` meets the three yield-corner budgets in its model:
        gain 60.8 dB, UGF 29.0 MHz and phase margin 61.1 deg at their worst.
-       The yield bench is not built yet.
+       On the schematic (commit cc64a22) ``benches/yield.sp`` passes 40 of 40
+       samples at both ss, 1.08 V corners, with the phase margin at least
+       59.5 deg at -40 C, and tests bench_yield-1 to 8 hold its pass rule.
    * - 13
      - The shortened-input fault could not fail LVS
      - The pair proc draws and netlists from one call

@@ -385,6 +385,74 @@ the zero is the first thing to move, and the current to the schematic runs. If
 three recorded attempts and an analysis there show the 60 dB row out of reach,
 it stays printed as unmet, as the plan says.
 
+From the hand design to the schematic
+-------------------------------------
+
+``blocks/miller_opamp/sizes.tcl`` holds the design that the schematic runs
+settled on (doc/opamp_schematic.rst, commit cc64a22), as the report's Table 3
+follows its Table 2. Each device is drawn by a primitive, so its width is a
+whole number of that primitive's fingers or units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Hand design, W/L um, uA
+     - On the schematic, W/L um, uA
+     - Drawn as
+   * - M1, M2
+     - 172/1, 10.0
+     - 176/1, 10
+     - 32 fingers of 5.5 um a side, four rows
+   * - M3, M4
+     - 4/2, 10.0
+     - 4/2, 10
+     - 4 fingers of 1 um each, twin rows
+   * - M5
+     - 18/1, 20.0
+     - 16/1, 20
+     - 2 units of two 2 um fingers in each twin row
+   * - M6
+     - 26/1, 110.2
+     - 26/1, 100
+     - 13 units of two 1 um fingers, one row
+   * - M7
+     - 90/1, 110.2
+     - 80/1, 100
+     - 10 units in each twin row
+   * - M8
+     - 26/1
+     - 10/1
+     - 5 units of two 1 um fingers, one row
+   * - M9
+     - 8/1, 10
+     - 8/1, 10
+     - 1 unit in each twin row
+   * - M10
+     - 10/1, 8.5
+     - 8/1, 10
+     - 4 units, with M8
+   * - M11
+     - 2/1, 8.5
+     - 2/1, 10
+     - 1 unit, with M6
+   * - M12
+     - 8/1, 8.5
+     - 8/1, 10
+     - 1 unit in each twin row
+   * - Cc
+     - 1 pF
+     - about 1.15 pF
+     - two 19.5 um cap_cmim units
+
+Two departures matter. M8 is 2.6 times narrower, so Rz is about 2.6 times
+the formula's value, since the formula's zero, placed without the
+first-stage node's capacitance, sat above p2 and the fast corners missed their
+phase margin (doc/attempts.rst). M7 carries 100 uA rather than 110 uA, which
+brought the supply current from 152 uA to 142 uA at 1.2 V. The fingers also
+differ from the tables' 2 um in several devices, which the schematic runs
+take in and the hand design did not.
+
 What the model leaves out
 -------------------------
 

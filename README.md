@@ -8,7 +8,8 @@ input driver of an 8-bit SAR ADC that follows.
 
 The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
 mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`) and the two
-guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp comes
+guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp is
+sized and netlisted from them and measured on the schematic; its layout comes
 next. What is still open is listed, with its reason, in `signoff/pending`.
 
 ## Commands
@@ -26,13 +27,14 @@ structure check on those cells. `make check-lists` checks that each signoff
 configuration lists the cells of its size table, and `make pair-caps` prints
 the wiring capacitance of each pair's gates and drains. `make sizing` sweeps
 the kit's lv devices into tables and runs the op-amp's sizing procedure
-(`doc/sizing.rst`). `.ci/run` is what CI runs: it installs, builds, tests,
+(`doc/sizing.rst`), and `make opamp` writes the op-amp's netlist from its
+primitives (`doc/opamp_schematic.rst`). `.ci/run` is what CI runs: it installs, builds, tests,
 signs off and prints the open items.
 
 ## Sign-off
 
 Sign-off is the `signoff` command on the build machine, run as
-`signoff run signoff/primitives.toml`. Its last line is the verdict, and only a
+`signoff run signoff/primitives.toml` and `signoff run signoff/miller_opamp.toml`. Its last line is the verdict, and only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 miss is on the pending list, which is not a sign-off.
 
@@ -61,8 +63,9 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | lib/ | the primitive procs, `tech.tcl` (the kit's rules), `sizes.tcl` (the sizes) and the package index |
 | benches/ | ngspice decks |
 | sizing/ | device sweeps, their tables and the op-amp's sizing procedure |
+| blocks/miller_opamp/ | the op-amp's sizes and its netlist script |
 | rules/ | our own layout checks |
 | characterise/ | measurements of the drawn cells beside the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
