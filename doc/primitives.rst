@@ -439,9 +439,9 @@ of 1:2:3:4 at L = 0.13 um, the widest and longest finger, 16:1, and a named
 pair of each type, one of them interdigitated at L = 0.13 um. For the
 capacitor array: one unit at the smallest size, 1:2 at the largest unit, and
 8:1:2:3 on an odd 5 nm step. And the smallest, largest and narrowest rings.
-CI runs signoff's drc and lvs and the structure check on them. On commit
-1dd7370 they found no DRC violation, matched every cell that holds a device,
-and passed the structure check.
+CI runs signoff's drc and lvs and the structure check on them. In the CI run
+on commit 7afe204 they found no DRC violation, matched every cell that holds a
+device, and passed the structure check.
 
 The pair bench
 --------------
