@@ -1,0 +1,115 @@
+# The op-amp's benches, and the yield bench's pass rule, on a two-pole
+# stand-in with known figures.
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Poles of a two-pole response with DC gain a0 (dB), unity-gain frequency fu
+# (MHz) and phase margin pm (deg): {a0 f1 f2} in V/V and Hz
+proc two_poles {gain_db fu_mhz pm} {
+    set pi 3.141592653589793
+    set a0 [expr {10 ** ($gain_db / 20.0)}]
+    set fu [expr {$fu_mhz * 1e6}]
+    set theta1 [expr {$pi / 2}]
+    for {set i 0} {$i < 50} {incr i} {
+        set theta2 [expr {$pi - $pm * $pi / 180 - $theta1}]
+        set f2 [expr {$fu / tan($theta2)}]
+        set f1 [expr {$fu / sqrt($a0 ** 2 / (1 + ($fu / $f2) ** 2) - 1)}]
+        set theta1 [expr {atan($fu / $f1)}]
+    }
+    return [list $a0 $f1 $f2]
+}
+
+# The stand-in with its parameters set, for the given figures
+proc stand_in {gain_db fu_mhz pm {extra {}}} {
+    lassign [two_poles $gain_db $fu_mhz $pm] a0 f1 f2
+    set params [dict merge [dict create a0 $a0 f1 $f1 f2 $f2 vos 0 igate 0 isupply 0] $extra]
+    set line ".param"
+    dict for {name value} $params {
+        append line " $name=$value"
+    }
+    return "$line\n[honwick::read_file tests/cases/yield_model.sp]"
+}
+
+# Run a bench at tt on the stand-in: the figures it prints
+proc stand_in_run {name deck model} {
+    lassign [run_bench $name $deck $model {(\w+)}] status figures
+    return $figures
+}
+
+proc yield_run {name gain_db fu_mhz pm} {
+    stand_in_run yield_$name benches/yield.sp [stand_in $gain_db $fu_mhz $pm]
+}
+
+# {pass, and whether each printed figure is on the expected side of its limit}
+proc yield_case {name gain_db fu_mhz pm} {
+    set figures [yield_run $name $gain_db $fu_mhz $pm]
+    set sides {}
+    foreach {key limit wanted} [list gain_db 60 $gain_db ugf_mhz 20 $fu_mhz pm_deg 55 $pm] {
+        set value [dict get $figures $key]
+        lappend sides [expr {($value >= $limit) == ($wanted >= $limit)}]
+    }
+    return [list [format %g [dict get $figures pass]] {*}$sides]
+}
+
+test bench_yield-1 "every figure inside its limit passes" -body {
+    yield_case all 62 25 65
+} -result {1 1 1 1}
+
+test bench_yield-2 "a gain just past 60 dB fails" -body {
+    yield_case gain_past 59.9 25 65
+} -result {0 1 1 1}
+
+test bench_yield-3 "a gain just inside 60 dB passes" -body {
+    yield_case gain_inside 60.1 25 65
+} -result {1 1 1 1}
+
+test bench_yield-4 "a UGF just past 20 MHz fails" -body {
+    yield_case ugf_past 62 19.9 65
+} -result {0 1 1 1}
+
+test bench_yield-5 "a UGF just inside 20 MHz passes" -body {
+    yield_case ugf_inside 62 20.1 65
+} -result {1 1 1 1}
+
+test bench_yield-6 "a phase margin just past 55 deg fails" -body {
+    yield_case pm_past 62 25 54.8
+} -result {0 1 1 1}
+
+test bench_yield-7 "a phase margin just inside 55 deg passes" -body {
+    yield_case pm_inside 62 25 55.2
+} -result {1 1 1 1}
+
+test bench_yield-8 "a response that never crosses 0 dB prints no pass" -body {
+    set figures [stand_in_run yield_no_crossing benches/yield.sp [stand_in 62 25 65 {a0 0.1}]]
+    dict exists $figures pass
+} -result 0
+
+# The other benches on the same stand-in
+proc rounded {figures keys format} {
+    lmap key $keys {format $format [dict get $figures $key]}
+}
+
+test bench_opamp-1 "the ac bench reads a stand-in's gain, UGF and phase margin" -body {
+    rounded [stand_in_run ac benches/ac.sp [stand_in 62 25 65]] {gain_db ugf_mhz pm_deg} %.1f
+} -result {62.0 25.0 65.0}
+
+test bench_opamp-2 "the loop bench reads the same figures in the buffer" -body {
+    rounded [stand_in_run loop benches/loop.sp [stand_in 62 25 65]] {gain_db ugf_mhz pm_deg} %.1f
+} -result {62.0 25.0 65.0}
+
+# The loop's gain of 62 dB (1259) leaves the reading short by 1/1260
+test bench_opamp-3 "the offset bench reads +1.5 mV and -0.7 mV with their signs" -body {
+    list [rounded [stand_in_run offset_plus benches/offset.sp [stand_in 62 25 65 {vos 1.5e-3}]] vos_mv %.3f] \
+         [rounded [stand_in_run offset_minus benches/offset.sp [stand_in 62 25 65 {vos -0.7e-3}]] vos_mv %.3f]
+} -result {1.499 -0.699}
+
+# 40 pA through the loop's 100 MOhm would move OUT by 4 mV; at INN only the
+# stand-in's finite gain shows, 4 mV over 62 dB
+test bench_opamp-4 "40 pA out of INN does not read as offset" -body {
+    set vos [dict get [stand_in_run offset_leak benches/offset.sp [stand_in 62 25 65 {igate 40e-12}]] vos_mv]
+    expr {abs($vos) < 0.01}
+} -result 1
+
+test bench_opamp-5 "the op bench counts the supply current and the bias reference's 10 uA" -body {
+    rounded [stand_in_run op benches/op.sp [stand_in 62 25 65 {isupply 123e-6}]] idd_ua %.2f
+} -result 133.00
