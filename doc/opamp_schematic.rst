@@ -80,13 +80,16 @@ offset runs took for offset. The ac bench's UGF comes out higher than the loop
 bench's (35.4 against 29.9 MHz at tt), since in the buffer INN's gate
 capacitance loads OUT.
 
-The yield bench prints pass = 1 only when the gain is at least 60 dB, the UGF
-at least 20 MHz and the phase margin at least 55 deg. That rule is ours, so
-``tests/bench_yield.test`` holds it to a two-pole stand-in with known figures
-(``tests/cases/yield_model.sp``): each figure just past its limit (59.9 dB,
-19.9 MHz, 54.8 deg) prints pass = 0, just inside (60.1 dB, 20.1 MHz,
-55.2 deg) pass = 1, and a response that never crosses 0 dB prints no number
-for pass, which voids the run.
+The benches are ours, so ``tests/bench_opamp.test`` holds them to a two-pole
+stand-in with known figures (``tests/cases/yield_model.sp``). The ac and loop
+benches read its 62 dB, 25 MHz and 65 deg to 0.1, the offset bench reads
++1.5 mV and -0.7 mV with their signs and ignores 40 pA out of INN, and the op
+bench reads 123 uA of supply current plus the bias reference's 10 uA. The
+yield bench prints pass = 1 only when the gain is at least 60 dB, the UGF at
+least 20 MHz and the phase margin at least 55 deg: each figure just past its
+limit (59.9 dB, 19.9 MHz, 54.8 deg) prints pass = 0, just inside (60.1 dB,
+20.1 MHz, 55.2 deg) pass = 1, and a response that never crosses 0 dB prints
+no number for pass, which voids the run.
 
 Results
 -------
