@@ -123,43 +123,9 @@ proc honwick::mirror {name params} {
     }
     set block [row::ringed $type $w $l $specs $strap_nets B $tap]
 
-    # Netlist
-    set lines {}
-    set count [dict create]
-    set r 0
-    foreach row [dict get $block rows] {
-        foreach device [dict get $row devices] {
-            lassign $device gate left right
-            set drain [expr {[string index $left 0] eq "D" ? $left : $right}]
-            set source [expr {$drain eq $left ? $right : $left}]
-            dict incr count $drain
-            lappend lines [mos_line "M[string range $drain 1 end]_[dict get $count $drain]" \
-                $drain $gate $source B $type $w $l]
-        }
-        foreach side {left right} dummy [dict get $row dummies] {
-            lassign $dummy gate left right
-            lappend lines [mos_line "DUMMY_R${r}_$side" $left $gate $right B $type $w $l]
-        }
-        set index 0
-        foreach isolator [dict get $row isolators] {
-            lassign $isolator gate left right
-            lappend lines [mos_line "PART_R${r}_[incr index]" $left $gate $right B $type $w $l]
-        }
-        incr r
-    }
-
-    # Pins in the subcircuit's order
+    set lines [row::netlist [dict get $block rows] $type $w $l B]
     set ring [dict get $block ring]
-    set pins [dict create]
-    set index 1
-    foreach port $ports {
-        if {$port eq "B"} {
-            set pins [dict merge $pins [pin B metal1 $index [dict get $ring sides bottom]]]
-        } else {
-            set pins [dict merge $pins [pin $port metal3 $index [dict get $block straps $port]]]
-        }
-        incr index
-    }
+    set pins [row::pins $ports $ring [dict get $block straps]]
 
     save_cell $name
     write_spice $name mirror $ports $lines

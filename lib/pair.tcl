@@ -87,24 +87,7 @@ proc honwick::pair {name params} {
     set ring [dict get $block ring]
     set iy1 [lindex [dict get $block inside] 3]
 
-    # Netlist
-    set lines {}
-    set count [dict create G1 0 G2 0]
-    set r 0
-    foreach row [dict get $block rows] {
-        foreach device [dict get $row devices] {
-            lassign $device gate left right
-            set drain [expr {$left eq "S" ? $right : $left}]
-            set side [string index $gate 1]
-            dict incr count $gate
-            lappend lines [mos_line "M${side}_[dict get $count $gate]" $drain $gate S $ring_net $type $w $l]
-        }
-        foreach side {left right} dummy [dict get $row dummies] {
-            lassign $dummy gate left right
-            lappend lines [mos_line "DUMMY_R${r}_$side" $left $gate $right $ring_net $type $w $l]
-        }
-        incr r
-    }
+    set lines [row::netlist [dict get $block rows] $type $w $l $ring_net]
 
     # A pmos pair's tail strap climbs to the ring, which ties the well
     if {$type eq "p"} {
@@ -120,17 +103,7 @@ proc honwick::pair {name params} {
         dict set strap_boxes S [list $sx0 $sy0 $sx1 $top]
     }
 
-    # Pins in the subcircuit's order
-    set pins [dict create]
-    set index 1
-    foreach port [pair_ports $type] {
-        if {$port eq "B"} {
-            set pins [dict merge $pins [pin B metal1 $index [dict get $ring sides bottom]]]
-        } else {
-            set pins [dict merge $pins [pin $port metal3 $index [dict get $strap_boxes $port]]]
-        }
-        incr index
-    }
+    set pins [row::pins [pair_ports $type] $ring $strap_boxes]
 
     save_cell $name
     write_spice $name pair [pair_ports $type] $lines

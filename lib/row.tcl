@@ -362,3 +362,49 @@ proc honwick::row::ringed {type w l specs strap_nets ring_net tap} {
     }
     return [dict create rows $drawn straps $boxes ring $ring inside $inside]
 }
+
+# Device lines of drawn rows, in their order: each active finger named by its
+# drain (M1_1 for the first finger on D1), then each row's end dummies and
+# the dummies that part two sources
+proc honwick::row::netlist {rows type w l body} {
+    set lines {}
+    set count [dict create]
+    set r 0
+    foreach row $rows {
+        foreach device [dict get $row devices] {
+            lassign $device gate left right
+            set drain [expr {[string index $left 0] eq "D" ? $left : $right}]
+            set source [expr {$drain eq $left ? $right : $left}]
+            dict incr count $drain
+            lappend lines [honwick::mos_line "M[string range $drain 1 end]_[dict get $count $drain]" \
+                $drain $gate $source $body $type $w $l]
+        }
+        foreach side {left right} dummy [dict get $row dummies] {
+            lassign $dummy gate left right
+            lappend lines [honwick::mos_line "DUMMY_R${r}_$side" $left $gate $right $body $type $w $l]
+        }
+        set index 0
+        foreach isolator [dict get $row isolators] {
+            lassign $isolator gate left right
+            lappend lines [honwick::mos_line "PART_R${r}_[incr index]" $left $gate $right $body $type $w $l]
+        }
+        incr r
+    }
+    return $lines
+}
+
+# Port labels in the subcircuit's order: B on the ring's bottom side, every
+# other port on its Metal3 strap
+proc honwick::row::pins {ports ring straps} {
+    set pins [dict create]
+    set index 1
+    foreach port $ports {
+        if {$port eq "B"} {
+            set pins [dict merge $pins [honwick::pin B metal1 $index [dict get $ring sides bottom]]]
+        } else {
+            set pins [dict merge $pins [honwick::pin $port metal3 $index [dict get $straps $port]]]
+        }
+        incr index
+    }
+    return $pins
+}

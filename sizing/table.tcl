@@ -7,8 +7,32 @@ if {[info commands honwick::read_file] eq ""} {
 
 namespace eval sizing {
     variable columns {l vds vsb vgs id_w gm_id gm_gds cgg_w gm_w gds_w}
-    # Width of the one finger that sizing/sweep.sp sweeps, in um
-    variable finger 2.0
+    variable deck [file join [file dirname [file normalize [info script]]] sweep.sp]
+}
+
+# The grid that a sweep deck covers, read from the deck itself: the devices'
+# one finger width and their lengths (um), and the drain and body voltages
+proc sizing::sweep_grid {path} {
+    set text [honwick::read_file $path]
+    set widths {}
+    set lengths {}
+    foreach {all w l} [regexp -all -inline -line {^xn\d+ .* w=(\S+)u l=(\S+)u$} $text] {
+        lappend widths $w
+        lappend lengths $l
+    }
+    if {[llength $lengths] == 0 || [llength [lsort -unique $widths]] != 1} {
+        error "$path: no nmos devices of one finger width"
+    }
+    if {![regexp -line {^foreach vds (.+)$} $text -> vds] ||
+        ![regexp -line {^\s*foreach vsb (.+)$} $text -> vsb]} {
+        error "$path: no foreach over vds and vsb"
+    }
+    return [dict create finger [lindex $widths 0] lengths $lengths vds $vds vsb $vsb]
+}
+
+namespace eval sizing {
+    # Width of the one finger that the sweep takes, in um
+    variable finger [dict get [sweep_grid $deck] finger]
 }
 
 # The points of one wrdata file: {l vgs id gm gds cgg} for each length and Vgs

@@ -38,11 +38,12 @@ if {$status} {
 }
 
 # One row a bias point: l vds vsb vgs, then the figures per um of width
-set lengths {0.13 0.25 0.5 1 2 4}
+set grid [sizing::sweep_grid [file join $root sizing sweep.sp]]
+set lengths [dict get $grid lengths]
 foreach type {nmos pmos} prefix {n p} {
     set rows {}
-    foreach vds {0 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0} {
-        foreach vsb {0 0.2 0.4 0.6} {
+    foreach vds [dict get $grid vds] {
+        foreach vsb [dict get $grid vsb] {
             set path [file join $run sweep_${vds}_$vsb.txt]
             if {[catch {sizing::read_sweep $path $prefix $lengths} points]} {
                 puts stderr "tables: $points"

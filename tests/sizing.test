@@ -126,3 +126,12 @@ test sizing-table-7 "between grid points the lookup is linear" -body {
     set middle [sizing::lookup $table id_w 1 0.4 0 0.505]
     expr {abs($middle - ($low + $high) / 2) < 1e-12}
 } -result 1
+
+test sizing-grid-1 "the tables take their grid from the sweep deck" -body {
+    dict get [sizing::sweep_grid sizing/sweep.sp] finger
+} -result 2
+
+test sizing-grid-2 "a deck with two finger widths and no sweep loops fails" -body {
+    catch {sizing::sweep_grid tests/cases/sizing/no_grid.sp} message
+    set message
+} -result {tests/cases/sizing/no_grid.sp: no nmos devices of one finger width}
