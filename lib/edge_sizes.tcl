@@ -22,6 +22,8 @@ namespace eval honwick {
         edge_caparray_min    {caparray {unit 4.0 ratio 1}}
         edge_caparray_max    {caparray {unit 20.0 ratio {1 2}}}
         edge_caparray_four   {caparray {unit 4.505 ratio {8 1 2 3}}}
+        edge_caparray_top    {caparray {unit 20.0 ratio {1 1 2 4} shared top}}
+        edge_caparray_binary {caparray {unit 4.0 ratio {1 1 2 4 8 16 32 64 128} shared top}}
         edge_ring_psub_min   {ring_psub {inside_width 1.0 inside_height 1.0 tap 0.3}}
         edge_ring_psub_max   {ring_psub {inside_width 200.0 inside_height 200.0 tap 2.0}}
         edge_ring_nwell_min  {ring_nwell {inside_width 1.0 inside_height 1.0 tap 0.3}}

@@ -15,8 +15,8 @@ namespace eval honwick {
         mirror_p_medium   {mirror {type p w 2.0 l 1.0 ratio {1 2}}}
         mirror_p_large    {mirror {type p w 2.0 l 2.0 ratio {1 4 2}}}
         caparray_small    {caparray {unit 6.0 ratio {1 1}}}
-        caparray_medium   {caparray {unit 6.0 ratio {1 2}}}
-        caparray_large    {caparray {unit 6.0 ratio {1 1 2 4}}}
+        caparray_medium   {caparray {unit 6.0 ratio {1 2} shared top}}
+        caparray_large    {caparray {unit 6.0 ratio {1 1 2 4} shared top}}
         ring_psub_small   {ring_psub {inside_width 5.0 inside_height 5.0}}
         ring_psub_medium  {ring_psub {inside_width 10.0 inside_height 20.0}}
         ring_psub_large   {ring_psub {inside_width 40.0 inside_height 40.0}}

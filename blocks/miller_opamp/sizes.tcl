@@ -8,6 +8,6 @@ namespace eval miller_opamp {
         oa_sources {mirror   {type p w 2.0 l 1.0 ratio {1 2 10 1}}}
         oa_driver  {mirror   {type n w 1.0 l 1.0 ratio {13 1} group named pattern interdigitated}}
         oa_zero    {mirror   {type n w 1.0 l 1.0 ratio {5 4} group named pattern interdigitated}}
-        oa_cc      {caparray {unit 19.5 ratio 2}}
+        oa_cc      {caparray {unit 9.165 ratio 9}}
     }
 }
