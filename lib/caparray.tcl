@@ -34,12 +34,11 @@ proc honwick::caparray_ports {groups shared} {
 namespace eval honwick::caparray {
     # Space between units' MiM. A shared bottom keeps the top plates 1.64 um
     # apart (TM1.b); a shared top keeps the Metal5 plates 0.24 um apart (Mn.e),
-    # or 0.6 um once they pass 10 um (Mn.f), where a ring dummy's plate does
-    # from a unit of 7 um
+    # or 0.6 um once the plates, 1.2 um wider than their MiM, pass 10 um (Mn.f)
     variable gap_bottom 1240
     variable gap_top 1440
     variable gap_top_wide 1800
-    variable wide_unit 7000
+    variable wide_unit 8805
     # Inset of the Vmim area and of a unit's TopMetal1 in its MiM
     variable inset 200
     # TopVia2 area, TV2.a with its enclosures, and its space to the Vmim area

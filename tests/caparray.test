@@ -1,44 +1,272 @@
-# The capacitor array's unit order and its generated netlist.
+# The capacitor array's core pattern, its generated netlist and its plates'
+# spacing.
 
 source [file join [file dirname [info script]] common.tcl]
 
-foreach {ratio expected} {
-    {1 1}     {0 1 1 0}
-    {1 2}     {1 0 1}
-    {1 1 2 4} {3 2 3 0 1 3 2 3 3 2 3 1 0 3 2 3}
-    {3}       {0 0 0}
+set binary {1 1 2 4 8 16 32 64 128}
+
+# Cells {r c} of each group of a pattern, by group index
+proc pattern_cells {pattern} {
+    set cells [dict create]
+    set r 0
+    foreach row [dict get $pattern grid] {
+        set c 0
+        foreach group $row {
+            dict lappend cells $group [list $r $c]
+            incr c
+        }
+        incr r
+    }
+    return $cells
+}
+
+# Place of a cell from the core's centre, in pitches
+proc offset {pattern cell} {
+    lassign $cell r c
+    list [expr {$c - ([dict get $pattern columns] - 1) / 2.0}] \
+         [expr {$r - ([dict get $pattern rows] - 1) / 2.0}]
+}
+
+# Each group's centroid from the core's centre, in pitches, to 4 places
+proc centroids {pattern} {
+    set out {}
+    dict for {group cells} [pattern_cells $pattern] {
+        set sx 0.0
+        set sy 0.0
+        foreach cell $cells {
+            lassign [offset $pattern $cell] x y
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+        }
+        set n [llength $cells]
+        lappend out $group [list [format %.4f [expr {$sx / $n + 0.0}]] [format %.4f [expr {$sy / $n + 0.0}]]]
+    }
+    return [lsort -stride 2 -integer -index 0 $out]
+}
+
+# Each group's count of sides that face the ring, per unit, to 4 places, and
+# the core's mean
+proc ring_sides {pattern} {
+    set rows [dict get $pattern rows]
+    set columns [dict get $pattern columns]
+    set out {}
+    dict for {group cells} [pattern_cells $pattern] {
+        set sides 0
+        foreach cell $cells {
+            lassign $cell r c
+            incr sides [expr {($r == 0) + ($r == $rows - 1) + ($c == 0) + ($c == $columns - 1)}]
+        }
+        lappend out $group [format %.4f [expr {double($sides) / [llength $cells]}]]
+    }
+    set mean [format %.4f [expr {2.0 * ($rows + $columns) / ($rows * $columns)}]]
+    return [list [lsort -stride 2 -integer -index 0 $out] $mean]
+}
+
+# Each group's ratio error in percent against the whole array, under a 1 %
+# gradient that reaches its full value at the core's farthest unit: along x,
+# along y, along the diagonal, or with the distance from the centre
+proc gradient_errors {pattern kind} {
+    set values [dict create]
+    set far 0.0
+    dict for {group cells} [pattern_cells $pattern] {
+        foreach cell $cells {
+            lassign [offset $pattern $cell] x y
+            set d [switch -- $kind {
+                x { expr {$x} }
+                y { expr {$y} }
+                diagonal { expr {($x + $y) / sqrt(2.0)} }
+                radial { expr {hypot($x, $y)} }
+            }]
+            dict lappend values $group $d
+            set far [expr {max($far, abs($d))}]
+        }
+    }
+    set scale [expr {$far > 0 ? 0.01 / $far : 0.0}]
+    set all {}
+    dict for {group ds} $values {
+        lappend all {*}$ds
+    }
+    set whole [expr {1.0 + $scale * [tcl::mathop::+ {*}$all] / [llength $all]}]
+    set out {}
+    dict for {group ds} $values {
+        set mean [expr {1.0 + $scale * [tcl::mathop::+ {*}$ds] / [llength $ds]}]
+        lappend out $group [expr {100.0 * ($mean / $whole - 1.0)}]
+    }
+    return [lsort -stride 2 -integer -index 0 $out]
+}
+
+# The largest magnitude of the errors of the given groups, to 4 places
+proc worst_error {errors {groups {}}} {
+    set worst 0.0
+    dict for {group error} $errors {
+        if {[llength $groups] == 0 || $group in $groups} {
+            set worst [expr {max($worst, abs($error))}]
+        }
+    }
+    return [format %.4f $worst]
+}
+
+# Quadrants of the core (signs of x and y, the middle row and column left out)
+# that hold none of a group's units, for every group of at least four units
+proc empty_quadrants {pattern} {
+    set out {}
+    dict for {group cells} [pattern_cells $pattern] {
+        if {[llength $cells] < 4} {
+            continue
+        }
+        set seen {}
+        foreach cell $cells {
+            lassign [offset $pattern $cell] x y
+            if {$x != 0 && $y != 0} {
+                lappend seen [expr {$x > 0}][expr {$y > 0}]
+            }
+        }
+        set empty [llength [lmap quadrant {00 01 10 11} {
+            if {$quadrant in $seen} continue
+            set quadrant
+        }]]
+        if {$empty} {
+            lappend out $group $empty
+        }
+    }
+    return $out
+}
+
+# Shape and scale
+
+foreach {name ratio columns expected} {
+    1 {1 1}     4  {2 2 2 {}}
+    2 {1 2}     4  {3 3 3 {}}
+    3 {1 1 2 4} 4  {4 4 2 {}}
+    4 {9}       4  {3 3 1 {}}
+    5 {8 1 2 3} 2  {14 2 2 {}}
+    6 {1 3}     4  {4 4 4 {}}
 } {
-    test caparray-order-[join $ratio _] "ratio $ratio: the column reads the same from either end" -body {
-        honwick::caparray_order $ratio
+    test caparray-shape-$name "ratio $ratio: core rows, columns, scale and lone groups" -body {
+        set pattern [honwick::caparray_pattern $ratio $columns]
+        dict with pattern {}
+        list $rows $columns $scale $lone
     } -result $expected
 }
 
-# Units of each group, and whether each group's centroid is the middle
-proc order_balance {ratio} {
-    set order [honwick::caparray_order $ratio]
-    set middle [expr {([llength $order] - 1) / 2.0}]
-    set result {}
-    for {set k 0} {$k < [llength $ratio]} {incr k} {
-        set places [lsearch -all -exact $order $k]
-        set mean [expr {([tcl::mathop::+ 0 {*}$places]) / double([llength $places])}]
-        lappend result [llength $places] [expr {abs($mean - $middle) < 1e-9}]
-    }
-    return $result
+test caparray-shape-7 "the binary 8-bit ratio fills a 16 x 16 core, its two lone groups undoubled" -body {
+    set pattern [honwick::caparray_pattern $binary 16]
+    dict with pattern {}
+    list $rows $columns $scale $lone
+} -result {16 16 1 {0 1}}
+
+test caparray-shape-8 "in at most two columns 1:1:2:4 takes the core of the fewest extra ring sides, one column" -body {
+    set pattern [honwick::caparray_pattern {1 1 2 4} 2]
+    list [dict get $pattern rows] [dict get $pattern columns] [format %.4f [dict get $pattern deviation]]
+} -result {16 1 0.3750}
+
+test caparray-shape-9 "two odd counts beside a group of 128 cannot be doubled and are refused" -body {
+    catch {honwick::caparray_pattern {1 3 128}} message
+    set message
+} -result "caparray: ratio 1 3 128 has more than one odd count and a group of 128 units, which cannot be doubled past 128"
+
+# Common centroid
+
+foreach {name ratio columns} {
+    1 {1 1} 4  2 {1 2} 4  3 {1 1 2 4} 4  4 {9} 4  5 {8 1 2 3} 2  6 {8 1 2 3} 0  7 {1 3} 4
+} {
+    test caparray-centroid-$name "ratio $ratio: every group's centroid is the core's centre" -body {
+        set pattern [honwick::caparray_pattern $ratio $columns]
+        set off {}
+        dict for {group centroid} [centroids $pattern] {
+            if {$centroid ne {0.0000 0.0000}} {
+                lappend off $group $centroid
+            }
+        }
+        set off
+    } -result {}
 }
 
-test caparray-balance-1 "1:3 doubles both groups to keep the column symmetric" -body {
-    order_balance {1 3}
-} -result {2 1 6 1}
+test caparray-centroid-8 "binary: the lone groups sit within p/sqrt(2) of the centre and mirror each other" -body {
+    set centres [centroids [honwick::caparray_pattern $binary 16]]
+    lassign [dict get $centres 0] x0 y0
+    lassign [dict get $centres 1] x1 y1
+    list [expr {hypot($x0, $y0) <= sqrt(0.5) + 1e-9}] [expr {hypot($x1, $y1) <= sqrt(0.5) + 1e-9}] \
+        [expr {$x0 == -$x1 && $y0 == -$y1}] [lrange $centres 4 end]
+} -result {1 1 1 {2 {0.0000 0.0000} 3 {0.0000 0.0000} 4 {0.0000 0.0000} 5 {0.0000 0.0000} 6 {0.0000 0.0000} 7 {0.0000 0.0000} 8 {0.0000 0.0000}}}
 
-test caparray-balance-2 "8:1:2:3 keeps every group on the middle" -body {
-    order_balance {8 1 2 3}
-} -result {16 1 2 1 4 1 6 1}
+# Sides facing the ring: every group as many per unit as the core's mean
 
-test caparray-balance-3 "a lone odd group takes the middle place" -body {
-    order_balance {2 1 4}
-} -result {2 1 1 1 4 1}
+foreach {name ratio columns expected} {
+    1 {1 1}     4 {{0 2.0000 1 2.0000} 2.0000}
+    2 {1 2}     4 {{0 1.3333 1 1.3333} 1.3333}
+    3 {1 1 2 4} 4 {{0 1.0000 1 1.0000 2 1.0000 3 1.0000} 1.0000}
+    4 {9}       4 {{0 1.3333} 1.3333}
+    5 {1 3}     4 {{0 1.0000 1 1.0000} 1.0000}
+} {
+    test caparray-sides-$name "ratio $ratio: each group's ring sides per unit equal the core's mean" -body {
+        ring_sides [honwick::caparray_pattern $ratio $columns]
+    } -result $expected
+}
 
-# Units on each top plate, dummies, and lines of the wrong size
+test caparray-sides-6 "binary: no group's ring sides per unit are more than 0.25 from the mean" -body {
+    set pattern [honwick::caparray_pattern $binary 16]
+    lassign [ring_sides $pattern] sides mean
+    set worst 0.0
+    dict for {group value} $sides {
+        set worst [expr {max($worst, abs($value - $mean))}]
+    }
+    list [format %.4f $worst] [format %.4f [dict get $pattern deviation]]
+} -result {0.2500 0.2500}
+
+test caparray-sides-7 "8:1:2:3 in two columns keeps the smallest difference it finds" -body {
+    format %.4f [dict get [honwick::caparray_pattern {8 1 2 3} 2] deviation]
+} -result 0.3571
+
+# Gradients: a 1 % gradient across the core
+
+foreach {name ratio columns} {1 {1 1} 4  2 {1 2} 4  3 {1 1 2 4} 4  4 {1 3} 4  5 {8 1 2 3} 2} {
+    test caparray-linear-$name "ratio $ratio: no error under a gradient along x, y or the diagonal" -body {
+        set pattern [honwick::caparray_pattern $ratio $columns]
+        lmap kind {x y diagonal} {worst_error [gradient_errors $pattern $kind]}
+    } -result {0.0000 0.0000 0.0000}
+}
+
+test caparray-linear-6 "binary: only the lone groups see a linear gradient, half a pitch over 7.5 pitches of it" -body {
+    set pattern [honwick::caparray_pattern $binary 16]
+    set result {}
+    foreach kind {x y diagonal} {
+        set errors [gradient_errors $pattern $kind]
+        lappend result [worst_error $errors {2 3 4 5 6 7 8}] [worst_error $errors {0 1}]
+    }
+    set result
+} -result {0.0000 0.0667 0.0000 0.0667 0.0000 0.0667}
+
+# Under a radial gradient the pattern cannot cancel the error, since its
+# groups hold units at different distances; the limits hold each pattern
+foreach {name ratio columns limit} {
+    1 {1 1}     4 0.0001
+    2 {1 2}     4 0.1
+    3 {1 1 2 4} 4 0.05
+    4 {1 3}     4 0.05
+} {
+    test caparray-radial-$name "ratio $ratio: under a 1 % radial gradient no group is off by more than $limit %" -body {
+        expr {[worst_error [gradient_errors [honwick::caparray_pattern $ratio $columns] radial]] <= $limit}
+    } -result 1
+}
+
+test caparray-radial-5 "binary: groups of four units and more within 0.1 % under a 1 % radial gradient" -body {
+    expr {[worst_error [gradient_errors [honwick::caparray_pattern $binary 16] radial] {3 4 5 6 7 8}] <= 0.1}
+} -result 1
+
+# Spread: a group of four or more units in every quadrant
+
+foreach {name ratio columns} {1 {1 1 2 4} 4  2 {1 3} 4  3 {8 1 2 3} 0} {
+    test caparray-spread-$name "ratio $ratio: every group of four units or more reaches all four quadrants" -body {
+        empty_quadrants [honwick::caparray_pattern $ratio $columns]
+    } -result {}
+}
+
+test caparray-spread-4 "binary: every group of four units or more reaches all four quadrants" -body {
+    empty_quadrants [honwick::caparray_pattern $binary 16]
+} -result {}
+
+# Units on each plate net, dummies, and lines of the wrong size
 proc caparray_summary {cell params} {
     test_build $cell
     set result [honwick::caparray $cell $params]
@@ -46,26 +274,103 @@ proc caparray_summary {cell params} {
     set counts [dict create]
     set wrong 0
     set size [format %.3f [dict get $params unit]]
+    set shared [expr {[dict exists $params shared] ? [dict get $params shared] : "bottom"}]
+    set common [dict get {bottom BOT top TOP} $shared]
     foreach line [split [honwick::read_file $path] \n] {
         if {[regexp {^X(\S+) (\S+) (\S+) cap_cmim w=(\S+)u l=(\S+)u$} $line -> name top bottom w l]} {
-            dict incr counts $top
-            if {$bottom ne "BOT" || $w ne $size || $l ne $size} { incr wrong }
+            set group [expr {$shared eq "bottom" ? $top : $bottom}]
+            set other [expr {$shared eq "bottom" ? $bottom : $top}]
+            dict incr counts $group
+            if {$other ne $common || $w ne $size || $l ne $size} { incr wrong }
         }
     }
     return [list [lsort -stride 2 $counts] $wrong [dict keys [dict get $result pins]]]
 }
 
-test caparray-netlist-1 "1:1:2:4: units of each group, a dummy beside every unit" -body {
-    caparray_summary caparray_net1 {unit 6.0 ratio {1 1 2 4}}
-} -result {{BOT 83 T1 2 T2 2 T3 4 T4 8} 0 {T1 T2 T3 T4 BOT}}
+test caparray-netlist-1 "1:1:2:4 with the top shared: units of each group, a ring of 20 dummies" -body {
+    caparray_summary caparray_net1 {unit 6.0 ratio {1 1 2 4} shared top}
+} -result {{B1 2 B2 2 B3 4 B4 8 TOP 20} 0 {B1 B2 B3 B4 TOP}}
 
-test caparray-netlist-2 "1:2 at the smallest unit" -body {
+test caparray-netlist-2 "1:2 at the smallest unit with the bottom shared stands in one column" -body {
     caparray_summary caparray_net2 {unit 4.0 ratio {1 2}}
-} -result {{BOT 18 T1 1 T2 2} 0 {T1 T2 BOT}}
+} -result {{BOT 12 T1 1 T2 2} 0 {T1 T2 BOT}}
 
-test caparray-netlist-3 "the top plate comes first on every unit" -body {
-    test_build caparray_net3
-    honwick::caparray caparray_net3 {ratio {1 2}}
-    lindex [regexp -inline -line {^XC2_1 .*$} \
-        [honwick::read_file [file join $honwick::build_dir spice caparray_net3.spice]]] 0
-} -result {XC2_1 T2 BOT cap_cmim w=6.000u l=6.000u}
+test caparray-netlist-3 "the top plate comes first on every unit, whichever plate is shared" -body {
+    set lines {}
+    foreach {cell shared} {caparray_net3 bottom caparray_net4 top} {
+        test_build $cell
+        honwick::caparray $cell [list ratio {1 2} shared $shared]
+        lappend lines [lindex [regexp -inline -line {^XC2_1 .*$} \
+            [honwick::read_file [file join $honwick::build_dir spice $cell.spice]]] 0]
+    }
+    set lines
+} -result {{XC2_1 T2 BOT cap_cmim w=6.000u l=6.000u} {XC2_1 TOP B2 cap_cmim w=6.000u l=6.000u}}
+
+test caparray-netlist-4 "the binary 8-bit array: 256 units in nine groups and a ring of 68 dummies" -body {
+    caparray_summary caparray_net5 [list unit 4.0 ratio $binary shared top]
+} -result {{B1 1 B2 1 B3 2 B4 4 B5 8 B6 16 B7 32 B8 64 B9 128 TOP 68} 0 {B1 B2 B3 B4 B5 B6 B7 B8 B9 TOP}}
+
+# Space between separate Metal5 plates wider than 10 um over a run above
+# 10 um, which the kit's deck does not flag; tests/plate_space.py measures it
+
+proc plate_space {path cell} {
+    run_command $::env(PYTHON_EXE) tests/plate_space.py $path $cell
+}
+
+proc array_space {cell params} {
+    test_build $cell
+    honwick::caparray $cell $params
+    plate_space [write_gds $cell] $cell
+}
+
+# Two Metal5 plates of the given size in um, a space apart
+proc two_plates {cell width height space} {
+    test_build $cell
+    honwick::new_cell $cell
+    set w [honwick::nm $width]
+    set h [honwick::nm $height]
+    set s [honwick::nm $space]
+    honwick::paint_box metal5 0 0 $w $h
+    honwick::paint_box metal5 [expr {$w + $s}] 0 [expr {2 * $w + $s}] $h
+    honwick::save_cell $cell
+    plate_space [write_gds $cell] $cell
+}
+
+test caparray-space-1 "20 um units with the top shared keep their plates 0.6 um apart" -body {
+    array_space caparray_space1 {unit 20.0 ratio {1 1} shared top}
+} -result {0 0.600}
+
+test caparray-space-2 "8.805 um units, whose plates pass 10 um, keep them 0.6 um apart" -body {
+    array_space caparray_space2 {unit 8.805 ratio {1 1} shared top}
+} -result {0 0.600}
+
+test caparray-space-3 "8.8 um units: plates of 10 um, not wider, keep the plain space" -body {
+    array_space caparray_space3 {unit 8.8 ratio {1 1} shared top}
+} -result {0 none}
+
+test caparray-space-4 "two 20 um plates 0.595 um apart, just inside the rule's reach, read 0.595" -body {
+    two_plates plates_space4 20.0 20.0 0.595
+} -result {0 0.595}
+
+test caparray-space-5 "two 10.005 um plates 0.4 um apart over 10.005 um read 0.400" -body {
+    two_plates plates_space5 10.005 10.005 0.4
+} -result {0 0.400}
+
+test caparray-space-6 "plates of 10 um, not wider, are left out" -body {
+    two_plates plates_space6 10.0 20.0 0.4
+} -result {0 none}
+
+test caparray-space-7 "a missing GDS fails" -body {
+    lindex [plate_space [file join $::test_build no_such.gds] no_such] 0
+} -result 1
+
+test caparray-space-8 "a garbled GDS fails" -body {
+    set path [file join [test_build space_garbled] garbled.gds]
+    write_text $path "this is not a GDS stream\n"
+    lindex [plate_space $path garbled] 0
+} -result 1
+
+test caparray-space-9 "a GDS without the named cell fails" -body {
+    two_plates plates_space9 20.0 20.0 0.6
+    lindex [plate_space [file join $honwick::build_dir plates_space9.gds] other] 0
+} -result 1

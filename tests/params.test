@@ -41,8 +41,11 @@ set cases {
         unit    {{3.995 "unit = 3.995 um is below its limit of 4.0 um"}  {4.0 ok}
                  {20.005 "unit = 20.005 um is above its limit of 20.0 um"}  {20.0 ok}
                  {6.002 "unit = 6.002 um is off the 0.005 um grid"}}
-        ratio   {{{1 0} "ratio = 0 is below its limit of 1"}  {{1 9} "ratio = 9 is above its limit of 8"}
-                 {{1 1 2 4 8} "ratio must be a list of 1 to 4 whole numbers"}  {{8 1} ok}  {1 ok}}
+        ratio   {{{1 0} "ratio = 0 is below its limit of 1"}  {{1 129} "ratio = 129 is above its limit of 128"}
+                 {{128 2} ok}  {{1 1 2 4 8 16 32 64 128 1} "ratio must be a list of 1 to 9 whole numbers"}
+                 {{1 1 2 4 8 16 32 64 2} ok {unit 4.0 shared top}}  {{8 1} ok}  {1 ok}
+                 {{3 5 128} "ratio 3 5 128 has more than one odd count and a group of 128 units"}}
+        shared  {{top ok}  {bottom ok}  {left "shared = 'left' is not one of bottom, top"}}
     }
     ring_psub {
         inside_width  {{0.995 "inside_width = 0.995 um is below its limit of 1.0 um"}  {1.0 ok}
