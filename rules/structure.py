@@ -4,8 +4,11 @@ A MOS cell fails when a device is not enclosed by a closed tap ring, when a row
 of devices (one diffusion island) does not begin and end with a dummy, or when
 a dummy's gate is not at its body's potential (the substrate for nmos, its
 n-well for pmos). A dummy is a device whose source and drain are one net. A
-ring cell fails when its tap is not a closed loop. A capacitor array fails when
-a unit on its outer edge is not a dummy (top plate tied to its bottom plate).
+ring cell fails when its tap is not a closed loop. A capacitor array is read as
+a grid of units, whose columns are the distinct left edges of its MIM boxes and
+whose rows their distinct bottom edges. It fails when a unit on its outer edge
+is not a dummy (both plates on one net), or when a place in the outer rows or
+columns holds no unit.
 
 Usage: $PYTHON_EXE rules/structure.py GDS CELL [GDS CELL ...]
 Prints PASS or FAIL for each cell and exits 1 when any cell fails or cannot
@@ -194,6 +197,20 @@ def check_caparray(nets):
                 or box.bottom == outline.bottom or box.top == outline.top):
             problems.append(f"the active unit at {nets.where(box)} lies on the array's edge, "
                             f"outside its dummies")
+
+    # Places of the ring that hold no unit
+    widths = {box.left: box.width() for box in boxes}
+    heights = {box.bottom: box.height() for box in boxes}
+    columns = sorted(widths)
+    rows = sorted(heights)
+    ring = [(left, bottom) for bottom in rows for left in columns
+            if bottom in (rows[0], rows[-1]) or left in (columns[0], columns[-1])]
+    held = {(box.left, box.bottom) for box in boxes}
+    for left, bottom in ring:
+        if (left, bottom) not in held:
+            place = db.Box(left, bottom, left + widths[left], bottom + heights[bottom])
+            problems.append(f"the array's ring lacks a dummy at {nets.where(place)}")
+
     if active == 0:
         problems.append("the array holds no active unit")
     return problems, len(boxes), active

@@ -57,7 +57,19 @@ test structure-7 "dummies at VDD in a well tied to the tail fail at both ends" -
 test structure-8 "a capacitor array whose active units reach its edge fails" -body {
     lassign [structure_run array_open] status lines
     list $status [llength $lines] [lindex $lines 0]
-} -result {1 4 {FAIL structure_array_open: the active unit at (x,y) lies on the array's edge, outside its dummies}}
+} -result {1 2 {FAIL structure_array_open: the active unit at (x,y) lies on the array's edge, outside its dummies}}
+
+test structure-15 "a shared-bottom array without one dummy of its left ring column fails" -body {
+    structure_run array_no_left_unit
+} -result {1 {{FAIL structure_array_no_left_unit: the array's ring lacks a dummy at (x,y)}}}
+
+test structure-16 "a shared-top array without one dummy of its top ring row fails" -body {
+    structure_run array_no_top_unit
+} -result {1 {{FAIL structure_array_no_top_unit: the array's ring lacks a dummy at (x,y)}}}
+
+test structure-17 "a clean shared-top array passes" -body {
+    structure_run array_top_clean
+} -result {0 {{PASS structure_array_top_clean: 36 units, 16 active}}}
 
 test structure-9 "a ring cell with a 5 nm gap fails" -body {
     structure_run ring_cell_gap

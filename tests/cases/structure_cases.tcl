@@ -1,9 +1,11 @@
 # Deliberate test layouts for rules/structure.py, drawn at test time: each
 # proc draws a cell in the current build folder and saves it. Every one but
-# structure_clean breaks one rule that the structure check guards.
+# clean and array_top_clean breaks one rule that the structure check guards.
 
 namespace eval structure_cases {
     variable pair {type n w 1.0 l 0.5 fingers 2 rows 2 tap 0.4}
+    variable array {unit 6.0 ratio {1 1}}
+    variable array_top {unit 6.0 ratio {1 1 2 4} shared top}
 }
 
 # Erase every layer in a box given in nm, then save
@@ -121,12 +123,55 @@ proc structure_cases::dummy_at_vdd {cell} {
     honwick::save_cell $cell
 }
 
+# The pitch of an array's units in nm, from its parameters
+proc structure_cases::pitch {params} {
+    set full [honwick::check_params pitch [honwick::caparray_spec] $params]
+    set unit [dict get $full unit]
+    return [expr {$unit + [honwick::caparray::gap [dict get $full shared] $unit]}]
+}
+
+# Erase the MiM and Vmim of the unit in a row and column of the array's grid,
+# the ring's included, counted from 0 at the bottom left. Its plates stay.
+proc structure_cases::erase_unit {cell params row column} {
+    set pitch [pitch $params]
+    set unit [honwick::nm [dict get $params unit]]
+    set x [expr {$column * $pitch}]
+    set y [expr {$row * $pitch}]
+    load $cell -silent
+    box values {*}[honwick::box_um [list $x $y [expr {$x + $unit}] [expr {$y + $unit}]]]
+    erase mimcap,mimcc
+    honwick::save_cell $cell
+}
+
 # A capacitor array whose right column of dummies is erased
 proc structure_cases::array_open {cell} {
-    set result [honwick::caparray $cell {unit 6.0 ratio {1 1}}]
-    set pitch [expr {6000 + $honwick::caparray::gap}]
-    lassign [lmap value [dict get $result bbox] {honwick::nm $value}] x0 y0 x1 y1
-    erase_and_save $cell [list [expr {2 * $pitch - 300}] $y0 [expr {3 * $pitch + 3000}] $y1]
+    variable array
+    set result [honwick::caparray $cell $array]
+    set pitch [pitch $array]
+    set half [expr {($pitch - [honwick::nm [dict get $array unit]]) / 2}]
+    set column [expr {[dict get $result pattern columns] + 1}]
+    lassign [outer $result] x0 y0 x1 y1
+    erase_and_save $cell [list [expr {$column * $pitch - $half}] $y0 \
+        [expr {($column + 1) * $pitch - $half}] $y1]
+}
+
+# A shared-bottom array without the dummy above the left ring column's corner
+proc structure_cases::array_no_left_unit {cell} {
+    variable array
+    honwick::caparray $cell $array
+    erase_unit $cell $array 1 0
+}
+
+# A shared-top array without the second dummy of its top ring row
+proc structure_cases::array_no_top_unit {cell} {
+    variable array_top
+    set result [honwick::caparray $cell $array_top]
+    erase_unit $cell $array_top [expr {[dict get $result pattern rows] + 1}] 1
+}
+
+proc structure_cases::array_top_clean {cell} {
+    variable array_top
+    honwick::caparray $cell $array_top
 }
 
 proc structure_cases::ring_cell_gap {cell} {
