@@ -1,8 +1,9 @@
 Findings of the design review
 =============================
 
-This is our table of the findings in the review of the plan, and of the cases
-from the second review of the plan. Each row gives the failing case in short,
+This is our table of the findings in the review of the plan, of the cases
+from the second review of the plan, and of the review of the dense capacitor
+array (rows C1 to C4). Each row gives the failing case in short,
 its severity, what we did about it and the test or run that covers it. A
 finding whose part is not built yet names the part of the work that will
 carry it.
@@ -206,3 +207,41 @@ runs on every build.
        and the range bench fails at any corner that does not cover that
        span.
      - Not built yet: the pending row honwick:bench:range holds the rule
+   * - C1
+     - Units beside the dummy ring gain sideways coupling to a dummy plate on
+       the shared net
+     - A 6 um unit gains 0.39 fF (0.69 %) a dummy side, and in a 4 x 2 core
+       no placement of 1:1:2:4 keeps every group under 0.5 %
+     - high
+     - The pattern gives every group as many ring sides per unit as the
+       core's mean, scaling the counts where needed (1:1:2:4 as 2:2:4:8 in
+       4 x 4, 1:2 as 3:6 in 3 x 3)
+     - Tests caparray-sides-1 to 7; the three caparray ratio rows in
+       ``signoff run signoff/primitives.toml`` (at most 0.090 % on commit
+       4c7fe22)
+   * - C2
+     - A binary ratio cannot centre its one-unit groups
+     - Every 256-unit core has an even side, and doubling would need a group
+       of 256
+     - medium
+     - The two lone groups share the pair nearest the centre and mirror each
+       other
+     - Tests caparray-shape-7 and caparray-centroid-8; edge_caparray_binary in
+       ``make edges``
+   * - C3
+     - The kit's deck flags no wide-metal space between separate shapes of
+       one layer
+     - Metal5 plates 20 um wide, 0.4 um apart, pass it
+     - high
+     - With the top shared, units stand 1.8 um apart from 8.805 um up, so the
+       plates keep 0.6 um
+     - Tests caparray-space-1 to 9, until our wide-metal script exists
+   * - C4
+     - The ratio rows cannot see what a common-centroid pattern is for
+     - Magic values a cap_cmim from w and l alone
+     - medium
+     - Gradient tests on the pattern, and a stretch row of our own over the
+       kit's capacitor mismatch
+     - Tests caparray-linear-1 to 6 and caparray-radial-1 to 5; the stretch
+       row caparray_large_ratio_mismatch (40 samples, at most 0.442 % on
+       commit 4c7fe22)

@@ -37,7 +37,7 @@ carries no ideal element and no m=.
    * - oa_cc
      - caparray
      - Cc, top plate at M8, bottom plate at OUT
-     - two 19.5 um units, about 1.15 pF
+     - nine 9.165 um units in a 3 x 3 core, bottom plate shared, about 1.15 pF
 
 M9 takes the 10 uA that IBIAS sinks, so M5 carries 20 uA, M7 100 uA and M12
 10 uA. M11 and M10 stand on each other from VSS, and M8's gate sits on M10's
@@ -96,8 +96,17 @@ Results
 
 Every binding row is met on the schematic at all thirteen corners, in
 ``signoff sim signoff/miller_opamp.toml BENCH --schematic`` for each of the
-five benches on commit cc64a22. The offset is the mean plus three sigma of 40
+five benches on commit 6edbce3. The offset is the mean plus three sigma of 40
 mismatch samples at each corner, as signoff's 3sigma statistic takes it.
+
+Commit cc64a22 drew Cc as two units of 19.5 um. The dense capacitor array
+draws it as nine units of 9.165 um. The kit's model gives a unit 1.5 fF/um2
+of area (1.65 at wcs, 1.35 at bcs) and 40 aF/um of perimeter, so the nine
+units come to 1147.16 fF against 1146.99 fF at typical (+0.015 %), -0.04 % at
+wcs and +0.08 % at bcs. The larger perimeter makes up for the smaller area. We reran all five benches
+at the thirteen corners on commit 6edbce3: no row's worst corner moved, the
+gain is unchanged to 0.01 dB, and the UGF and phase margin moved by less than
+0.03 MHz and 0.05 deg. The tables below are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +123,7 @@ mismatch samples at each corner, as signoff's 3sigma statistic takes it.
    * - tt
      - 63.71
      - 35.4
-     - 66.0
+     - 66.1
      - 63.74
      - 29.9
      - 70.4
@@ -162,7 +171,7 @@ mismatch samples at each corner, as signoff's 3sigma statistic takes it.
      - 66.6
      - 65.26
      - 40.2
-     - 77.7
+     - 77.6
      - 140.8
      - 1.89
    * - ss_1v08_hot
@@ -171,16 +180,16 @@ mismatch samples at each corner, as signoff's 3sigma statistic takes it.
      - 71.8
      - 61.29
      - 21.1
-     - 75.4
+     - 75.3
      - 141.4
      - 1.73
    * - ss_1v32_cold
      - 65.58
-     - 47.3
+     - 47.4
      - 68.5
      - 65.59
      - 38.0
-     - 75.6
+     - 75.5
      - 140.8
      - 1.85
    * - ss_1v32_hot
@@ -198,7 +207,7 @@ mismatch samples at each corner, as signoff's 3sigma statistic takes it.
      - 58.8
      - 64.80
      - 39.5
-     - 64.2
+     - 64.3
      - 142.6
      - 1.75
    * - ff_1v08_hot
@@ -213,7 +222,7 @@ mismatch samples at each corner, as signoff's 3sigma statistic takes it.
    * - ff_1v32_cold
      - 65.06
      - 48.4
-     - 58.0
+     - 58.1
      - 65.13
      - 40.1
      - 63.4
@@ -242,11 +251,11 @@ mismatch samples at each corner, as signoff's 3sigma statistic takes it.
      - ff_1v08_hot
    * - ugf
      - at least 20 MHz
-     - 24.46 MHz
+     - 24.47 MHz
      - ss_1v32_hot
    * - pm
      - at least 55 deg
-     - 58.04 deg
+     - 58.08 deg
      - ff_1v32_cold
    * - loop_gain
      - at least 60 dB
@@ -254,11 +263,11 @@ mismatch samples at each corner, as signoff's 3sigma statistic takes it.
      - ff_1v08_hot
    * - loop_ugf
      - at least 20 MHz
-     - 21.08 MHz
+     - 21.09 MHz
      - ss_1v08_hot
    * - loop_pm
      - at least 55 deg
-     - 63.40 deg
+     - 63.44 deg
      - ff_1v32_cold
    * - idd
      - at most 150 uA at 1.2 V

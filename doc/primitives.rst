@@ -291,32 +291,16 @@ and 0.51 % and 0.49 % read as 0.510 % and 0.490 %.
 The capacitor array
 -------------------
 
-``honwick::caparray`` draws cap_cmim units (MiM over a common Metal5 bottom
-plate) with one top-plate net for each group. The active units stand in one
-column, placed so that the column reads the same from either end, which puts
-every group's centroid on the array's centre. Where more than one group has an
-odd count, every count is doubled first. The largest group takes the ends.
-A dummy unit stands between every two active units and on both sides of each,
-so every active unit has the same neighbours. The dummies' top plates are
-joined on TopMetal1 and tied to the bottom plate through TopVia1.
-
-Each active top plate climbs by TopVia2 to a TopMetal2 stub. Every stub has the
-same length, runs over the right-hand dummy to the bus field, and lands on its
-group's TopMetal1 bus there. The bus field stands 10 um from the bottom plate.
-
-Two earlier layouts missed the ratio rows, in signoff runs on the working tree
-before commit 1dd7370. In the first, the active units stood next to each other
-between one dummy row at each end, and the bus field stood 5 um from the
-plate. The group at the ends of the column, beside the dummy rows, carried
-1.5 fF more wiring to the bottom plate than the inner group, and
-caparray_small was 1.2 to 1.4 % off its ratio. With a dummy between every two
-active units, caparray_medium came to 0.09 %, but caparray_small was still
-1.1 to 1.3 % off and caparray_large 3.2 to 3.8 %, since the group whose bus ran
-longer beside the plate carried 1.4 fF more (in caparray_small). With the bus
-field moved out to 8, 10, 12 and 20 um, Magic extractions of caparray_small
-that we ran aside (their script is not kept) gave both groups 6.84 fF of
-wiring to the bottom plate, and we took 10 um. The coupling left at 10 um is
-below what the extraction resolves, not zero.
+``honwick::caparray`` draws an array of square cap_cmim units (MiM between a
+Metal5 bottom plate and a TopMetal1 top plate). The active units fill a core
+of rows and columns, and one ring of dummy units stands around the core, with
+no dummy inside it. Each group has its own plate net on one side of its
+units, and every unit shares the plate on the other side. The parameter
+``shared`` chooses which: ``bottom`` puts every bottom plate on BOT, as Cc
+needs with its bottom plate on OUT, and ``top`` puts every top plate on TOP,
+as a charge-redistribution DAC needs, where the comparator's node carries the
+top plate and each bit drives its own bottom plate. A dummy has both plates on
+the shared net.
 
 .. list-table::
    :header-rows: 1
@@ -329,22 +313,240 @@ below what the extraction resolves, not zero.
      - 4 to 20
    * - ratio
      - units of each group
-     - 1 to 4 groups of 1 to 8 units
+     - 1 to 9 groups of 1 to 128 units
+   * - shared
+     - the plate that every unit shares, bottom or top
+     -
 
-The ports are T1 ... Tn BOT, and every unit's line in the subcircuit names its
-top plate first. Each unit is 6 x 6 um in the library's three cells.
+The ports are T1 ... Tn BOT with the bottom shared and B1 ... Bn TOP with the
+top shared. Every unit's line in the subcircuit names its top plate first.
 
-``benches/caparray.sp`` sets each array's bottom plate at half the supply,
-drives it with 1 V of AC at 1 MHz and holds every top-plate net at ground
-through a source that reads its current. A group's capacitance is that
-current over 2 pi f. It therefore takes in the wiring between the group's top
-plate and the bottom plate, which is the capacitance that shares charge with
-the bottom plate, and leaves out what couples the group to another group or
-to the substrate. The bench prints the worst magnitude of any group's error
-against its drawn ratio, in percent. The tests in
-``tests/bench_caparray.test`` plant ideal capacitors beside the groups, sized
-from one unit's capacitance at tt, and read back 0.600 % for +0.3 % and -0.6 %
-in both orders, and 0.510 % and 0.490 % for single plants.
+The pattern
+~~~~~~~~~~~
+
+``honwick::caparray_pattern`` places the groups in the core. Units go in pairs
+that mirror each other through the core's centre, so every group's centroid
+is the centre. A group with an odd count takes the centre cell, which only one
+group can, so where more counts are odd every count is doubled. A binary
+array (1:1:2:...:128) cannot be doubled past 128 units, so its two lone
+groups share the pair nearest the centre instead: each sits p/sqrt(2) from the
+centre (p the pitch) and mirrors the other.
+
+A unit beside the ring couples sideways to a dummy's plate, which sits on the
+shared net, so that coupling counts in its group's capacitance, while a
+neighbour of another group does not. At 6 um it is 1.47 fF a side with the top
+shared (Metal5 plates 0.24 um apart, in the same aside extractions as below)
+and about 0.46 fF with the bottom shared (TopMetal1 plates 1.64 um apart, by
+the hand estimate below), against 55 fF of unit. The pattern therefore
+gives every group as many ring sides per unit as the core has on average.
+Where that cannot come out even it scales the counts up to four times, and
+failing that it keeps the pattern with the smallest difference. 1:1 becomes
+2:2 in a 2 x 2 core, 1:2 becomes 3:6 in a 3 x 3 core (both groups 1.33 sides
+per unit) and 1:1:2:4 becomes 2:2:4:8 in a 4 x 4 core (one side per unit). In
+the binary array's 16 x 16 core no group is more than 0.25 sides per unit
+from the mean. Within each class of pairs (corner, edge, inner) the pairs are
+dealt by distance from the centre, and on cores of up to 64 units pairs of
+one class are then swapped between groups while that spreads each group over
+the core further.
+
+The tests in ``tests/caparray.test`` check each group's centroid, its ring
+sides per unit, that every group of four units or more reaches all four
+quadrants, and each group's ratio error under a 1 % gradient that reaches its
+full value at the core's farthest unit. Along x, along y and along the
+diagonal the error is zero for every group with a pair, and 0.067 % for the
+binary array's lone groups. With the distance from the centre no pattern can
+cancel it, since a group's units stand at different distances. The limits
+there are 0.1 % for 1:2 (it reads 0.091 %), 0.05 % for 1:1:2:4 and 1:3, and
+0.1 % for the binary array's groups of four units and more (0.056 % at worst;
+its lone groups at the centre read 0.51 % low).
+
+Plates and stubs
+~~~~~~~~~~~~~~~~
+
+With the bottom shared, one Metal5 sheet lies under the whole array and each
+unit has its own TopMetal1 plate. Each top plate climbs by TopVia2 to a
+TopMetal2 stub. With the top shared, one TopMetal1 sheet lies over the whole
+array, and each unit stands on its own Metal5 plate, which drops by Via4 (under
+the MiM, which the kit's KLayout deck allows) to a Metal4 stub. Every stub runs
+along its unit's row to a bus field beside the array, where it crosses every
+group's bus (TopMetal1 or Metal3) and lands on its own. Every stub of a side
+has the same length and crosses the same gaps, the same ring dummy and the
+same buses. Each ring dummy ties its two plates together through a TopVia1 on
+its outward side, and its tie runs along the whole side so that every stub
+passes the same metal.
+
+A stub shields its neighbour from the shared plate. In Magic extractions that we ran
+aside on the working tree before commit bc4fe06, of an early 4 x 4 layout
+with all four stubs of a row on one side, the two outer stubs carried 0.27 fF
+more to TOP than the inner two, and caparray_large's two 2-unit groups
+differed by 0.5 %. A row side therefore holds one stub, or two half a pitch
+either side of the row's middle, which see their row alike. A core of three
+columns keeps one side with three stubs, a core of four columns splits two
+and two between a bus field on each side, and two bus fields are joined under
+the array, each group's buses and their foot forming a U inside the next.
+Cores of more than four columns, such as the binary array's 16, take more
+stubs a side, and their stubs are no longer alike. A bus field stands 8.1 um
+from the shared plate, beyond the extraction's 8 um side halo, wherever two or
+more groups must match. The coupling left there is below what the extraction
+resolves, not zero.
+
+The routing adds coupling between groups: the plates of neighbouring units of
+two groups face each other, a stub passes under or over the units of other
+groups in its row, and the buses run side by side. In the run below,
+caparray_small's T1 couples 12.5 fF to T2 (9 % of its total, most of it its
+U bus beside T2's over 113 um), caparray_medium's B1 41.6 fF to B2, and
+caparray_large's B1 20.5, 16.8 and 6.9 fF to B2, B3 and B4. With the top
+shared the bottom plates are driven in a DAC, so this coupling costs drive
+and not accuracy. Each group's capacitance to the substrate is 3.8 to 14.7 fF.
+
+Plate spacing
+~~~~~~~~~~~~~
+
+Separate Metal5 plates wider than 10 um over a run above 10 um must keep
+0.6 um apart (Mn.f), and the kit's deck, as signoff runs it, flags no such
+pair on one layer. With the top shared, each unit's plate is 1.2 um wider than
+its MiM, so from a unit of 8.805 um the units stand 1.8 um apart, and below it
+1.44 um (Metal5 0.24 um apart, Mn.e). Until our own wide-metal script exists,
+tests caparray-space-1 to 3 measure that space on arrays drawn at test time
+with ``tests/plate_space.py``, a KLayout space check between separate Metal5
+shapes: 0.600 um at 20 um and at 8.805 um, and no such plate at 8.8 um. Its
+own cases read two plates 0.595 um apart as 0.595 and 0.4 um as 0.400, leave
+out plates of exactly 10 um, and fail on a missing or garbled GDS or a missing
+cell.
+
+The bench
+~~~~~~~~~
+
+``benches/caparray.sp`` holds every port at AC ground through a zero-volt
+source that reads its current, and drives one port with 1 V of AC at 1 MHz.
+With the shared plate driven, a group's current over 2 pi f is its
+capacitance to the shared plate, wiring included, and the bench prints the
+worst magnitude of any group's error against its drawn ratio, in percent,
+relative to the first group. Then it drives each group's plate in turn and
+prints that group's total capacitance and its parts to every other port, in
+fF, with the rest as its part to the substrate. The tests in
+``tests/bench_caparray.test`` plant ideal capacitors in the generated
+netlists: +0.3 % and -0.6 % read 0.600 % in both orders, 0.51 % and 0.49 %
+read back, 12.5 fF between two groups reads 12.500 from either side, a plant
+to ground reads as the substrate part, and a missing cell gives no figure.
+
+In ``signoff run signoff/primitives.toml`` on commit 4c7fe22 the three ratio
+rows were met on Magic's extraction at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt, %
+     - ss_1v08_hot, %
+     - ff_1v32_cold, %
+   * - caparray_small
+     - 0.000
+     - 0.000
+     - 0.000
+   * - caparray_medium
+     - 0.081
+     - 0.075
+     - 0.090
+   * - caparray_large
+     - 0.046
+     - 0.042
+     - 0.050
+
+Magic values a cap_cmim from its width and length alone, so these rows see
+only the wiring, and the corners scale only the units. The stretch row
+caparray_large_ratio_mismatch of our own runs the same bench on 40 fixed-seed
+samples of the kit's capacitor mismatch (1 % over the square root of a unit's
+area in um2, 0.17 % for a 6 um unit). In the same run every sample met 0.5 %:
+the worst group read 0.038 to 0.442 %, 0.19 % on average. That is the spread
+the unit's sigma predicts: a group of 8 units against the group of 2 spreads
+by 0.17 % x sqrt(1/8 + 1/2) = 0.13 %, one of 2 against 2 by 0.17 %, and the
+worst of three such errors averages near 0.2 %.
+
+We compared caparray_small's T1 at tt with an estimate from its drawn
+geometry and the coefficients of the kit's Magic extraction rules, with
+Magic's spreading of a fringe over its 8 um halo. Its wiring to BOT (the
+bench's 114.81 fF less the two units' 109.92 fF of model) came to 4.89 fF
+extracted against 4.83 fF estimated, mostly the top plates' sideways coupling
+to the ring (1.83 fF) and their fringe onto the bare Metal5 between the MiMs
+(1.35 fF). To T2 it came to 12.52 fF against 13.94 fF (+11 %), of which the
+two U buses side by side give 9.2 fF, and to the substrate 7.45 fF against
+6.78 fF (-9 %). The estimate's script was run aside and is not kept.
+
+Areas
+~~~~~
+
+The areas are signoff's, from ``signoff run signoff/primitives.toml`` and
+``make edges`` on commit 4c7fe22, and the share is the active units' MiM area
+over the cell's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units, shared plate
+     - Core, scale
+     - Area, um2
+     - Active MiM, um2
+     - Share
+   * - caparray_small
+     - 1:1 at 6 um, bottom
+     - 2 x 2, 2
+     - 2688.4
+     - 144
+     - 5.4 %
+   * - caparray_medium
+     - 1:2 at 6 um, top
+     - 3 x 3, 3
+     - 1959.8
+     - 324
+     - 16.5 %
+   * - caparray_large
+     - 1:1:2:4 at 6 um, top
+     - 4 x 4, 2
+     - 3885.4
+     - 576
+     - 14.8 %
+   * - edge_caparray_min
+     - 1 at 4 um, bottom
+     - 1 x 1, 1
+     - 417.5
+     - 16
+     - 3.8 %
+   * - edge_caparray_max
+     - 1:2 at 20 um, bottom
+     - 3 x 3, 3
+     - 13407.8
+     - 3600
+     - 26.9 %
+   * - edge_caparray_four
+     - 8:1:2:3 at 4.505 um, bottom
+     - 14 x 2, 2
+     - 7770.3
+     - 568
+     - 7.3 %
+   * - edge_caparray_top
+     - 1:1:2:4 at 20 um, top
+     - 4 x 4, 2
+     - 21978.0
+     - 6400
+     - 29.1 %
+   * - edge_caparray_binary
+     - 1:1:2:4:8:16:32:64:128 at 4 um, top
+     - 16 x 16, 1
+     - 14344.6
+     - 4096
+     - 28.6 %
+
+caparray_large took 12,159.4 um2 for 288 um2 of capacitor in the column
+layout of commit 1dd7370. It now takes 3,885.4 um2 (under a third of that) for
+twice the capacitor, since its counts are doubled. The op-amp's Cc (oa_cc,
+``blocks/miller_opamp/sizes.tcl``) is now nine units of 9.165 um in a 3 x 3
+core with the bottom shared, 62.1 x 58.6 um (3,640 um2 by test
+caparray-area-2) against 8,212 um2 for two 19.5 um units, with the same
+capacitance within 0.015 % (test caparray-area-3). The small arrays spend
+most of their area on the bus fields that keep 8.1 um from the shared plate,
+so the share grows with the array.
 
 The guard rings
 ---------------
@@ -399,14 +601,14 @@ The sizes
      - 1:4:2, W 2 um, L 2 um
      - 508.7, 531.2
    * - caparray_small
-     - 1:1, 6 um units
-     - 2807.0
+     - 1:1, 6 um units, bottom shared
+     - 2688.4
    * - caparray_medium
-     - 1:2, 6 um units
-     - 2179.6
+     - 1:2, 6 um units, top shared
+     - 1959.8
    * - caparray_large
-     - 1:1:2:4, 6 um units
-     - 12159.4
+     - 1:1:2:4, 6 um units, top shared
+     - 3885.4
    * - ring_psub_small, ring_nwell_small
      - 5 x 5 um inside
      - 34.3, 39.4
@@ -418,8 +620,7 @@ The sizes
      - 1669.5, 1704.0
 
 The areas are signoff's figures from ``signoff run signoff/primitives.toml``
-on commit 1dd7370. Since only one active unit in six stands in a capacitor
-array, with dummies around it, the arrays are large for their capacitance.
+on commit 1dd7370, and for the capacitor arrays on commit 4c7fe22.
 
 ``lib/sizes.tcl`` is the one list of the library's cells. The Makefile reads
 the cell names from it, and ``rules/cell_lists.tcl`` (``make check-lists``,
@@ -428,7 +629,7 @@ other cells than its size table. A configured cell that the table lacks passes
 only while ``signoff/pending`` holds its drc and lvs rows, which is how the
 mirror and capacitor-array cells stand until they are drawn.
 
-Beside these sizes, ``make edges`` draws 23 cells at the edges of the
+Beside these sizes, ``make edges`` draws 25 cells at the edges of the
 parameter ranges (``lib/edge_sizes.tcl``). For the pair: the narrowest finger
 at L = 0.13 um with the narrowest tap, nmos and pmos; 32 fingers a side at
 L = 0.13 um, nmos and pmos; the widest finger with the longest gate and the
@@ -437,11 +638,15 @@ L = 0.135 um; sizes on odd 5 nm steps; and twelve wide fingers a side in four
 rows. For the mirror: one unit at the smallest size in one row, four devices
 of 1:2:3:4 at L = 0.13 um, the widest and longest finger, 16:1, and a named
 pair of each type, one of them interdigitated at L = 0.13 um. For the
-capacitor array: one unit at the smallest size, 1:2 at the largest unit, and
-8:1:2:3 on an odd 5 nm step. And the smallest, largest and narrowest rings.
-CI runs signoff's drc and lvs and the structure check on them. In the CI run
-on commit 7afe204 they found no DRC violation, matched every cell that holds a
-device, and passed the structure check.
+capacitor array: one unit at the smallest size, 1:2 at the largest unit and
+8:1:2:3 on an odd 5 nm step, all with the bottom shared; 1:1:2:4 at the
+largest unit with the top shared (edge_caparray_top, whose Metal5 plates are
+the widest); and the binary 8-bit ratio at the smallest unit with the top
+shared (edge_caparray_binary, 256 units). And the smallest, largest and
+narrowest rings. CI runs signoff's drc and lvs and the structure check on
+them. In the CI run on commit 7afe204 they found no DRC violation, matched
+every cell that holds a device, and passed the structure check, and so did
+the capacitor arrays' five cells in ``make edges`` on commit 4c7fe22.
 
 The pair bench
 --------------
@@ -506,15 +711,21 @@ closed tap ring, when a row of devices (one diffusion island) does not begin
 and end with a dummy, or when a dummy's gate is not at its body's potential,
 the substrate for nmos and its n-well for pmos. An end device counts as a
 dummy when its source and drain are one net. A ring cell fails when its tap
-is not a closed loop. A capacitor array fails when an active unit (one whose
-top plate is not tied to its bottom plate) lies on the array's outer edge.
+is not a closed loop. A capacitor array is read as a grid, whose columns are
+the distinct left edges of its MiM boxes and whose rows their distinct bottom
+edges. It fails when a unit in the outer rows or columns is active (its two
+plates on different nets), or when a place there holds no unit at all, so
+every unit of the ring must be a dummy on the shared net and none may be left
+out.
 
 The tests in ``tests/structure.test`` draw their layouts at test time
 (``tests/cases/structure_cases.tcl``): a clean pair, a 5 nm gap in the ring, a
 ring without its left side and one without its right, a row without its left
 dummy and one without its right, dummies at VDD in an n-well tied to the tail,
 a pair with no ring at all, a capacitor array whose right column of dummies
-is erased, a ring cell with a 5 nm gap, a missing file, a garbled GDS and a
+is erased, one without a dummy of its left ring column (bottom shared) and
+one without a dummy of its top ring row (top shared), a clean array with the
+top shared, a ring cell with a 5 nm gap, a missing file, a garbled GDS and a
 GDS without the named cell.
 
 The check does not know the nets' voltages. It cannot tell that a pmos

@@ -443,7 +443,8 @@ whole number of that primitive's fingers or units.
    * - Cc
      - 1 pF
      - about 1.15 pF
-     - two 19.5 um cap_cmim units
+     - two 19.5 um cap_cmim units at commit cc64a22, nine 9.165 um units in
+       the dense array since
 
 Two departures matter. M8 is 2.6 times narrower, so Rz is about 2.6 times
 the formula's value, since the formula's zero, placed without the

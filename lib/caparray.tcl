@@ -6,9 +6,9 @@
 # sheet under the array) each group's top plates climb by TopVia2 to TopMetal2
 # stubs. With the top plate shared (TopMetal1, one sheet over the array) each
 # unit stands on its own Metal5 plate, which drops by Via4 to a Metal4 stub.
-# Every unit has a stub of the same length and track in its row, running to
-# the bus field beside the array, where it crosses every group's bus and lands
-# on its own. The dummies' two plates are both on the shared net.
+# Every unit's stub runs along its row to a bus field beside the array, where
+# it crosses every group's bus and lands on its own, and every stub of a side
+# has the same length. The dummies' two plates are both on the shared net.
 
 proc honwick::caparray_spec {} {
     return [list \
@@ -55,10 +55,10 @@ namespace eval honwick::caparray {
     variable plate_margin 600
     # Stubs and buses: TopMetal2 on TopMetal1 (TM2.a, TM2.b, TM1.b), and
     # Metal4 on Metal3
-    variable stub_bottom {width 2000 pitch 4000 bus 1900 bus_space 1640 band_margin 200}
+    variable stub_bottom {width 2000 pitch 4000 bus 1900 bus_space 1640}
+    variable stub_top {width 300 pitch 600 bus 300 bus_space 250 band_margin 350}
     # A bus at least this long, for the area of a group's lone stub's bus (M3.d)
     variable bus_length 1000
-    variable stub_top {width 300 pitch 600 bus 300 bus_space 250 band_margin 350}
     # Buses stand beyond the extraction's 8 um side halo from the shared
     # plate, so that no group's bus adds to its capacitance
     variable field_offset 8100
@@ -178,7 +178,6 @@ proc honwick::caparray_place {counts rows columns lone} {
     set grid [lrepeat $rows [lrepeat $columns -1]]
 
     # Sides of a cell that face the ring, and the pairs through the centre
-    set cells {}
     set pairs {}
     set centre {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -269,7 +268,8 @@ proc honwick::caparray_place {counts rows columns lone} {
 # Swaps of two pairs that face the ring on as many sides, while they spread
 # the groups further: each group's crowding, the sum of 1/d2 over its units'
 # distances and of the squared difference of each quadrant's units from a
-# quarter of the group, over its count, falls. Run on small cores only, a fixed number of passes.
+# quarter of the group, over its count, falls. Small cores only, and a fixed
+# count of passes.
 proc honwick::caparray_spread {grid pairs} {
     for {set pass 0} {$pass < 20} {incr pass} {
         set swapped 0

@@ -374,3 +374,36 @@ test caparray-space-9 "a GDS without the named cell fails" -body {
     two_plates plates_space9 20.0 20.0 0.6
     lindex [plate_space [file join $honwick::build_dir plates_space9.gds] other] 0
 } -result 1
+
+# Areas that the dense array was drawn to reach
+
+proc cell_area {cell params} {
+    test_build $cell
+    lassign [dict get [honwick::caparray $cell $params] bbox] x0 y0 x1 y1
+    expr {($x1 - $x0) * ($y1 - $y0)}
+}
+
+test caparray-area-1 "caparray_large takes at most a third of the column array's 12,159 um2" -body {
+    set area [cell_area caparray_area1 [lindex [dict get $honwick::sizes caparray_large] 1]]
+    list [expr {$area <= 4050}] [format %.0f $area]
+} -result {1 3885}
+
+test caparray-area-2 "the op-amp's Cc takes at most half of its 8,212 um2 in two 19.5 um units" -body {
+    source blocks/miller_opamp/sizes.tcl
+    set area [cell_area caparray_area2 [lindex [dict get $miller_opamp::cells oa_cc] 1]]
+    list [expr {$area <= 4100}] [format %.0f $area]
+} -result {1 3640}
+
+# The model's area and perimeter terms at typical: 1.5 fF/um2, 40 aF/um
+proc unit_model_ff {side} {
+    expr {1.5 * $side * $side + 0.04 * 4 * $side}
+}
+
+test caparray-area-3 "the op-amp's Cc keeps the capacitance of two 19.5 um units within 1 %" -body {
+    source blocks/miller_opamp/sizes.tcl
+    set params [lindex [dict get $miller_opamp::cells oa_cc] 1]
+    set now [expr {[tcl::mathop::+ {*}[dict get $params ratio]] * [unit_model_ff [dict get $params unit]]}]
+    set before [expr {2 * [unit_model_ff 19.5]}]
+    set change [expr {100 * ($now / $before - 1)}]
+    list [expr {abs($change) <= 1}] [format %.3f $change]
+} -result {1 0.015}

@@ -4,9 +4,13 @@ wider than 10 um and face each other over more than 10 um, in um, or 'none'.
 Usage: $PYTHON_EXE tests/plate_space.py GDS CELL
 Exits 1 when the file or the cell cannot be read.
 """
+import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rules"))
+from structure import Unreadable, read_cell  # noqa: E402
 
 METAL5 = (67, 0)
 WIDE_UM = 10.0
@@ -14,14 +18,10 @@ REACH_UM = 5.0
 
 
 def smallest_space(path, name):
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise SystemExit(f"plate_space: {path} cannot be read: {str(error).splitlines()[0]}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise SystemExit(f"plate_space: {path} holds no cell {name}")
+        layout, cell = read_cell(path, name)
+    except Unreadable as error:
+        raise SystemExit(f"plate_space: {error}")
     wide = round(WIDE_UM / layout.dbu)
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL5))).merged()
     plates = db.Region([polygon for polygon in metal.each()
