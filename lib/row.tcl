@@ -22,6 +22,10 @@ namespace eval honwick::row {
     variable first_rail 350
     # Between one row's top pads and the next row's bottom pads
     variable row_space 300
+    # Room between the rows' outline and a tap, for the implants and wells
+    variable clearance 600
+    # The latch-up rules' reach of a tap (LU.a, LU.b), less a margin
+    variable tap_reach 19500
 }
 
 # Metal1 strip over a line of contacts, wide enough to hold Via1
@@ -297,6 +301,7 @@ proc honwick::row::strap_spans {nets centre} {
 # Returns the drawn rows, the straps' boxes and the ring.
 proc honwick::row::ringed {type w l specs strap_nets ring_net tap} {
     variable row_space
+    variable clearance
     set fingers [llength [dict get [lindex $specs 0] gates]]
     set width [row_width $fingers $l]
     set rails 0
@@ -304,13 +309,17 @@ proc honwick::row::ringed {type w l specs strap_nets ring_net tap} {
         set rails [expr {max($rails, [llength [dict get $spec rails]])}]
     }
     lassign [extent $w $rails] low high
-    set pitch [expr {$high - $low + $row_space}]
     set straps [strap_spans $strap_nets [honwick::snap [expr {$width / 2}]]]
     set left [lindex [dict get $straps [lindex $strap_nets 0]] 0]
     set right [lindex [dict get $straps [lindex $strap_nets end]] 1]
 
-    # Room between the rows' outline and the ring, for the implants and wells
-    set clearance 600
+    # A tap strip between every two rows where the ring alone would leave a
+    # part of a row's diffusion beyond a tap's reach
+    set pitch [expr {$high - $low + $row_space}]
+    set strips [expr {[llength $specs] > 1 && [beyond_reach $w $low $high $pitch $specs $width $left $right]}]
+    if {$strips} {
+        set pitch [expr {$high - $low + 2 * $clearance + $tap}]
+    }
     set inside [list [expr {min(0, $left) - $clearance}] [expr {$low - $clearance}] \
                      [expr {max($width, $right) + $clearance}] \
                      [expr {([llength $specs] - 1) * $pitch + $high + $clearance}]]
@@ -341,6 +350,12 @@ proc honwick::row::ringed {type w l specs strap_nets ring_net tap} {
     set boxes [straps $straps $drawn $strap_y0 $strap_y1]
     set ring [honwick::ring_[expr {$type eq "n" ? "psub" : "nwell"}]_draw $inside $tap]
     lassign $inside ix0 iy0 ix1 iy1
+    if {$strips} {
+        for {set index 1} {$index < [llength $specs]} {incr index} {
+            set sy0 [expr {($index - 1) * $pitch + $high + $clearance}]
+            tap_strip $type [list $ix0 $sy0 $ix1 [expr {$sy0 + $tap}]]
+        }
+    }
     foreach row $drawn {
         lassign [dict get $row bars left] bx0 by0 bx1 by1
         honwick::paint_box metal1 $ix0 $by0 $bx0 $by1
@@ -361,6 +376,56 @@ proc honwick::row::ringed {type w l specs strap_nets ring_net tap} {
         }
     }
     return [dict create rows $drawn straps $boxes ring $ring inside $inside]
+}
+
+# Whether a part of some row's diffusion, in rows stacked at the pitch, lies
+# farther than a tap's reach from a ring around them. Inside the ring a point's
+# distance to it is the least of its distances to the four sides, so over a
+# diffusion box its greatest is the lesser of the greatest across and along.
+proc honwick::row::beyond_reach {w low high pitch specs width left right} {
+    variable clearance
+    variable tap_reach
+    set ix0 [expr {min(0, $left) - $clearance}]
+    set ix1 [expr {max($width, $right) + $clearance}]
+    set iy0 [expr {$low - $clearance}]
+    set iy1 [expr {([llength $specs] - 1) * $pitch + $high + $clearance}]
+    set index 0
+    foreach spec $specs {
+        set y0 [expr {$index * $pitch}]
+        if {[dict get $spec flip]} {
+            set axis [expr {$y0 + [honwick::snap [expr {($low + $high) / 2}]]}]
+            set y0 [expr {2 * $axis - $y0 - $w}]
+        }
+        set across [deepest 0 $width $ix0 $ix1]
+        set along [deepest $y0 [expr {$y0 + $w}] $iy0 $iy1]
+        if {min($across, $along) > $tap_reach} {
+            return 1
+        }
+        incr index
+    }
+    return 0
+}
+
+# The greatest distance of a point of [a0, a1] from the nearer end of [b0, b1]
+proc honwick::row::deepest {a0 a1 b0 b1} {
+    set middle [expr {($b0 + $b1) / 2.0}]
+    set nearest [expr {min(max($middle, $a0), $a1)}]
+    return [expr {min($nearest - $b0, $b1 - $nearest)}]
+}
+
+# A tap strip across the ring's inside, joined to its sides: p+ for nmos
+# rows, n+ in the well for pmos rows
+proc honwick::row::tap_strip {type box} {
+    lassign $box x0 y0 x1 y1
+    set diffusion [dict get {n psd p nsd} $type]
+    set contact [dict get {n psc p nsc} $type]
+    honwick::paint_box $diffusion {*}$box
+    honwick::paint_box metal1 {*}$box
+    # The cuts stop short of the ring's own, by more than Cnt.b
+    set inset [expr {[honwick::rule_nm Cnt.b] + [honwick::rule_nm Cnt.c]}]
+    set cut [honwick::rule_nm Cnt.a]
+    set cy [expr {$y0 + [honwick::snap [expr {($y1 - $y0 - $cut) / 2}]]}]
+    honwick::paint_box $contact [expr {$x0 + $inset}] $cy [expr {$x1 - $inset}] [expr {$cy + $cut}]
 }
 
 # Device lines of drawn rows, in their order: each active finger named by its
