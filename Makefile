@@ -25,8 +25,8 @@ endif
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-lists pair-caps \
-        edges tables sizing clean
+.PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
+        check-lists pair-caps gds edges tables sizing clean
 
 all: cells opamp spiceinit
 
@@ -60,16 +60,30 @@ benches/.spiceinit: $(SPICEINIT)
 check-rings: cells
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) rules/ring_lvs.tcl $(RINGS)
 
-signoff: all check-rings check-structure
+signoff: all check-rings check-structure check-rules
 	signoff run signoff/primitives.toml
 	signoff run signoff/miller_opamp.toml
 
-# Guard rings, end dummies and dummy potentials, read from each cell's GDS
-check-structure: cells
+# Each cell's GDS, as Magic writes it, for the checks of our own
+PYTHON = $(if $(PYTHON_EXE),$(PYTHON_EXE),$(error PYTHON_EXE is not set))
+GDS_CELLS = $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(cell))
+
+gds: cells
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl $(CELLS) > $(BUILD)/write_gds.log 2>&1 \
 		|| { cat $(BUILD)/write_gds.log; exit 1; }
-	$(if $(PYTHON_EXE),$(PYTHON_EXE),$(error PYTHON_EXE is not set)) rules/structure.py \
-		$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(cell))
+
+# Guard rings, end dummies and dummy potentials, read from each cell's GDS
+check-structure: gds
+	$(PYTHON) rules/structure.py $(GDS_CELLS)
+
+# Rule LU.b and the wide-metal spacing rules, measured by our own scripts,
+# on the library's cells and the edge cells
+check-rules: rules-cells
+	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl rules-cells
+
+rules-cells: gds
+	$(PYTHON) rules/lu_b.py $(GDS_CELLS)
+	$(PYTHON) rules/wide_metal.py $(GDS_CELLS)
 
 # Each signoff configuration lists the cells of its size table
 check-lists:

@@ -235,7 +235,9 @@ runs on every build.
      - high
      - With the top shared, units stand 1.8 um apart from 8.805 um up, so the
        plates keep 0.6 um
-     - Tests caparray-space-1 to 9, until our wide-metal script exists
+     - ``rules/wide_metal.py`` in ``make check-rules`` on every library and
+       edge cell, with tests rules-wide-1 to 4 and rules-limit-*; tests
+       caparray-space-1 to 4 on arrays drawn at test time
    * - C4
      - The ratio rows cannot see what a common-centroid pattern is for
      - Magic values a cap_cmim from w and l alone

@@ -406,13 +406,12 @@ Separate Metal5 plates wider than 10 um over a run above 10 um must keep
 0.6 um apart (Mn.f), and the kit's deck, as signoff runs it, flags no such
 pair on one layer. With the top shared, each unit's plate is 1.2 um wider than
 its MiM, so from a unit of 8.805 um the units stand 1.8 um apart, and below it
-1.44 um (Metal5 0.24 um apart, Mn.e). Until our own wide-metal script exists,
-tests caparray-space-1 to 3 measure that space on arrays drawn at test time
-with ``tests/plate_space.py``, a KLayout space check between separate Metal5
-shapes: 0.600 um at 20 um and at 8.805 um, and no such plate at 8.8 um. Its
-own cases read two plates 0.595 um apart as 0.595 and 0.4 um as 0.400, leave
-out plates of exactly 10 um, and fail on a missing or garbled GDS or a missing
-cell.
+1.44 um (Metal5 0.24 um apart, Mn.e). ``make check-rules`` measures these
+spaces with ``rules/wide_metal.py`` (see our own rule checks below) on every
+library and edge cell, and tests caparray-space-1 to 3 on arrays drawn at test
+time at 20, 8.805 and 8.8 um find no violation. Test caparray-space-4 draws
+the 8.805 um array at the narrow space and sees every pair of its plates
+flagged at 0.240 um.
 
 The bench
 ~~~~~~~~~
@@ -699,6 +698,64 @@ left is far below the 0.1 uV to which the bench reads a planted offset, so the
 layout adds no systematic offset that this bench can resolve. These figures
 say nothing about random mismatch, which the specification takes at the
 op-amp.
+
+Our own rule checks
+-------------------
+
+The kit's deck, as signoff runs it, leaves two kinds of rule unmeasured, and
+two scripts of ours measure them on each cell's GDS (``make check-rules``,
+which CI runs on every library and edge cell). Each prints every violation
+with its rule, place and measured figures, and a last line with the count,
+and exits 1 on a violation or on a cell it cannot read, a cell with no shapes
+among them.
+
+``rules/lu_b.py`` measures LU.b: every part of an N+ area outside an n-well
+(Activ without pSD) lies within 20 um of a substrate tie (p+ Activ outside a
+well). The kit's deck flags only an N+ device that no sized tie touches at
+all. The script grows the ties by a 20 um disc (a polygon of 512 sides, under
+0.4 nm short of the circle) and reports each part of the N+ area left outside
+with its greatest distance from the nearest tie, taken at its corners and at
+points inside it.
+
+``rules/wide_metal.py`` measures the wide-metal spaces between separate shapes
+of one layer: 0.22 um beside a part of Metal1 wider than 0.3 um (M1.e) and
+0.24 um beside a part of Metal2 to Metal5 wider than 0.39 um (Mn.e), over a
+run above 1 um; 0.6 um where both width and run pass 10 um (M1.f, Mn.f); and
+5 um beside TopMetal2 wider than 5 um over a run above 50 um (TM2.bR). The
+kit's deck writes these as a layer's separation from its own sized copy, which
+flags no pair of separate shapes. The script takes each shape's parts wider
+than the rule's width and checks their space to every other shape of the
+layer, facing over more than the run, and reports the space, the wide shape's
+width across the facing edge and the run.
+
+The tests in ``tests/rules.test`` draw their layouts at test time
+(``tests/cases/rule_cases.py``). For each layer group, Metal1, Metal2 to
+Metal5 and TopMetal2, and for both runs, a space just under the limit fails
+and the limit itself passes, as do a width and a run just at their
+thresholds. The design review's two cases, two 20 um Metal5 plates 0.4 um
+apart and two 1 um Metal2 lines 0.22 um apart over 5 um, fail. One case draws
+a 0.4 um line beside a 0.3 um one, 0.23 um away over 2.5 um, and the script
+reports exactly those three figures; one draws an N+ square whose far corner
+is 20.1 um from its tie and the script reports 20.100 um (19.9 um passes).
+Two ties at 21 and 30 um are measured to the nearer in either order, an N+
+strip between two ties 50 um apart fails at its middle, 25 um from each, an
+N+ area with no tie fails, and N+ inside an n-well is left out. A missing
+file, a garbled one, one of no bytes, a cell with no shapes and a missing
+cell fail.
+
+The first run of ``make check-rules``, on the working tree of commit 3a2b821,
+found LU.b violations in edge_pair_n_max and edge_mirror_n_max: their two rows
+of 20 um fingers left parts of the diffusion between the rows 21.0 to 21.1 um
+from the ring, which stood too far both across and along. The rows now take a tap strip between them wherever the
+ring alone would leave a part of a row's diffusion farther than 19.5 um from
+it (``row::beyond_reach``): a p+ strip for nmos rows, an n+ strip in the well
+for pmos rows, across the ring's inside and joined to its sides, 0.6 um from
+the rows' pads. It lies between a row and its upside-down twin, so both sides
+of a pair see it alike. Only those two edge cells take strips; every library
+cell and the op-amp's primitives are drawn as before. Tests layout-taps-1 and
+2 draw a two-row pair of 20 um fingers and a four-row pair of 10 um fingers
+that pass LU.b with their strips, and layout-taps-3 checks where strips are
+drawn.
 
 The structure check
 -------------------

@@ -14,38 +14,15 @@ Usage: $PYTHON_EXE rules/structure.py GDS CELL [GDS CELL ...]
 Prints PASS or FAIL for each cell and exits 1 when any cell fails or cannot
 be read.
 """
-import os
 import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "poly": (5, 0), "cont": (6, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-    "mim": (36, 0), "vmim": (129, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
-}
+from gds import LAYERS, Unreadable, read_cell
+
 LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m5": (67, 25), "tm1": (126, 25)}
 STACK = ["m1", "via1", "m2", "via2", "m3", "via3", "m4", "via4", "m5", "topvia1", "tm1",
          "topvia2", "tm2"]
-
-
-class Unreadable(Exception):
-    pass
-
-
-def read_cell(path, name):
-    if not os.path.isfile(path):
-        raise Unreadable(f"there is no file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable(f"{path} cannot be read: {str(error).splitlines()[0]}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Unreadable(f"{path} holds no cell {name}")
-    return layout, cell
 
 
 def flat(region):

@@ -311,69 +311,43 @@ test caparray-netlist-4 "the binary 8-bit array: 256 units in nine groups and a 
 } -result {{B1 1 B2 1 B3 2 B4 4 B5 8 B6 16 B7 32 B8 64 B9 128 TOP 68} 0 {B1 B2 B3 B4 B5 B6 B7 B8 B9 TOP}}
 
 # Space between separate Metal5 plates wider than 10 um over a run above
-# 10 um, which the kit's deck does not flag; tests/plate_space.py measures it
-
-proc plate_space {path cell} {
-    run_command $::env(PYTHON_EXE) tests/plate_space.py $path $cell
-}
+# 10 um, which the kit's deck does not flag, measured by rules/wide_metal.py
 
 proc array_space {cell params} {
     test_build $cell
     honwick::caparray $cell $params
-    plate_space [write_gds $cell] $cell
-}
-
-# Two Metal5 plates of the given size in um, a space apart
-proc two_plates {cell width height space} {
-    test_build $cell
-    honwick::new_cell $cell
-    set w [honwick::nm $width]
-    set h [honwick::nm $height]
-    set s [honwick::nm $space]
-    honwick::paint_box metal5 0 0 $w $h
-    honwick::paint_box metal5 [expr {$w + $s}] 0 [expr {2 * $w + $s}] $h
-    honwick::save_cell $cell
-    plate_space [write_gds $cell] $cell
+    lassign [run_command $::env(PYTHON_EXE) rules/wide_metal.py [write_gds $cell] $cell] status output
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {^VIOLATION \S+ (.*)$} $line -> rest]} {
+            lappend lines $rest
+        } elseif {[string match "wide_metal: *" $line]} {
+            lappend lines $line
+        }
+    }
+    list $status $lines
 }
 
 test caparray-space-1 "20 um units with the top shared keep their plates 0.6 um apart" -body {
     array_space caparray_space1 {unit 20.0 ratio {1 1} shared top}
-} -result {0 0.600}
+} -result {0 {{wide_metal: 0 violations in 1 cells}}}
 
 test caparray-space-2 "8.805 um units, whose plates pass 10 um, keep them 0.6 um apart" -body {
     array_space caparray_space2 {unit 8.805 ratio {1 1} shared top}
-} -result {0 0.600}
+} -result {0 {{wide_metal: 0 violations in 1 cells}}}
 
 test caparray-space-3 "8.8 um units: plates of 10 um, not wider, keep the plain space" -body {
     array_space caparray_space3 {unit 8.8 ratio {1 1} shared top}
-} -result {0 none}
+} -result {0 {{wide_metal: 0 violations in 1 cells}}}
 
-test caparray-space-4 "two 20 um plates 0.595 um apart, just inside the rule's reach, read 0.595" -body {
-    two_plates plates_space4 20.0 20.0 0.595
-} -result {0 0.595}
-
-test caparray-space-5 "two 10.005 um plates 0.4 um apart over 10.005 um read 0.400" -body {
-    two_plates plates_space5 10.005 10.005 0.4
-} -result {0 0.400}
-
-test caparray-space-6 "plates of 10 um, not wider, are left out" -body {
-    two_plates plates_space6 10.0 20.0 0.4
-} -result {0 none}
-
-test caparray-space-7 "a missing GDS fails" -body {
-    lindex [plate_space [file join $::test_build no_such.gds] no_such] 0
-} -result 1
-
-test caparray-space-8 "a garbled GDS fails" -body {
-    set path [file join [test_build space_garbled] garbled.gds]
-    write_text $path "this is not a GDS stream\n"
-    lindex [plate_space $path garbled] 0
-} -result 1
-
-test caparray-space-9 "a GDS without the named cell fails" -body {
-    two_plates plates_space9 20.0 20.0 0.6
-    lindex [plate_space [file join $honwick::build_dir plates_space9.gds] other] 0
-} -result 1
+test caparray-space-4 "8.805 um units drawn at the narrow units' space fail Mn.f" -body {
+    set wide $honwick::caparray::gap_top_wide
+    set honwick::caparray::gap_top_wide $honwick::caparray::gap_top
+    set result [array_space caparray_space4 {unit 8.805 ratio {1 1} shared top}]
+    set honwick::caparray::gap_top_wide $wide
+    list [lindex $result 0] [llength [lindex $result 1]] \
+        [regexp {^Mn.f Metal5 at \S+ \S+ space 0.240 um beside a shape 10.005 um wide} [lindex $result 1 0]]
+} -result {1 25 1}
 
 # Areas that the dense array was drawn to reach
 

@@ -21,7 +21,9 @@ next. What is still open is listed, with its reason, in `signoff/pending`.
 (`build/mag/*.mag` and `build/spice/*.spice`). `make check-rings` runs our own
 stand-in for lvs on the ring cells (see `signoff/pending`), and
 `make check-structure` checks every cell's guard ring and dummies in its GDS
-(`rules/structure.py`). `make edges` draws each primitive at the edges of its
+(`rules/structure.py`), and `make check-rules` measures rule LU.b and the
+wide-metal spacing rules, which the kit's deck leaves unmeasured, on every
+library and edge cell (`rules/lu_b.py`, `rules/wide_metal.py`). `make edges` draws each primitive at the edges of its
 parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc and lvs and the
 structure check on those cells. `make check-lists` checks that each signoff
 configuration lists the cells of its size table, and `make pair-caps` prints
@@ -47,7 +49,7 @@ edited here.
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | drawing and extracting the cells (`lib/run_magic` runs every Magic script and exits 1 on any Tcl error) |
-| KLayout's Python module, on `$PYTHON_EXE` | the structure check (`rules/structure.py`) and reading the cells' GDS in tests |
+| KLayout's Python module, on `$PYTHON_EXE` | the structure check and our rule checks (`rules/`), and reading the cells' GDS in tests |
 | ngspice 45 | benches |
 | KLayout and Netgen | DRC, LVS and extraction, run by `signoff` |
 | signoff | the project's sign-off |
