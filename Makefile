@@ -26,19 +26,21 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps gds edges tables sizing clean
+        check-lists pair-caps gds opamp-gds edges tables sizing clean
 
 all: cells opamp spiceinit
 
 cells: $(LAYOUTS) $(NETLISTS)
 
-# The op-amp's netlist, from its primitives as blocks/miller_opamp/sizes.tcl sets them
-OPAMP = $(BUILD)/spice/miller_opamp.spice
+# The op-amp's layout and netlist, from its primitives as
+# blocks/miller_opamp/sizes.tcl sets them; layout.tcl runs netlist.tcl first
+OPAMP = $(BUILD)/spice/miller_opamp.spice $(BUILD)/mag/miller_opamp.mag
+OPAMP_SOURCES = $(wildcard blocks/miller_opamp/*.tcl)
 
 opamp: $(OPAMP)
 
-$(OPAMP): blocks/miller_opamp/netlist.tcl blocks/miller_opamp/sizes.tcl $(LIBRARY) | $(BUILD)
-	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/miller_opamp/netlist.tcl > $(BUILD)/miller_opamp.log 2>&1 \
+$(BUILD)/spice/miller_opamp.spice $(BUILD)/mag/miller_opamp.mag &: $(OPAMP_SOURCES) $(LIBRARY) | $(BUILD)
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/miller_opamp/layout.tcl > $(BUILD)/miller_opamp.log 2>&1 \
 		|| { cat $(BUILD)/miller_opamp.log; exit 1; }
 
 # One Magic run draws a cell's layout and its netlist together
@@ -77,9 +79,15 @@ check-structure: gds
 	$(PYTHON) rules/structure.py $(GDS_CELLS)
 
 # Rule LU.b and the wide-metal spacing rules, measured by our own scripts,
-# on the library's cells and the edge cells
-check-rules: rules-cells
+# on the library's cells, the edge cells and the op-amp
+check-rules: rules-cells opamp-gds
 	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl rules-cells
+	$(PYTHON) rules/lu_b.py $(BUILD)/gds/miller_opamp.gds miller_opamp
+	$(PYTHON) rules/wide_metal.py $(BUILD)/gds/miller_opamp.gds miller_opamp
+
+opamp-gds: opamp
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl miller_opamp > $(BUILD)/write_gds_opamp.log 2>&1 \
+		|| { cat $(BUILD)/write_gds_opamp.log; exit 1; }
 
 rules-cells: gds
 	$(PYTHON) rules/lu_b.py $(GDS_CELLS)

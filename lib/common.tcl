@@ -180,12 +180,14 @@ proc honwick::mirrored {axis script} {
 }
 
 # The area of one cut centred on (x, y).  Magic paints a contact type over
-# the cut's area, and its output rules put Via1 and Via2 cuts 5 nm inside it.
+# the cut's area, and its output rules put Via1 to Via4 cuts 5 nm inside it.
 proc honwick::paint_cut {kind x y} {
     switch -- $kind {
         cont { set half [expr {[rule_nm Cnt.a] / 2}] }
         via1 { set half [expr {[rule_nm V1.a] / 2 + 5}] }
         via2 { set half [expr {[rule_nm V2.a] / 2 + 5}] }
+        via3 -
+        via4 { set half [expr {[rule_nm Vn.a] / 2 + 5}] }
         default { error "unknown cut $kind" }
     }
     return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]

@@ -25,6 +25,8 @@ namespace eval honwick {
         M2.d    0.144
         V2.a    0.19
         M3.c1   0.05
+        Vn.a    0.19
+        Vn.c1   0.05
     } {
         dict set rules $name $value
     }
@@ -47,6 +49,8 @@ namespace eval honwick {
     # M2.d   Metal2 area, in um2
     # V2.a   Via2 width
     # M3.c1  Metal3 endcap enclosure of Via2
+    # Vn.a   Via3 and Via4 width
+    # Vn.c1  Metal endcap enclosure of Via2 to Via4
 }
 
 proc honwick::rule {name} {

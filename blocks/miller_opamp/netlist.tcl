@@ -24,6 +24,7 @@ set subcircuits {}
 dict for {cell entry} $miller_opamp::cells {
     lassign $entry primitive params
     set result [honwick::$primitive $cell $params]
+    set drawn($cell) $result
     set ports($cell) [dict get $result nets]
     lappend subcircuits [honwick::read_file [file join $honwick::build_dir spice $cell.spice]]
 }
