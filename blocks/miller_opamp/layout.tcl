@@ -26,10 +26,15 @@ namespace eval miller_opamp::layout {
     variable ring_side 400
     # Stubs, trunks and their tracks
     variable stub_width 300
+    variable stub_length 600
     variable track 700
     variable trunk_width 300
-    # Trunks from the axis: X and Y mirror each other
-    variable trunks {X -3000 Y 3000 TAIL 3600 NB 4200 NM11 4800 VSS 5400 OUT 6000}
+    # Trunks from the axis: X and Y mirror each other, and TAIL runs on the
+    # axis itself, over the pair's straps, so that it sees both drains alike
+    variable trunks {X -3000 Y 3000 TAIL 0 NB 4200 NM11 4800 VSS 5400 OUT 6000}
+    # Stubs to the left edge that must also cross the trunks of a matched
+    # pair of nets, so that the two inputs see both drains alike
+    variable crossing {oa_pair {X Y}}
     # Each cell's stubs, a track each from the middle of its straps' span:
     # {net ports target}, target a trunk, "left" for the left edge or "cc"
     variable stubs {
@@ -40,11 +45,12 @@ namespace eval miller_opamp::layout {
         oa_driver  {{Y G1 Y} {OUT D1 OUT} {NM11 {D2 G2} NM11}}
     }
     # Tracks of each cell, by stub, as offsets from the middle of its span in
-    # tracks; X and Y share one in the pair and in the load
+    # tracks. X and Y share one in the pair and in the load, and the load's
+    # VSS stub keeps two tracks from them, since it runs beside Y alone.
     variable tracks {
         oa_sources {0 1 2 3}
         oa_pair    {0 0 1 -2 -3}
-        oa_load    {0 0 1}
+        oa_load    {0 0 2}
         oa_zero    {-1 0 1 2}
         oa_driver  {-1 0 1}
     }
@@ -167,6 +173,8 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
     variable track
     variable trunks
     variable stub_width
+    variable stub_length
+    variable crossing
     set reach [expr {[honwick::rule_nm Vn.a] / 2 + 5 + [honwick::rule_nm Vn.c1]}]
     set half [expr {$stub_width / 2}]
 
@@ -191,6 +199,11 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
         }
     }
     set left_end [expr {[dict size $far] ? [tcl::mathfunc::max {*}[dict values $far]] + $reach : 0}]
+    if {[dict exists $crossing $cell]} {
+        foreach net [dict get $crossing $cell] {
+            set left_end [expr {max($left_end, [dict get $trunks $net] + $reach + $stub_width)}]
+        }
+    }
 
     set heights [dict create]
     set edges {}
@@ -212,6 +225,13 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
                 set tx [dict get $trunks $target]
                 set x0 [expr {min([tcl::mathfunc::min {*}$xs], $tx) - $reach}]
                 set x1 [expr {max([tcl::mathfunc::max {*}$xs], $tx) + $reach}]
+                # a stub that only joins a strap to the trunk over it keeps
+                # the Metal4 area of rule M4.d
+                set short [expr {($stub_length - ($x1 - $x0)) / 2}]
+                if {$short > 0} {
+                    set x0 [expr {$x0 - $short}]
+                    set x1 [expr {$x1 + $short}]
+                }
                 via via4 $tx $y
                 dict lappend heights $target $y
             }
