@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps gds opamp-gds edges tables sizing clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing clean
 
 all: cells opamp spiceinit
 
@@ -110,6 +110,17 @@ pair-caps: cells
 	HONWICK_BUILD=build/edges $(MAGIC_RUN) characterise/pair_caps.tcl \
 		$(shell tclsh lib/cell_names.tcl lib/edge_sizes.tcl pair)
 
+# The op-amp's netlist as signoff extracts it, which the benches simulate.
+# signoff's configuration reads the layout from build/ whatever BUILD is.
+EXTRACTED = build/extracted/miller_opamp.spice
+
+$(EXTRACTED): build/spice/miller_opamp.spice build/mag/miller_opamp.mag signoff/miller_opamp.toml
+	signoff extract signoff/miller_opamp.toml miller_opamp
+
+# Wiring capacitance of the op-amp's signal nets, for doc/opamp_wiring.rst
+opamp-caps: $(EXTRACTED)
+	HONWICK_BUILD=build $(MAGIC_RUN) characterise/opamp_caps.tcl $(EXTRACTED)
+
 # Device tables at every MOS corner and temperature, one ngspice run each
 SIZING_RUNS := $(foreach corner,tt ss ff,$(foreach temp,m40 27 125,$(corner)_$(temp)))
 SIZING_TABLES := $(SIZING_RUNS:%=build/sizing/nmos_%.tbl)
@@ -125,7 +136,7 @@ sizing: tables
 	tclsh sizing/opamp.tcl study > build/sizing/study.txt
 	cat build/sizing/report.txt
 
-test: all tables
+test: all tables $(EXTRACTED)
 	$(MAGIC_RUN) tests/run.tcl
 
 clean:

@@ -27,7 +27,8 @@ library and edge cell (`rules/lu_b.py`, `rules/wide_metal.py`). `make edges` dra
 parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc and lvs and the
 structure check on those cells. `make check-lists` checks that each signoff
 configuration lists the cells of its size table, and `make pair-caps` prints
-the wiring capacitance of each pair's gates and drains. `make sizing` sweeps
+the wiring capacitance of each pair's gates and drains. `make opamp-caps` prints
+that of the op-amp's signal nets, from the netlist that `signoff extract` writes. `make sizing` sweeps
 the kit's lv devices into tables and runs the op-amp's sizing procedure
 (`doc/sizing.rst`), and `make opamp` writes the op-amp's netlist from its
 primitives (`doc/opamp_schematic.rst`). `.ci/run` is what CI runs: it installs, builds, tests,
