@@ -1,5 +1,4 @@
-# The op-amp's wiring capacitance: the tally on written netlists, the two
-# extractions against each other, and INN against a hand estimate.
+# The op-amp's wiring capacitance tally, on written netlists, against a second extraction and by hand.
 
 source [file join [file dirname [info script]] common.tcl]
 source characterise/opamp_caps.tcl

@@ -71,4 +71,4 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | characterise/ | measurements of the drawn cells beside the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_wiring.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
