@@ -49,7 +49,7 @@ namespace eval miller_opamp::layout {
     # VSS stub keeps two tracks from them, since it runs beside Y alone.
     variable tracks {
         oa_sources {0 1 2 3}
-        oa_pair    {0 0 1 -2 -3}
+        oa_pair    {0 0 3 -2 2}
         oa_load    {0 0 2}
         oa_zero    {-1 0 1 2}
         oa_driver  {-1 0 1}
