@@ -66,3 +66,98 @@ over its row, which extraction is likely to take away. We worked on its margin.
    least 21.08 MHz, the open-loop phase margin at least 58.0 deg, and 40 of 40
    yield samples passed at both corners, with the phase margin at least
    59.5 deg at ss, -40 C. This is the design of commit cc64a22.
+
+Phase margin and loop UGF after extraction
+------------------------------------------
+
+The first whole layout (commit 55588bd, the sizes of commit cc64a22 with Cc
+in nine 9.165 um units) passed drc and lvs, and ``signoff run
+signoff/miller_opamp.toml`` on it met every binding row but two. The open-
+loop phase margin fell to 54.37 deg at ff, -40 C, 1.32 V (58.08 on the
+schematic) and the loop UGF to 19.61 MHz at ss, 125 C, 1.08 V (21.09 on the
+schematic). The gain stayed at 60.30 dB at ff, 125 C, 1.08 V.
+
+Analysis: the primitives' own wiring, which the schematic leaves out, puts
+about 150 fF on the first-stage output Y and 100 fF on X. Of Y's share, the
+pair's drain wiring gives 72 fF, M6's gate wiring 35 fF, M8's drain 22 fF and
+the load 16 fF, and our routing between the cells about 8 fF. With the 2 pF
+load and Cc near 1.15 pF, a capacitance C1 on Y lowers the second pole as if
+the load were larger by C1 (1 + CL/Cc), near 2.7 C1, so the phase margin goes
+first where the UGF is highest, at the cold corners. The UGF of the pair in
+weak inversion is about twice as high at -40 C as at 125 C, which is why the
+two misses sit at opposite temperature ends.
+
+Each attempt below is ``signoff sim signoff/miller_opamp.toml ac loop`` on
+the extracted netlist over all thirteen corners, on commit 55588bd with
+``blocks/miller_opamp/sizes.tcl`` changed as listed. Figures are the worst
+corner's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain, dB
+     - Phase margin, deg
+     - Loop UGF, MHz
+   * - 1. as drawn
+     - 60.30
+     - 54.37
+     - 19.61
+   * - 2. M8 from 5 to 4 units (Rz up by a quarter)
+     - 60.30
+     - 48.59 (ss, -40 C, 1.08 V)
+     - 21.99
+   * - 3. pair from 32 to 24 fingers a side
+     - 59.90
+     - 59.34
+     - 19.67
+   * - 4. pair at 16 fingers
+     - 59.21
+     - 65.07
+     - 19.05
+   * - 5. pair at 24, Cc in 8.9 um units
+     - 59.90
+     - 56.64
+     - 20.35
+   * - 6. as 5, pair at L = 1.2 um
+     - 59.81
+     - 54.53
+     - 19.46
+   * - 7. as 5, load at L = 2.5 um
+     - 60.42
+     - 55.14
+     - 19.73
+   * - 8. as 5, M6 and M11 at L = 1.2 um
+     - 60.31
+     - 53.38
+     - 19.76
+   * - 9. as 5, current sources at L = 1.3 um
+     - 60.09
+     - 56.64
+     - 20.43
+   * - 10. as 5, current sources at W = 2.6 um, L = 1.3 um
+     - 60.07
+     - 56.73
+     - 20.36
+   * - 11. as 5, current sources at W = 3 um, L = 1.5 um
+     - 60.15
+     - 56.71
+     - 20.39
+
+A larger Rz (attempt 2) lifts the UGF everywhere but lowers the zero at
+ss, -40 C, where M8's gate sits barely above threshold, and the margin there
+collapses. A smaller pair (attempts 3 and 4) moves it towards moderate
+inversion, so its gm falls less at 125 C than at -40 C relative to each other
+and the phase margin at the cold corners rises, at the cost of gain. Cc in
+8.9 um units (6 % less) gives the UGF back. The gain is then short by 0.1 dB.
+Longer current sources raise the output resistance of M7 and the tail without
+touching a pole, where a longer load or a longer M6 lowers the mirror pole or
+gm6. Attempt 11 keeps the sources' W/L, and with it their overdrive and the
+tail's headroom, and gives the most gain.
+
+Attempt 11 went into commit 0283063. On it ``signoff sim signoff/miller_opamp.toml
+op offset yield`` on the extracted netlist gave 142.06 uA, 2.91 mV at mean plus
+three sigma and 40 of 40 yield samples at both corners, and the same benches
+on the schematic (``--schematic``) met every row. The routing changes that
+followed (commits 6aa786b and the pair's tracks) moved no figure by more than
+the table in doc/opamp_layout.rst shows.
