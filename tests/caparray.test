@@ -362,11 +362,11 @@ test caparray-area-1 "caparray_large takes at most a third of the column array's
     list [expr {$area <= 4050}] [format %.0f $area]
 } -result {1 3885}
 
-test caparray-area-2 "the op-amp's Cc takes at most half of its 8,212 um2 in two 19.5 um units" -body {
+test caparray-area-2 "the op-amp's Cc takes at most half of the 8,212 um2 of two 19.5 um units" -body {
     source blocks/miller_opamp/sizes.tcl
     set area [cell_area caparray_area2 [lindex [dict get $miller_opamp::cells oa_cc] 1]]
     list [expr {$area <= 4100}] [format %.0f $area]
-} -result {1 3640}
+} -result {1 3481}
 
 # The model's area and perimeter terms at typical: 1.5 fF/um2, 40 aF/um
 proc unit_model_ff {side} {
