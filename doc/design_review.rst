@@ -9,9 +9,10 @@ finding whose part is not built yet names the part of the work that will
 carry it.
 
 The tests named below run in ``make test``. The runs named below are
-``signoff run signoff/primitives.toml``, ``make check-rings``,
-``make check-structure``, ``make edges`` and ``make sizing``, all of which CI
-runs on every build.
+``signoff run signoff/primitives.toml``, ``signoff run
+signoff/miller_opamp.toml``, ``make check-rings``, ``make check-structure``,
+``make check-rules``, ``make edges`` and ``make sizing``, all of which CI runs
+on every build.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,10 @@ runs on every build.
        mirror pole meeting equation 7. M6 at 2 um reaches 61.0 dB but leaves
        17 deg of phase margin. On the schematic (doc/opamp_schematic.rst,
        signoff sim on commit cc64a22) the gain is 60.37 dB at its worst
-       corner, ff, 125 C, 1.08 V, and 60.45 dB in the loop bench. The row
-       stays open until the layout is drawn and extracted.
+       corner, ff, 125 C, 1.08 V, and 60.45 dB in the loop bench. After
+       extraction (``signoff run signoff/miller_opamp.toml`` on commit 37bdc08, with the sizes of commit 0283063) the gain is
+       60.15 dB at ff, 125 C, 1.08 V and 60.21 dB in the loop bench, and the
+       row is met at all thirteen corners (doc/opamp_layout.rst).
    * - 2
      - p2 rule ignores the first-stage node and the mirror doublet
      - Doublet at 23 and 46 MHz costs 17 deg at ss, 125 C, wcs
@@ -57,7 +60,11 @@ runs on every build.
        4.5 mV. The gain study shows the mirror at 4 um falling to 0.97. On
        the schematic the offset is 1.89 mV at mean plus three sigma at its
        worst corner, and the phase margin at least 58.0 deg (open loop) and
-       63.4 deg (loop bench), doublet included (commit cc64a22).
+       63.4 deg (loop bench), doublet included (commit cc64a22). After
+       extraction (``signoff run signoff/miller_opamp.toml`` on commit 37bdc08) the offset is 2.91 mV at mean plus
+       three sigma at ss, -40 C, 1.08 V, and the phase margin at least
+       56.72 deg open-loop and 60.34 deg in the loop bench, with the mirror
+       node X at 84.8 fF of wiring.
    * - 4
      - UGF and supply current close only with a working zero
      - GB 22.7 MHz falls to 18.8 MHz after the doublet
@@ -68,7 +75,9 @@ runs on every build.
        under the 150 uA row and 49 uA over the 100 uA target. On the
        schematic (commit cc64a22) the UGF is at least 24.5 MHz open-loop and
        21.1 MHz in the loop bench, and the supply current at most 142.8 uA at
-       1.2 V, over the 100 uA target.
+       1.2 V, over the 100 uA target. After extraction (``signoff run signoff/miller_opamp.toml`` on commit 37bdc08) the UGF
+       is at least 22.61 MHz open-loop and 20.40 MHz in the loop bench, and the
+       supply current at most 142.06 uA.
    * - 5
      - M8 bias stack lacks headroom
      - 0.04 to 0.09 V left for M12 at ss, -40 C, 1.08 V
@@ -78,8 +87,9 @@ runs on every build.
        Vsb = Vgs11: the stack leaves 0.183 V at ss, -40 C, 1.08 V against the
        0.1 V budget. Tests sizing-budget-1 to 6 hold the budget logic to
        values just past each side of its limit, in both orders. The
-       schematic runs on commit cc64a22 meet every binding row with M8
-       biased from that stack, but no bench prints the stack's headroom.
+       schematic runs on commit cc64a22, and the extracted run
+       (``signoff run signoff/miller_opamp.toml`` on commit 37bdc08), meet every binding row with M8 biased from
+       that stack, but no bench prints the stack's headroom.
    * - 6
      - Magic batch mode and the test runner hide failures
      - A proc that raises an error under ``magic -dnull -noconsole`` exits 0,
@@ -128,7 +138,11 @@ runs on every build.
        ``make check-structure`` (``rules/structure.py``, in CI) fails any row
        whose end dummy's gate is not on its body's net, for every primitive
        and every edge cell. Test structure-7 draws dummies at VDD in an
-       n-well tied to the tail and sees both ends fail.
+       n-well tied to the tail and sees both ends fail. In the op-amp's
+       extracted netlist (``build/extracted/miller_opamp.spice``, commit
+       37bdc08) the pair's 8 dummies have drain, gate, source and body on
+       TAIL, and the supply current is at most 142.06 uA over the thirteen
+       corners.
    * - 9
      - Equation 13 as printed sizes M8 2.2 times too wide
      - The factor Cc/(Cc + CL) belongs outside the root
@@ -165,6 +179,8 @@ runs on every build.
        On the schematic (commit cc64a22) ``benches/yield.sp`` passes 40 of 40
        samples at both ss, 1.08 V corners, with the phase margin at least
        59.5 deg at -40 C, and tests bench_yield-1 to 8 hold its pass rule.
+       After extraction (``signoff run signoff/miller_opamp.toml`` on commit 37bdc08) 40 of 40 samples pass at both
+       corners.
    * - 13
      - The shortened-input fault could not fail LVS
      - The pair proc draws and netlists from one call
@@ -186,13 +202,14 @@ runs on every build.
        VSS. The rejection is then the open-loop gain at 800 kHz, UGF/0.8 MHz,
        which is 31 dB at 28 MHz and 37 dB at 56 MHz.
      - medium (a stretch row)
-     - The case holds for the plan by this analysis. Nothing was simulated,
-       since the op-amp is not built. The psrr bench is to run on the
-       schematic before the layout, and a compensation path that leaves the
-       gate of M6 alone (Cc returned through a cascode) is to be compared
-       there. If the row stays out of reach, the analysis is recorded with it.
-     - Not built yet: the pending row miller_opamp:spec:psrr_n_800k holds the
-       case and the rule
+     - The case holds for the plan by this analysis. Nothing was simulated
+       yet. The psrr bench is to run on the schematic and the extraction, and
+       a compensation path that leaves the gate of M6 alone (Cc returned
+       through a cascode) is to be compared there. If the row stays out of
+       reach, the analysis is recorded with it.
+     - Not built yet: the psrr bench carries it. signoff prints the stretch
+       row as not measured, and refuses a pending row under which nothing
+       fails, so the row left signoff/pending with the layout
    * - R2-2
      - The buffer can't follow inputs much above 0.4 V, and no input span
        is agreed with the ADC

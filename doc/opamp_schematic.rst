@@ -17,7 +17,7 @@ carries no ideal element and no m=.
    * - oa_pair
      - pair_p
      - M1 (G1 on INN), M2 (G2 on INP)
-     - W 5.5 um, L 1 um, 32 fingers a side in four rows
+     - W 5.5 um, L 1 um, 24 fingers a side in four rows
    * - oa_load
      - mirror_n, shared
      - M3 (diode), M4
@@ -25,7 +25,7 @@ carries no ideal element and no m=.
    * - oa_sources
      - mirror_p, shared, gate on IBIAS
      - M9 (diode), M5, M7, M12
-     - W 2 um, L 1 um, 1:2:10:1 in twin rows
+     - W 3 um, L 1.5 um, 1:2:10:1 in twin rows
    * - oa_driver
      - mirror_n, named
      - M6 (gate on the first-stage output), M11 (diode)
@@ -37,7 +37,7 @@ carries no ideal element and no m=.
    * - oa_cc
      - caparray
      - Cc, top plate at M8, bottom plate at OUT
-     - nine 9.165 um units in a 3 x 3 core, bottom plate shared, about 1.15 pF
+     - nine 8.9 um units in a 3 x 3 core, bottom plate shared, about 1.08 pF
 
 M9 takes the 10 uA that IBIAS sinks, so M5 carries 20 uA, M7 100 uA and M12
 10 uA. M11 and M10 stand on each other from VSS, and M8's gate sits on M10's
@@ -95,18 +95,19 @@ Results
 -------
 
 Every binding row is met on the schematic at all thirteen corners, in
-``signoff sim signoff/miller_opamp.toml BENCH --schematic`` for each of the
-five benches on commit 6edbce3. The offset is the mean plus three sigma of 40
-mismatch samples at each corner, as signoff's 3sigma statistic takes it.
+``signoff sim signoff/miller_opamp.toml ac loop op offset yield --schematic``
+on commit 4d182a2. The offset is the mean plus three sigma of 40 mismatch
+samples at each corner, as signoff's 3sigma statistic takes it, and the table
+gives the larger of its two ends.
 
-Commit cc64a22 drew Cc as two units of 19.5 um. The dense capacitor array
-draws it as nine units of 9.165 um. The kit's model gives a unit 1.5 fF/um2
-of area (1.65 at wcs, 1.35 at bcs) and 40 aF/um of perimeter, so the nine
-units come to 1147.16 fF against 1146.99 fF at typical (+0.015 %), -0.04 % at
-wcs and +0.08 % at bcs. The larger perimeter makes up for the smaller area. We reran all five benches
-at the thirteen corners on commit 6edbce3: no row's worst corner moved, the
-gain is unchanged to 0.01 dB, and the UGF and phase margin moved by less than
-0.03 MHz and 0.05 deg. The tables below are from that run.
+The sizes are those that the layout's extraction asked for (doc/attempts.rst,
+commit 0283063): the pair has 24 fingers a side where it had 32, the current
+sources are drawn at W 3 um and L 1.5 um where they were at 2 um and 1 um, and
+Cc is nine units of 8.9 um where it was nine of 9.165 um (two units of
+19.5 um before the dense capacitor array). The kit's model gives a unit
+1.5 fF/um2 of area and 40 aF/um of perimeter at typical, so Cc comes to about
+1082 fF, 5.7 % less than before. doc/opamp_layout.rst sets these figures
+beside the extracted ones.
 
 .. list-table::
    :header-rows: 1
@@ -121,122 +122,122 @@ gain is unchanged to 0.01 dB, and the UGF and phase margin moved by less than
      - IDD at 1.2 V, uA
      - offset, mV
    * - tt
-     - 63.71
-     - 35.4
-     - 66.1
-     - 63.74
-     - 29.9
-     - 70.4
-     - 141.7
-     - 1.77
+     - 63.37
+     - 35.2
+     - 68.1
+     - 63.40
+     - 31.0
+     - 71.4
+     - 141.3
+     - 2.72
    * - tt_1v08_cold
-     - 65.01
-     - 47.3
-     - 64.6
-     - 65.03
-     - 38.4
-     - 71.0
-     - 141.7
-     - 1.82
+     - 64.64
+     - 46.0
+     - 67.3
+     - 64.66
+     - 39.4
+     - 71.9
+     - 141.3
+     - 2.78
    * - tt_1v08_hot
-     - 60.97
-     - 25.3
-     - 66.2
-     - 61.01
-     - 21.9
-     - 69.6
-     - 142.1
-     - 1.62
+     - 60.80
+     - 25.5
+     - 67.9
+     - 60.84
+     - 22.9
+     - 70.6
+     - 141.6
+     - 2.78
    * - tt_1v32_cold
-     - 65.33
-     - 47.1
-     - 63.9
-     - 65.36
-     - 38.6
-     - 69.7
-     - 141.7
-     - 1.79
-   * - tt_1v32_hot
-     - 61.28
-     - 25.6
-     - 65.7
-     - 61.33
-     - 22.2
-     - 69.1
-     - 142.1
-     - 1.59
-   * - ss_1v08_cold
-     - 65.25
-     - 53.3
-     - 66.6
-     - 65.26
-     - 40.2
-     - 77.6
-     - 140.8
-     - 1.89
-   * - ss_1v08_hot
-     - 61.27
-     - 24.5
-     - 71.8
-     - 61.29
-     - 21.1
-     - 75.3
-     - 141.4
-     - 1.73
-   * - ss_1v32_cold
-     - 65.58
-     - 47.4
-     - 68.5
-     - 65.59
-     - 38.0
-     - 75.5
-     - 140.8
-     - 1.85
-   * - ss_1v32_hot
-     - 61.59
-     - 24.5
+     - 64.89
+     - 45.9
+     - 66.5
+     - 64.91
+     - 39.6
      - 70.9
-     - 61.61
-     - 21.2
-     - 74.3
-     - 141.4
-     - 1.71
-   * - ff_1v08_cold
-     - 64.74
-     - 47.8
-     - 58.8
-     - 64.80
-     - 39.5
-     - 64.3
-     - 142.6
-     - 1.75
-   * - ff_1v08_hot
-     - 60.37
-     - 26.7
-     - 60.5
-     - 60.45
+     - 141.3
+     - 2.75
+   * - tt_1v32_hot
+     - 61.05
+     - 25.8
+     - 67.5
+     - 61.09
      - 23.1
-     - 63.9
-     - 142.8
-     - 1.49
-   * - ff_1v32_cold
-     - 65.06
-     - 48.4
-     - 58.1
+     - 70.2
+     - 141.6
+     - 2.78
+   * - ss_1v08_cold
+     - 64.86
+     - 49.4
+     - 71.7
+     - 64.87
+     - 40.7
+     - 78.6
+     - 140.6
+     - 2.84
+   * - ss_1v08_hot
+     - 61.10
+     - 24.5
+     - 73.4
+     - 61.11
+     - 21.9
+     - 76.2
+     - 141.0
+     - 2.64
+   * - ss_1v32_cold
+     - 65.12
+     - 45.4
+     - 71.7
      - 65.13
-     - 40.1
-     - 63.4
-     - 142.6
-     - 1.72
-   * - ff_1v32_hot
-     - 60.67
+     - 38.7
+     - 76.6
+     - 140.6
+     - 2.80
+   * - ss_1v32_hot
+     - 61.35
+     - 24.5
+     - 72.6
+     - 61.36
+     - 22.0
+     - 75.3
+     - 141.0
+     - 2.66
+   * - ff_1v08_cold
+     - 64.39
+     - 47.1
+     - 61.2
+     - 64.44
+     - 40.8
+     - 65.3
+     - 142.0
+     - 2.73
+   * - ff_1v08_hot
+     - 60.22
      - 27.0
-     - 60.1
-     - 60.77
-     - 23.4
-     - 63.6
-     - 142.8
-     - 1.47
+     - 62.2
+     - 60.29
+     - 24.2
+     - 65.0
+     - 142.1
+     - 2.91
+   * - ff_1v32_cold
+     - 64.64
+     - 47.6
+     - 60.6
+     - 64.69
+     - 41.3
+     - 64.7
+     - 142.0
+     - 2.70
+   * - ff_1v32_hot
+     - 60.46
+     - 27.3
+     - 61.9
+     - 60.55
+     - 24.4
+     - 64.8
+     - 142.1
+     - 2.92
 
 .. list-table::
    :header-rows: 1
@@ -247,50 +248,50 @@ gain is unchanged to 0.01 dB, and the UGF and phase margin moved by less than
      - At
    * - gain
      - at least 60 dB
-     - 60.37 dB
+     - 60.22 dB
      - ff_1v08_hot
    * - ugf
      - at least 20 MHz
-     - 24.47 MHz
-     - ss_1v32_hot
+     - 24.52 MHz
+     - ss_1v08_hot
    * - pm
      - at least 55 deg
-     - 58.08 deg
+     - 60.61 deg
      - ff_1v32_cold
    * - loop_gain
      - at least 60 dB
-     - 60.45 dB
+     - 60.29 dB
      - ff_1v08_hot
    * - loop_ugf
      - at least 20 MHz
-     - 21.09 MHz
+     - 21.90 MHz
      - ss_1v08_hot
    * - loop_pm
      - at least 55 deg
-     - 63.44 deg
+     - 64.68 deg
      - ff_1v32_cold
    * - idd
      - at most 150 uA at 1.2 V
-     - 142.8 uA
+     - 142.1 uA
      - ff_1v08_hot at 1.2 V
    * - offset
      - at most 6 mV, mean and 3 sigma of 40 samples
-     - 1.89 mV
-     - ss_1v08_cold
+     - 2.92 mV (by magnitude, at the lower end; signoff judges the upper
+       end, 2.84 mV at ss_1v08_cold)
+     - ff_1v32_hot
    * - yield_lv
      - at least 0.95 (38 of 40)
      - 1.00 (40 of 40) at both corners
      - ss_1v08_cold, ss_1v08_hot
 
-The margins are thin where the plan said they would be. The gain has 0.37 dB
-at ff, 125 C, 1.08 V, the loop's UGF 1.1 MHz at ss, 125 C, 1.08 V, and the
-open-loop phase margin 3 deg at ff, -40 C. Extraction adds wiring capacitance
-at the first-stage node and at OUT, so the layout is likely to take the
-loop's UGF and the fast-corner phase margin first.
+The margins are thin where the plan said they would be. The gain has
+0.22 dB at ff, 125 C, 1.08 V, the loop's UGF 1.9 MHz at ss, 125 C, 1.08 V,
+and the open-loop phase margin 5.6 deg at ff, -40 C, 1.32 V. Extraction takes
+part of the last two (doc/opamp_layout.rst).
 
-At ss, -40 C, 1.08 V the open-loop response spreads with mismatch: over the 40
-yield samples the UGF ran from 46 to 63 MHz and the phase margin from 59.5 to
-69 deg, against 24 to 26 MHz and 70 to 73 deg at 125 C. There M8's gate sits
+At ss, -40 C, 1.08 V the open-loop response spreads with mismatch. With the
+sizes of commit cc64a22, over the 40 yield samples the UGF ran from 46 to
+63 MHz and the phase margin from 59.5 to 69 deg, against 24 to 26 MHz and 70 to 73 deg at 125 C. There M8's gate sits
 only 65 mV above its threshold (in the operating point of the ac bench at that
 corner, without mismatch), and a mismatch between M6 and M11 moves its gate
 against its source, so Rz and the zero move with it. An earlier step with M10 at 12 um
@@ -299,9 +300,7 @@ against its source, so Rz and the zero move with it. An earlier step with M10 at
 What is open
 ------------
 
-The layout is not drawn, so every row stays in ``signoff/pending`` with its
-schematic result in the reason. ``signoff run signoff/miller_opamp.toml``,
-which CI runs whole, reports the layout missing for drc, lvs and pex and
-every row without a value; it produced no separate schematic item for a row,
-so the schematic figures above come from ``signoff sim``. The stretch rows
-(psrr, cmrr, slew, settling, area) have no bench yet.
+The layout is drawn (doc/opamp_layout.rst), and ``signoff run
+signoff/miller_opamp.toml`` in CI judges every binding row on the extracted
+netlist. The stretch rows for PSRR, CMRR, slew and settling have no bench
+yet, and signoff prints them as not measured.
