@@ -9,8 +9,8 @@ input driver of an 8-bit SAR ADC that follows.
 The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
 mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`) and the two
 guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp is
-sized and netlisted from them and measured on the schematic; its layout comes
-next. What is still open is listed, with its reason, in `signoff/pending`.
+drawn whole from them and signed off on its extracted layout. What is still
+open is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -23,15 +23,17 @@ stand-in for lvs on the ring cells (see `signoff/pending`), and
 `make check-structure` checks every cell's guard ring and dummies in its GDS
 (`rules/structure.py`), and `make check-rules` measures rule LU.b and the
 wide-metal spacing rules, which the kit's deck leaves unmeasured, on every
-library and edge cell (`rules/lu_b.py`, `rules/wide_metal.py`). `make edges` draws each primitive at the edges of its
+library and edge cell and on the op-amp (`rules/lu_b.py`, `rules/wide_metal.py`). `make edges` draws each primitive at the edges of its
 parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc and lvs and the
 structure check on those cells. `make check-lists` checks that each signoff
 configuration lists the cells of its size table, and `make pair-caps` prints
 the wiring capacitance of each pair's gates and drains. `make opamp-caps` prints
 that of the op-amp's signal nets, from the netlist that `signoff extract` writes. `make sizing` sweeps
 the kit's lv devices into tables and runs the op-amp's sizing procedure
-(`doc/sizing.rst`), and `make opamp` writes the op-amp's netlist from its
-primitives (`doc/opamp_schematic.rst`). `.ci/run` is what CI runs: it installs, builds, tests,
+(`doc/sizing.rst`), and `make opamp` draws the op-amp's layout and writes its
+netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
+`make opamp-gds` writes its GDS, from which `characterise/layout_png.py`
+(`klayout -zz`) draws the picture in `doc/`. `.ci/run` is what CI runs: it installs, builds, tests,
 signs off and prints the open items.
 
 ## Sign-off
@@ -66,9 +68,9 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | lib/ | the primitive procs, `tech.tcl` (the kit's rules), `sizes.tcl` (the sizes) and the package index |
 | benches/ | ngspice decks |
 | sizing/ | device sweeps, their tables and the op-amp's sizing procedure |
-| blocks/miller_opamp/ | the op-amp's sizes and its netlist script |
+| blocks/miller_opamp/ | the op-amp's sizes, its netlist script and its layout script |
 | rules/ | our own layout checks |
 | characterise/ | measurements of the drawn cells beside the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_wiring.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
