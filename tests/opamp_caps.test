@@ -150,6 +150,19 @@ test opamp-caps-extractions-1 "signoff's netlist and Magic's extraction of the f
     }
 } -result {1 1 1 1 1 1 1}
 
+# The bounding box in um of a layer's paint inside a box across the whole
+# op-amp, subcells included, or an empty list where it has none
+proc opamp_paint {layer x0 y0 x1 y1} {
+    load build/mag/miller_opamp
+    select top cell
+    expand
+    box values $x0 $y0 $x1 $y1
+    select area $layer
+    set bbox [expr {[llength [lindex [what -list] 0]] ? [select bbox] : {}}]
+    select clear
+    return $bbox
+}
+
 # The Metal4 on the track of a port's pin across the whole op-amp, in um
 proc pin_track {port} {
     load build/mag/miller_opamp
@@ -157,11 +170,7 @@ proc pin_track {port} {
     lassign [box values] left bottom right top
     findlabel $port
     lassign [box values] x0 y0 x1 y1
-    box values $left $y0 $right $y1
-    select area metal4
-    set bbox [select bbox]
-    select clear
-    return $bbox
+    opamp_paint metal4 $left $y0 $right $y1
 }
 
 # G1's Metal1, Metal2 and Metal3 in oa_pair as Magic measures them, area in
@@ -197,22 +206,40 @@ proc pair_gate_extracted {} {
     return $::pair_gate_extracted
 }
 
-test opamp-caps-hand-geometry "the drawn dimensions of the hand estimate are those of the built layout" -body {
+# INN's stub: its length and width, the INP stub's gap above it and the
+# offsets of its ends, the X and Y stubs between the two (gap above INN's and
+# length along it), the Metal5 across it either side of the axis (centre and
+# width; TAIL's trunk there would widen both) and its length over the n-well
+proc inn_stub {} {
     lassign [pin_track INN] x0 y0 x1 y1
     lassign [pin_track INP] px0 py0 px1 py1
-    set stub [format "%.2f %.2f %.2f %.2f" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {$y0 - $py1}] [expr {$px1 - $x1}]]
-    list $stub [pair_gate_metal [lindex [pair_gate_extracted] 1]]
-} -result {{25.58 0.30 0.40 0.00} {m1 3.264 40.96 m2 30.168 203.52 m3 9.978 67.12}}
+    set stub [format "%.2f %.2f %.2f %.2f %.2f" [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+        [expr {$py0 - $y1}] [expr {$px0 - $x0}] [expr {$px1 - $x1}]]
+    set between {}
+    set trunks {}
+    foreach {left right} [list $x0 0 0 $x1] {
+        lassign [opamp_paint metal4 $left $y1 $right $py0] sx0 sy0 sx1 sy1
+        lappend between [format "%.2f %.2f" [expr {$sy0 - $y1}] [expr {$sx1 - $sx0}]]
+        lassign [opamp_paint metal5 $left $y0 $right $y1] tx0 ty0 tx1 ty1
+        lappend trunks [format "%.2f %.2f" [expr {($tx0 + $tx1) / 2}] [expr {$tx1 - $tx0}]]
+    }
+    lassign [opamp_paint nwell $x0 $y0 $x1 $y1] wx0
+    list $stub $between $trunks [format %.2f [expr {$x1 - $wx0}]]
+}
+
+test opamp-caps-hand-geometry "the drawn dimensions of the hand estimate are those of the built layout" -body {
+    list {*}[inn_stub] [pair_gate_metal [lindex [pair_gate_extracted] 1]]
+} -result {{34.04 0.30 2.50 0.00 0.00} {{1.10 2.70} {1.10 2.70}} {{-3.00 0.30} {3.00 0.30}} 14.50 {m1 2.448 30.72 m2 23.544 159.36 m3 9.978 67.12}}
 
 test opamp-caps-hand-1 "INN's stub by hand is within 25% of what the op-amp adds to oa_pair's G1" -body {
-    lassign [pin_track INN] x0 y0 x1 y1
-    lassign [pin_track INP] px0 py0 px1 py1
-    set hand [opamp_hand::sum [opamp_hand::stub [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {$y0 - $py1}]]]
+    lassign [inn_stub] stub between trunks well
+    lassign $stub length width gap
+    set hand [opamp_hand::sum [opamp_hand::stub $length $width $gap $well]]
     set added [expr {[opamp_total INN] - [lindex [pair_gate_extracted] 0]}]
     list [expr {$added > 1.0}] [expr {abs($hand / $added - 1) < 0.25}]
 } -result {1 1}
 
 test opamp-caps-hand-2 "INN by hand, the stub and oa_pair's G1, is within 25% of signoff's extraction" -body {
-    set parts [concat [opamp_hand::stub 25.58 0.30 0.40] [opamp_hand::pair_gate]]
+    set parts [concat [opamp_hand::stub 34.04 0.30 2.50 14.50] [opamp_hand::pair_gate]]
     expr {abs([opamp_hand::sum $parts] / [opamp_total INN] - 1) < 0.25}
 } -result 1

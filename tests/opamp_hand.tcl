@@ -68,30 +68,37 @@ proc opamp_hand::part {description nets aF} {
     list $description $nets [expr {$aF / 1000.0}]
 }
 
-# The Metal4 stub from the left edge, length by width in um, gap um from the
-# INP stub below it. The X and Y stubs run 1.1 um above it, over 2.7 um and
-# 0.9 um of it, and the X trunk crosses it on Metal5.
-proc opamp_hand::stub {length width gap} {
+# The Metal4 stub from the left edge, length by width in um, gap um below the
+# INP stub, the last well um of it over the pair's n-well. The X and Y stubs
+# run 1.1 um above it, between it and the INP stub, over 2.7 um of it each,
+# and the X and Y trunks cross it on Metal5.
+proc opamp_hand::stub {length width gap well} {
+    set beside 2.7
+    set substrate [expr {$length - $well}]
     set parts {}
-    lappend parts [part "Metal4 stub beside the INP stub" INP \
-        [expr {$length * [sidewall m4 $gap]}]]
+    lappend parts [part "Metal4 stub beside the INP stub, where no X or Y stub lies between" INP \
+        [expr {($length - 2 * $beside) * [sidewall m4 $gap]}]]
     lappend parts [part "Metal4 stub's area and edges over the substrate" VSS \
-        [expr {$length * $width * [rule defaultareacap m4]
-               + 2 * ($length + $width) * [rule defaultperimeter m4]}]]
-    lappend parts [part "Metal4 stub beside the X stub" X [expr {2.7 * [sidewall m4 1.1]}]]
-    lappend parts [part "Metal4 stub beside the Y stub" Y [expr {0.9 * [sidewall m4 1.1]}]]
+        [expr {$substrate * $width * [rule defaultareacap m4]
+               + (2 * $substrate + $width) * [rule defaultperimeter m4]}]]
+    lappend parts [part "Metal4 stub's area and edges over the pair's n-well" TAIL \
+        [expr {$well * $width * [rule defaultareacap m4]
+               + (2 * $well + $width) * [rule defaultperimeter m4]}]]
+    lappend parts [part "Metal4 stub beside the X stub" X [expr {$beside * [sidewall m4 1.1]}]]
+    lappend parts [part "Metal4 stub beside the Y stub" Y [expr {$beside * [sidewall m4 1.1]}]]
     lappend parts [part "Metal4 stub over the X, TAIL, Y and INP straps" {X TAIL Y INP} \
         [expr {4 * [crossing m4 m3]}]]
     lappend parts [part "X and INP stubs over the G1 strap" {X INP} [expr {2 * [crossing m4 m3]}]]
-    lappend parts [part "X trunk over the stub" X [crossing m5 m4]]
+    lappend parts [part "X and Y trunks over the stub" {X Y} [expr {2 * [crossing m5 m4]}]]
     return $parts
 }
 
-# G1 of oa_pair: 32 gate fingers of 1.0 um in four rows of 25.14 um, a Metal2
+# G1 of oa_pair: 24 gate fingers of 1.0 um in four rows of 19.62 um, a Metal2
 # bus along each row and a Metal3 strap of 33.26 um across them
 proc opamp_hand::pair_gate {} {
+    set fingers 24
     set strap 33.26
-    set row 25.14
+    set row 19.62
     set parts {}
     lappend parts [part "Metal3 strap beside the D1 strap, 0.30 um apart" X \
         [expr {$strap * [sidewall m3 0.30]}]]
@@ -106,26 +113,29 @@ proc opamp_hand::pair_gate {} {
     lappend parts [part "Metal2 buses' area and edges" TAIL \
         [expr {4 * $row * 0.30 * [rule defaultareacap m2] + 8 * $row * [rule defaultperimeter m2]}]]
 
-    # Each finger's poly leaves the diffusion by 0.53 um below and 2.03 um above
+    # Each finger's poly leaves the diffusion by 0.53 um below and 2.03 um
+    # above. A row of six fingers a side has three places where a G1 finger
+    # faces a G2 finger, and one G1 finger at an end, beside a dummy.
     set field 2.56
     lappend parts [part "Poly over the field, area and edges" TAIL \
-        [expr {32 * ($field * [rule defaultareacap poly] + 2 * ($field + 1.0) * [rule defaultperimeter poly])}]]
-    lappend parts [part "Poly beside 16 G2 fingers, 0.38 um apart" INP \
-        [expr {16 * $field * [sidewall poly 0.38]}]]
+        [expr {$fingers * ($field * [rule defaultareacap poly] + 2 * ($field + 1.0) * [rule defaultperimeter poly])}]]
+    lappend parts [part "Poly beside 12 G2 fingers, 0.38 um apart" INP \
+        [expr {12 * $field * [sidewall poly 0.38]}]]
     lappend parts [part "Poly beside 4 dummy fingers, 0.38 um apart" TAIL \
         [expr {4 * $field * [sidewall poly 0.38]}]]
 
     # Each finger has an S strip and a D1 strip beside it, 0.085 um away. Above
-    # the diffusion they climb 0.495 um (S) and 1.005 or 1.515 um (D1).
+    # the diffusion they climb 0.495 um (S) and 1.005 or 1.515 um (D1), half
+    # the fingers each.
     lappend parts [part "Metal1 strips beside the gates over the diffusion" {TAIL X} \
-        [expr {64 * 5.48 * [rule defaultsideoverlap m1 poly]}]]
+        [expr {2 * $fingers * 5.48 * [rule defaultsideoverlap m1 poly]}]]
     set beside [expr {[rule defaultsideoverlap m1 poly] + [rule defaultsideoverlap poly m1]}]
     lappend parts [part "S strips beside the poly above the diffusion" TAIL \
-        [expr {32 * 0.495 * $beside}]]
+        [expr {$fingers * 0.495 * $beside}]]
     lappend parts [part "D1 strips beside the poly above the diffusion" X \
-        [expr {(16 * 1.005 + 16 * 1.515) * $beside}]]
+        [expr {$fingers / 2 * (1.005 + 1.515) * $beside}]]
     lappend parts [part "Gate pads' ends beyond the poly" TAIL \
-        [expr {32 * 0.30 * [rule defaultperimeter m1]}]]
+        [expr {$fingers * 0.30 * [rule defaultperimeter m1]}]]
     return $parts
 }
 
