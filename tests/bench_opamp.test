@@ -113,3 +113,78 @@ test bench_opamp-4 "40 pA out of INN does not read as offset" -body {
 test bench_opamp-5 "the op bench counts the supply current and the bias reference's 10 uA" -body {
     rounded [stand_in_run op benches/op.sp [stand_in 62 25 65 {isupply 123e-6}]] idd_ua %.2f
 } -result 133.00
+
+# The cmrr and psrr benches, on a stand-in whose common-mode gain and supply
+# coupling are set
+proc rejection_stand_in {gain_db fu_mhz pm extra} {
+    lassign [two_poles $gain_db $fu_mhz $pm] a0 f1 f2
+    set params [dict merge [dict create a0 $a0 f1 $f1 f2 $f2 acm 0 kvdd 0 kvss 0] $extra]
+    set line ".param"
+    dict for {name value} $params {
+        append line " $name=$value"
+    }
+    return "$line\n[honwick::read_file tests/cases/rejection_model.sp]"
+}
+
+# The stand-in's differential gain at f Hz, V/V
+proc stand_in_gain {gain_db fu_mhz pm f} {
+    lassign [two_poles $gain_db $fu_mhz $pm] a0 f1 f2
+    expr {$a0 / sqrt((1 + ($f / $f1) ** 2) * (1 + ($f / $f2) ** 2))}
+}
+
+# The coupling that leaves a rejection of db at f Hz on a 62 dB, 25 MHz,
+# 65 deg stand-in
+proc coupling_for {db f} {
+    expr {[stand_in_gain 62 25 65 $f] / 10 ** ($db / 20.0)}
+}
+
+proc cmrr_run {name cmrr_db} {
+    set acm [expr {10 ** ((62 - $cmrr_db) / 20.0)}]
+    stand_in_run cmrr_$name benches/cmrr.sp [rejection_stand_in 62 25 65 [dict create acm $acm]]
+}
+
+# The four figures, with the couplings of VDD and VSS set by their rejections
+# at 800 kHz. At DC each rejection is higher by the stand-in's fall in gain
+# from 10 Hz to 800 kHz.
+proc psrr_run {name p_800k n_800k} {
+    set couplings [dict create kvdd [coupling_for $p_800k 800e3] kvss [coupling_for $n_800k 800e3]]
+    stand_in_run psrr_$name benches/psrr.sp [rejection_stand_in 62 25 65 $couplings]
+}
+
+proc fall_800k {} {
+    expr {20 * log10([stand_in_gain 62 25 65 10] / [stand_in_gain 62 25 65 800e3])}
+}
+
+test bench_cmrr-1 "a CMRR just past 70 dB reads 69.9" -body {
+    rounded [cmrr_run past 69.9] cmrr_db %.2f
+} -result 69.90
+
+test bench_cmrr-2 "a CMRR just inside 70 dB reads 70.1" -body {
+    rounded [cmrr_run inside 70.1] cmrr_db %.2f
+} -result 70.10
+
+test bench_cmrr-3 "a stand-in whose OUT does not move prints no CMRR" -body {
+    set figures [stand_in_run cmrr_dead benches/cmrr.sp [rejection_stand_in 62 25 65 {a0 0 acm 0}]]
+    dict exists $figures cmrr_db
+} -result 0
+
+test bench_psrr-1 "PSRR+ just past 40 dB at 800 kHz and PSRR- just inside, each read on its own supply" -body {
+    set figures [psrr_run p_past 39.9 40.1]
+    set fall [fall_800k]
+    list {*}[rounded $figures {psrr_p_800k_db psrr_n_800k_db} %.2f] \
+        [format %.2f [expr {[dict get $figures psrr_p_dc_db] - $fall}]] \
+        [format %.2f [expr {[dict get $figures psrr_n_dc_db] - $fall}]]
+} -result {39.90 40.10 39.90 40.10}
+
+test bench_psrr-2 "PSRR- just past 40 dB at 800 kHz and PSRR+ just inside" -body {
+    set figures [psrr_run n_past 40.1 39.9]
+    set fall [fall_800k]
+    list {*}[rounded $figures {psrr_p_800k_db psrr_n_800k_db} %.2f] \
+        [format %.2f [expr {[dict get $figures psrr_p_dc_db] - $fall}]] \
+        [format %.2f [expr {[dict get $figures psrr_n_dc_db] - $fall}]]
+} -result {40.10 39.90 40.10 39.90}
+
+test bench_psrr-3 "a stand-in whose OUT does not move prints no PSRR" -body {
+    set figures [stand_in_run psrr_dead benches/psrr.sp [rejection_stand_in 62 25 65 {a0 0}]]
+    lmap key {psrr_p_dc_db psrr_n_dc_db psrr_p_800k_db psrr_n_800k_db} {dict exists $figures $key}
+} -result {0 0 0 0}
