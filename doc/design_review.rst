@@ -202,14 +202,17 @@ on every build.
        VSS. The rejection is then the open-loop gain at 800 kHz, UGF/0.8 MHz,
        which is 31 dB at 28 MHz and 37 dB at 56 MHz.
      - medium (a stretch row)
-     - The case holds for the plan by this analysis. Nothing was simulated
-       yet. The psrr bench is to run on the schematic and the extraction, and
-       a compensation path that leaves the gate of M6 alone (Cc returned
-       through a cascode) is to be compared there. If the row stays out of
-       reach, the analysis is recorded with it.
-     - Not built yet: the psrr bench carries it. signoff prints the stretch
-       row as not measured, and refuses a pending row under which nothing
-       fails, so the row left signoff/pending with the layout
+     - The figure holds, and PSRR- is the open-loop gain at 800 kHz. The
+       path is the mirror load and M6, both referred to VSS, and OUT still
+       follows VSS with Cc taken out (doc/opamp_benches.rst). The
+       compensation path that leaves the gate of M6 alone (Cc returned
+       through a cascode) has not been compared. The row stays a stretch
+       row, unmet.
+     - ``benches/psrr.sp``, which read 28.82 to 34.89 dB after extraction
+       in ``signoff sim signoff/miller_opamp.toml cmrr psrr`` on commit
+       b8a3d0c, and 32.03 dB at tt against 32.03 dB from UGF/0.8 MHz.
+       signoff prints the stretch row and refuses a pending row under which
+       nothing fails
    * - R2-2
      - The buffer can't follow inputs much above 0.4 V, and no input span
        is agreed with the ADC
