@@ -1,5 +1,5 @@
-# The op-amp's benches, and the yield bench's pass rule, on a two-pole
-# stand-in with known figures.
+# The op-amp's benches, and the yield bench's pass rule, on stand-ins with
+# known figures.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -113,3 +113,153 @@ test bench_opamp-4 "40 pA out of INN does not read as offset" -body {
 test bench_opamp-5 "the op bench counts the supply current and the bias reference's 10 uA" -body {
     rounded [stand_in_run op benches/op.sp [stand_in 62 25 65 {isupply 123e-6}]] idd_ua %.2f
 } -result 133.00
+
+# The step bench on a one-pole stand-in whose output current has a limit of
+# its own in each direction (tests/cases/step_model.sp)
+
+# The stand-in with its parameters set. An edge is given by its slew rate
+# (V/us) and its unity-gain frequency (MHz).
+proc step_stand_in {rise fall {extra {}}} {
+    lassign $rise sr_rise fu_rise
+    lassign $fall sr_fall fu_fall
+    set params [dict create sr_rise [expr {$sr_rise * 1e6}] sr_fall [expr {$sr_fall * 1e6}] \
+        fu_rise [expr {$fu_rise * 1e6}] fu_fall [expr {$fu_fall * 1e6}] f2 2e12 kick 0 ripple 0]
+    set line ".param"
+    dict for {name value} [dict merge $params $extra] {
+        append line " $name=$value"
+    }
+    return "$line\n[honwick::read_file tests/cases/step_model.sp]"
+}
+
+# An edge that slews at sr (V/us) until OUT is within vlin (V) of INP
+proc slewing_edge {sr vlin} {
+    list $sr [expr {$sr / (2 * 3.141592653589793 * $vlin)}]
+}
+
+# An edge that never slews on the 0.2 V step and settles in t_ns: the 0.2 mV
+# band is 1/1000 of the step, reached after ln(1000) time constants, plus half
+# of the input's 0.1 ns edge
+proc linear_edge {t_ns} {
+    list 1e6 [expr {log(1000) / (2 * 3.141592653589793 * ($t_ns - 0.05) * 1e-3)}]
+}
+
+# Settling of a one-pole edge on the 0.2 V step, ns: slewing until OUT is
+# within sr/wu of its level, then exponential into the 0.2 mV band
+proc one_pole_settle {sr fu} {
+    set wu [expr {2 * 3.141592653589793 * $fu * 1e6}]
+    set vlin [expr {$sr * 1e6 / $wu}]
+    if {$vlin >= 0.2} {
+        return [expr {log(0.2 / 0.2e-3) / $wu * 1e9 + 0.05}]
+    }
+    expr {((0.2 - $vlin) / ($sr * 1e6) + log($vlin / 0.2e-3) / $wu) * 1e9 + 0.05}
+}
+
+# The last time, ns, that the error of a linear two-pole buffer's 0.2 V step
+# is 0.2 mV, with the loop's unity-gain frequency fu and second pole f2 (MHz)
+proc two_pole_settle {fu f2} {
+    set pi 3.141592653589793
+    set wu [expr {2 * $pi * $fu * 1e6}]
+    set p2 [expr {2 * $pi * $f2 * 1e6}]
+    set decay [expr {$p2 / 2}]
+    set wd [expr {sqrt($wu * $p2 - $decay ** 2)}]
+    for {set step 300000} {$step > 0} {incr step -1} {
+        set t [expr {$step * 1e-12}]
+        set error [expr {0.2 * exp(-$decay * $t) * (cos($wd * $t) + $decay / $wd * sin($wd * $t))}]
+        if {abs($error) >= 0.2e-3} {
+            return [expr {$t * 1e9 + 0.05}]
+        }
+    }
+}
+
+proc step_run {name model} {
+    stand_in_run step_$name benches/step.sp $model
+}
+
+# Each expected figure that the run missed by more than the relative
+# tolerance, with what it read; empty when all were read
+proc step_misses {figures expected tolerance} {
+    set misses {}
+    dict for {key value} $expected {
+        if {![dict exists $figures $key]} {
+            lappend misses "$key none"
+        } elseif {abs([dict get $figures $key] - $value) > $tolerance * $value} {
+            lappend misses "$key [dict get $figures $key] against [format %.3f $value]"
+        }
+    }
+    return $misses
+}
+
+proc step_printed {figures} {
+    lmap key {slew_rise_vpus slew_fall_vpus settle_rise_ns settle_fall_ns} {dict exists $figures $key}
+}
+
+test bench_step-1 "rising at 25 V/us and falling at 12 V/us, each edge's slew and settling" -body {
+    set rise [slewing_edge 25 0.05]
+    set fall [slewing_edge 12 0.05]
+    step_misses [step_run rise_faster [step_stand_in $rise $fall]] [dict create \
+        slew_rise_vpus 25 slew_fall_vpus 12 \
+        settle_rise_ns [one_pole_settle {*}$rise] settle_fall_ns [one_pole_settle {*}$fall]] 0.01
+} -result {}
+
+test bench_step-2 "rising at 12 V/us and falling at 25 V/us, each edge's slew and settling" -body {
+    set rise [slewing_edge 12 0.05]
+    set fall [slewing_edge 25 0.05]
+    step_misses [step_run fall_faster [step_stand_in $rise $fall]] [dict create \
+        slew_rise_vpus 12 slew_fall_vpus 25 \
+        settle_rise_ns [one_pole_settle {*}$rise] settle_fall_ns [one_pole_settle {*}$fall]] 0.01
+} -result {}
+
+# {rise at least 10 V/us, fall at least 10 V/us}
+proc slew_sides {name rise fall} {
+    set figures [step_run $name [step_stand_in [slewing_edge $rise 0.05] [slewing_edge $fall 0.05]]]
+    lmap key {slew_rise_vpus slew_fall_vpus} {expr {[dict get $figures $key] >= 10}}
+}
+
+test bench_step-3 "a rise at 9.9 V/us is under 10 V/us and a fall at 10.1 V/us over it" -body {
+    slew_sides rise_under 9.9 10.1
+} -result {0 1}
+
+test bench_step-4 "a rise at 10.1 V/us is over 10 V/us and a fall at 9.9 V/us under it" -body {
+    slew_sides fall_under 10.1 9.9
+} -result {1 0}
+
+# {rise within 100 ns, fall within 100 ns}
+proc settle_sides {name rise fall} {
+    set figures [step_run $name [step_stand_in [linear_edge $rise] [linear_edge $fall]]]
+    lmap key {settle_rise_ns settle_fall_ns} {expr {[dict get $figures $key] <= 100}}
+}
+
+test bench_step-5 "a rise settling in 99 ns is within 100 ns and a fall in 101 ns is not" -body {
+    settle_sides fall_over 99 101
+} -result {1 0}
+
+test bench_step-6 "a rise settling in 101 ns is not within 100 ns and a fall in 99 ns is" -body {
+    settle_sides rise_over 101 99
+} -result {0 1}
+
+# fu 20 MHz and f2 25 MHz ring with 12 % overshoot and a period of 54 ns. The
+# error of an ideal step first enters the band at 18.5 ns and last leaves it
+# at 89.3 ns.
+test bench_step-7 "a ringing output settles when it last leaves the band" -body {
+    set edge [list 1e6 20]
+    step_misses [step_run ringing [step_stand_in $edge $edge {f2 25e6}]] [dict create \
+        settle_rise_ns [two_pole_settle 20 25] settle_fall_ns [two_pole_settle 20 25]] 0.01
+} -result {}
+
+# A kick of 0.3 takes OUT 0.13 V along the large step's 0.1 ns edge: from
+# 0.1 V past the 20 % level (0.2 V) on the rise, from 0.6 V past the 80 %
+# level (0.5 V) on the fall
+test bench_step-8 "a kick from the input's edge past the first level is not read as the slew" -body {
+    step_misses [step_run kick [step_stand_in [slewing_edge 20 0.05] [slewing_edge 15 0.05] {kick 0.3}]] \
+        [dict create slew_rise_vpus 20 slew_fall_vpus 15] 0.01
+} -result {}
+
+test bench_step-9 "an output that still ripples at the end of the hold prints no settling time" -body {
+    set edge [slewing_edge 20 0.05]
+    step_printed [step_run ripple [step_stand_in $edge $edge {ripple 5e-3}]]
+} -result {1 1 0 0}
+
+test bench_step-10 "an output that slews at 0.1 V/us crosses neither level and prints no figure" -body {
+    set edge [slewing_edge 0.1 0.05]
+    step_printed [step_run slow [step_stand_in $edge $edge]]
+} -result {0 0 0 0}
