@@ -167,8 +167,11 @@ on every build.
      - medium
      - SR- = I5/Cc and SR+ = min(I5/Cc, I7/(CL + Cc))
      - Tests sizing-slew-1 (finding 11's example, 16.4 V/us on both edges)
-       and sizing-slew-2 (the rising edge set by I7). The step bench is not
-       built yet.
+       and sizing-slew-2 (the rising edge set by I7). ``benches/step.sp`` on
+       commit f031953 reads both edges at tt at 0.74 to 0.84 of I5/Cc, on
+       the schematic and after extraction, where the report's I7/CL would
+       put the falling edge 3.7 times higher (doc/opamp_benches.rst). Tests
+       bench_step-1 to 10 hold the bench to its stand-in.
    * - 12
      - The yield row has no margin
      - 38 of 40 needs about 2 sigma of margin
