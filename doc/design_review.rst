@@ -189,7 +189,11 @@ on every build.
      - The pair proc draws and netlists from one call
      - medium
      - The fault's patch edits only M1's drawn geometry after placement
-     - Not built yet: the op-amp layout carries it
+     - The faults short_input_lvs and short_input_offset in
+       ``signoff/miller_opamp.toml`` (doc/opamp_faults.rst): on the CI run of
+       commit 8411dee lvs found 9 pmos devices in the layout against 6 in
+       the schematic, and the offset came to -18.26 mV at mean plus three
+       sigma, against a first-order estimate near -10 mV at tt
    * - 14
      - Range benches measure the other stage at their ends
      - In unity gain the low end is the output floor of M6

@@ -36,6 +36,14 @@ netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
 (`klayout -zz`) draws the picture in `doc/`. `.ci/run` is what CI runs: it installs, builds, tests,
 signs off and prints the open items.
 
+## CI
+
+`.ci/run` must end within 60 minutes on two cores. On a clean clone of commit
+8411dee with an empty HOME, held to two cores by `taskset -c 0,1`, it passed
+in 1980 s (33 minutes). The sizing tables took 610 s of that, the op-amp's
+spec check 468 s and its faults check 762 s, most of it the 520 offset runs
+of the shortened input device.
+
 ## Sign-off
 
 Sign-off is the `signoff` command on the build machine, run as
@@ -73,4 +81,4 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | characterise/ | measurements of the drawn cells beside the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
