@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings clean
 
 all: cells opamp spiceinit
 
@@ -65,6 +65,13 @@ check-rings: cells
 signoff: all check-rings check-structure check-rules
 	signoff run signoff/primitives.toml
 	signoff run signoff/miller_opamp.toml
+
+# The shortest benches at the corner crossings, outside CI (doc/crossings.rst).
+# Each configuration keeps its included one's name, so its reports go elsewhere.
+crossings: all
+	signoff sim signoff/crossings_opamp.toml ac loop -j 3 --out build/signoff/crossings_opamp
+	signoff sim signoff/crossings_primitives.toml pair mirror caparray -j 3 --samples 0 \
+		--out build/signoff/crossings_primitives
 
 # Each cell's GDS, as Magic writes it, for the checks of our own
 PYTHON = $(if $(PYTHON_EXE),$(PYTHON_EXE),$(error PYTHON_EXE is not set))
