@@ -68,10 +68,14 @@ signoff: all check-rings check-structure check-rules
 
 # The shortest benches at the corner crossings, outside CI (doc/crossings.rst).
 # Each configuration keeps its included one's name, so its reports go elsewhere.
+# Both run before a miss fails the target, so that every figure is printed.
 crossings: all
-	signoff sim signoff/crossings_opamp.toml ac loop -j 3 --out build/signoff/crossings_opamp
+	status=0; \
+	signoff sim signoff/crossings_opamp.toml ac loop -j 3 \
+		--out build/signoff/crossings_opamp || status=1; \
 	signoff sim signoff/crossings_primitives.toml pair mirror caparray -j 3 --samples 0 \
-		--out build/signoff/crossings_primitives
+		--out build/signoff/crossings_primitives || status=1; \
+	exit $$status
 
 # Each cell's GDS, as Magic writes it, for the checks of our own
 PYTHON = $(if $(PYTHON_EXE),$(PYTHON_EXE),$(error PYTHON_EXE is not set))
