@@ -32,6 +32,8 @@ that of the op-amp's signal nets, from the netlist that `signoff extract` writes
 the kit's lv devices into tables and runs the op-amp's sizing procedure
 (`doc/sizing.rst`), and `make opamp` draws the op-amp's layout and writes its
 netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
+`make crossings` runs the op-amp's ac and loop benches and the primitives'
+benches at the corner crossings, outside CI (`doc/crossings.rst`).
 `make opamp-gds` writes its GDS, from which `characterise/layout_png.py`
 (`klayout -zz`) draws the picture in `doc/`. `.ci/run` is what CI runs: it installs, builds, tests,
 signs off and prints the open items.
@@ -81,4 +83,4 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | characterise/ | measurements of the drawn cells beside the benches |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
