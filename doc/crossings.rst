@@ -63,7 +63,10 @@ primitives' 40-sample stretch row. The target runs both configurations before
 it fails on a miss, so that every figure is printed.
 
 Every figure below is from one run of ``make crossings`` on commit 3c2c2ba,
-on the extracted netlists, which took 45 s with ``-j 3``.
+on the extracted netlists, which took 45 s with ``-j 3``. A second run on
+commit a373ad9 gave the primitives' figures unchanged and the op-amp's within
+5 parts per million, which moves only the pm of ss_bcs_1v32_hot, to 59.65 deg
+at two decimals.
 
 The op-amp
 ----------
