@@ -187,6 +187,8 @@ test bench_psrr-2 "PSRR- just past 40 dB at 800 kHz and PSRR+ just inside" -body
 test bench_psrr-3 "a stand-in whose OUT does not move prints no PSRR" -body {
     set figures [stand_in_run psrr_dead benches/psrr.sp [rejection_stand_in 62 25 65 {a0 0}]]
     lmap key {psrr_p_dc_db psrr_n_dc_db psrr_p_800k_db psrr_n_800k_db} {dict exists $figures $key}
+} -result {0 0 0 0}
+
 
 # The step bench on a one-pole stand-in whose output current has a limit of
 # its own in each direction (tests/cases/step_model.sp)
