@@ -115,10 +115,42 @@ deg (loop_pm) at ss_bcs_1v32_cold. Both stay above the least locked figures,
 56.72 and 60.34 deg at ff_1v32_cold. The gains do not depend on cap_cmim and
 are the same as at the matching locked corners.
 
-The design is not changed here. ff_wcs_1v08_hot is not a corner of
-``signoff/miller_opamp.toml``, where it would fail loop_ugf in CI, and
-honwick:crossings stays open in ``signoff/pending`` with this figure until the
-design is decided.
+We tried to mend it by trimming Cc, which raises the UGF everywhere and
+takes phase margin at the cold fast corners. Each try is ``signoff sim
+signoff/crossings_opamp.toml ac loop`` on the extracted netlist at all 21
+corners, on commit 3c2c2ba's successor with only Cc's unit changed in
+``blocks/miller_opamp/sizes.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc's unit
+     - loop_ugf at ff_wcs_1v08_hot
+     - pm at ff_1v32_cold
+     - loop_pm at ff_1v32_cold
+   * - 8.9 um (the design)
+     - 19.84 MHz
+     - 56.72 deg
+     - 60.34 deg
+   * - 8.8 um
+     - 20.12 MHz
+     - 55.68 deg
+     - 59.31 deg
+   * - 8.75 um
+     - 20.26 MHz
+     - 55.17 deg
+     - 58.77 deg
+
+A unit of 8.8 um meets the crossing by 0.12 MHz but leaves 0.68 deg of phase
+margin at ff_1v32_cold, a locked corner, and 8.75 um leaves 0.17 deg. Cc alone
+only moves the miss from the crossing onto the locked corners' phase margin,
+since the UGF at 125 C and the phase margin at -40 C pull it in opposite
+directions, as doc/attempts.rst describes for the layout. Mending it for good
+takes more second-stage current (gm6) or a smaller first-stage node, and the
+supply current has 8 uA left under its row. We keep Cc at 8.9 um, so
+ff_wcs_1v08_hot is not a corner of ``signoff/miller_opamp.toml``, where it
+would fail loop_ugf in CI, and honwick:crossings stays open in
+``signoff/pending`` with this figure and reason.
 
 The primitives
 --------------
