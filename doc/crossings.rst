@@ -118,7 +118,7 @@ are the same as at the matching locked corners.
 We tried to mend it by trimming Cc, which raises the UGF everywhere and
 takes phase margin at the cold fast corners. Each try is ``signoff sim
 signoff/crossings_opamp.toml ac loop`` on the extracted netlist at all 21
-corners, on commit 3c2c2ba's successor with only Cc's unit changed in
+corners, on commit 57063a4 with only Cc's unit changed in
 ``blocks/miller_opamp/sizes.tcl``.
 
 .. list-table::
