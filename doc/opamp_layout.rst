@@ -238,7 +238,9 @@ margin, as they were on the schematic. The gain is set by the output
 resistance at ff, 125 C, 1.08 V and barely moves with extraction. The loop's
 UGF and the phase margin lose 1.5 MHz and 4 deg to the wiring on Y, which
 the sizes were chosen to absorb. The stretch rows for PSRR, CMRR, slew and
-settling have no bench yet, and signoff prints them as not measured.
+settling were not measured in these runs. Their benches came after, and
+doc/opamp_benches.rst gives their figures. doc/crossings.rst gives the ac and
+loop benches at the corner crossings, one of which misses the loop's UGF.
 
 Our own rule checks
 -------------------

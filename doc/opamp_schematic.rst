@@ -302,5 +302,6 @@ What is open
 
 The layout is drawn (doc/opamp_layout.rst), and ``signoff run
 signoff/miller_opamp.toml`` in CI judges every binding row on the extracted
-netlist. The stretch rows for PSRR, CMRR, slew and settling have no bench
-yet, and signoff prints them as not measured.
+netlist. The other benches (CMRR, PSRR, the step response, the input range
+and output swing, and noise) are described with their figures in
+doc/opamp_benches.rst.
