@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing mc200 clean
 
 all: cells opamp spiceinit
 
@@ -135,6 +135,20 @@ sizing: tables
 	tclsh sizing/opamp.tcl > build/sizing/report.txt
 	tclsh sizing/opamp.tcl study > build/sizing/study.txt
 	cat build/sizing/report.txt
+
+# 200 fixed-seed mismatch samples of the extracted op-amp, not run by CI: the
+# yield bench at both slow 1.08 V corners, counted by sizing/yield.tcl, and the
+# offset at tt. signoff sim extracts the layout itself.
+MC200 = build/mc200
+MC200_JOBS ?= 3
+
+mc200: opamp
+	signoff sim signoff/miller_opamp.toml yield --corner ss_1v08_cold,ss_1v08_hot \
+		--samples 200 -j $(MC200_JOBS) --out $(MC200)/yield
+	signoff sim signoff/miller_opamp.toml offset --corner tt --samples 200 -j $(MC200_JOBS) \
+		--out $(MC200)/offset
+	PYTHON_EXE=$(PYTHON) tclsh sizing/yield.tcl runs $(MC200)/yield
+	tclsh sizing/offset.tcl $(MC200)/offset tt
 
 test: all tables $(EXTRACTED)
 	$(MAGIC_RUN) tests/run.tcl
