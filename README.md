@@ -16,6 +16,7 @@ open is listed, with its reason, in `signoff/pending`.
 
     make signoff    # build every layout and netlist from source, then sign them off
     make test       # run the tests; prints "N passed, N failed"
+    make mc200      # 200 mismatch samples of the extracted op-amp, not run by CI
 
 `make` alone builds the cells of the size table `lib/sizes.tcl` into `build/`
 (`build/mag/*.mag` and `build/spice/*.spice`). `make check-rings` runs our own
@@ -35,6 +36,11 @@ netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
 `make opamp-gds` writes its GDS, from which `characterise/layout_png.py`
 (`klayout -zz`) draws the picture in `doc/`. `.ci/run` is what CI runs: it installs, builds, tests,
 signs off and prints the open items.
+`make mc200` runs the yield bench at both slow 1.08 V corners and the offset
+bench at tt on 200 mismatch samples each and counts the yield with
+`sizing/yield.tcl` (`doc/mc200.rst`). On commit 4aa1fb2, run as
+`taskset -c 2-7 make mc200` on six of the build machine's eight cores, which
+other jobs shared, with signoff's three runs at a time, it took 378 s (about 6 minutes).
 
 ## CI
 
@@ -60,11 +66,11 @@ edited here.
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | drawing and extracting the cells (`lib/run_magic` runs every Magic script and exits 1 on any Tcl error) |
-| KLayout's Python module, on `$PYTHON_EXE` | the structure check and our rule checks (`rules/`), and reading the cells' GDS in tests |
+| KLayout's Python module, on `$PYTHON_EXE` | the structure check and our rule checks (`rules/`), reading the cells' GDS in tests, and reading the limits files with tomllib (`sizing/spec_limits.py`) |
 | ngspice 45 | benches |
 | KLayout and Netgen | DRC, LVS and extraction, run by `signoff` |
 | signoff | the project's sign-off |
-| GNU make, Tcl 8.6 with tcltest | build and tests |
+| GNU make, Tcl 8.6 with tcltest and tcllib | build, tests, and reading signoff's CSV and JSON |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 `PDK=ihp-sg13g2`. It copies the kit's `.spiceinit` beside the benches.
