@@ -18,7 +18,7 @@ namespace eval yield {
     variable share_row yield_lv
 }
 
-# A plain decimal number; Tcl's own test also takes nan, inf and hex
+# A plain decimal number, since Tcl's own test also takes nan, inf and hex
 proc yield::number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
