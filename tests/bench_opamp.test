@@ -113,3 +113,86 @@ test bench_opamp-4 "40 pA out of INN does not read as offset" -body {
 test bench_opamp-5 "the op bench counts the supply current and the bias reference's 10 uA" -body {
     rounded [stand_in_run op benches/op.sp [stand_in 62 25 65 {isupply 123e-6}]] idd_ua %.2f
 } -result 133.00
+
+# The range and noise benches on a stand-in with a known input range, output
+# swing and input noise (tests/cases/range_model.sp). Its defaults put every
+# knee and clip far outside the benches' sweeps.
+proc range_model {extra} {
+    lassign [two_poles 62 25 65] a0 f1 f2
+    set params [dict merge [dict create a0 $a0 f1 $f1 f2 $f2 gm_lo -10 gm_hi 10 vos_lo -10 vos_hi 10 \
+        out_lo -10 out_hi 10 rnoise 1] $extra]
+    set line ".param"
+    dict for {name value} $params {
+        append line " $name=$value"
+    }
+    return "$line\n[honwick::read_file tests/cases/range_model.sp]"
+}
+
+proc range_run {name extra} {
+    stand_in_run range_$name benches/range.sp [range_model $extra]
+}
+
+test bench_range-1 "gm 10 % down at 0.19 V is a low end inside the cmr_lo row" -body {
+    rounded [range_run gm_lo_inside {gm_lo 0.19}] cmr_lo_v %.3f
+} -result 0.190
+
+test bench_range-2 "gm 10 % down at 0.21 V is a low end past the cmr_lo row" -body {
+    rounded [range_run gm_lo_past {gm_lo 0.21}] cmr_lo_v %.3f
+} -result 0.210
+
+test bench_range-3 "an offset moved by 1 mV at 0.19 V is a low end inside the cmr_lo row" -body {
+    rounded [range_run vos_lo_inside {vos_lo 0.19}] cmr_lo_v %.3f
+} -result 0.190
+
+test bench_range-4 "an offset moved by 1 mV at 0.21 V is a low end past the cmr_lo row" -body {
+    rounded [range_run vos_lo_past {vos_lo 0.21}] cmr_lo_v %.3f
+} -result 0.210
+
+test bench_range-5 "gm 10 % down at 0.41 V is a high end inside the cmr_hi row" -body {
+    rounded [range_run gm_hi_inside {gm_hi 0.41}] cmr_hi_v %.3f
+} -result 0.410
+
+test bench_range-6 "an offset moved by 1 mV at 0.41 V is a high end inside the cmr_hi row" -body {
+    rounded [range_run vos_hi_inside {vos_hi 0.41}] cmr_hi_v %.3f
+} -result 0.410
+
+# The bench takes gm and the offset at 0.4 V as its reference, so a high end
+# just below 0.4 V still reads above it, and both cases fail: the gm case
+# reads 0.405 V, and the offset case 0.41 V with a low end of 0.39 V
+test bench_range-7 "gm 10 % down at 0.39 V is a high end past the cmr_hi row" -body {
+    expr {[dict get [range_run gm_hi_past {gm_hi 0.39}] cmr_hi_v] < 0.4}
+} -result 1
+
+test bench_range-8 "an offset moved by 1 mV at 0.39 V is a high end past the cmr_hi row" -body {
+    expr {[dict get [range_run vos_hi_past {vos_hi 0.39}] cmr_hi_v] < 0.4}
+} -result 1
+
+test bench_range-9 "each end is the nearer of the offset's and gm's" -body {
+    rounded [range_run nearer {gm_lo 0.25 vos_lo 0.15 gm_hi 0.7 vos_hi 0.6}] {cmr_lo_v cmr_hi_v} %.3f
+} -result {0.250 0.600}
+
+test bench_range-10 "a range beyond both sweeps prints no end" -body {
+    set figures [range_run no_end {}]
+    list [dict exists $figures cmr_lo_v] [dict exists $figures cmr_hi_v]
+} -result {0 0}
+
+test bench_range-11 "an output clipped at 0.1 V and 1.1 V swings between them" -body {
+    rounded [range_run clipped {out_lo 0.1 out_hi 1.1}] {swing_lo_v swing_hi_v} %.2f
+} -result {0.10 1.10}
+
+test bench_range-12 "an output that never clips prints no swing" -body {
+    set figures [range_run unclipped {}]
+    list [dict exists $figures swing_lo_v] [dict exists $figures swing_hi_v]
+} -result {0 0}
+
+# 10 kOhm at 27 C: sqrt(4 k T R) is 12.87 nV/sqrt(Hz), and 40.71 uV over
+# 1 Hz to 10 MHz
+test bench_noise-1 "10 kOhm in series with INP reads its own noise" -body {
+    rounded [stand_in_run noise_10k benches/noise.sp [range_model {rnoise 10k}]] \
+        {noise_1k_nv noise_1m_nv noise_int_uv} %.2f
+} -result {12.87 12.87 40.71}
+
+test bench_noise-2 "40 kOhm reads twice the density of 10 kOhm" -body {
+    rounded [stand_in_run noise_40k benches/noise.sp [range_model {rnoise 40k}]] \
+        {noise_1k_nv noise_1m_nv noise_int_uv} %.2f
+} -result {25.75 25.75 81.43}
