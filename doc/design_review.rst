@@ -193,7 +193,10 @@ on every build.
      - low
      - Input range with the DC loop holding OUT at 0.4 V, output swing in an
        inverting stage
-     - Not built yet: the range bench carries it
+     - ``benches/range.sp`` (doc/opamp_benches.rst). On the extracted
+       netlist at the thirteen corners (commit 472e77c) gm sets both ends of
+       the input range, and the swing reaches within 61 mV of VSS and 24 mV
+       of VDD
    * - R2-1
      - Ground rejection through Cc near 31 dB at 800 kHz, against the
        40 dB of the psrr_n_800k row
@@ -223,7 +226,11 @@ on every build.
        inputs from 0.2 to 0.4 V, the SAR ADC's input span is set to match,
        and the range bench fails at any corner that does not cover that
        span.
-     - Not built yet: the pending row honwick:bench:range holds the rule
+     - The rows cmr_lo (at most 0.2 V) and cmr_hi (at least 0.4 V) on
+       ``benches/range.sp``. On commit 472e77c the high end is at least
+       0.600 V (ss, -40 C, 1.08 V), and the low end misses at the six 125 C
+       corners, worst 0.232 V at ss, 125 C, 1.32 V, so the row cmr_lo stands
+       in signoff/pending
    * - C1
      - Units beside the dummy ring gain sideways coupling to a dummy plate on
        the shared net
