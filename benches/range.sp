@@ -24,24 +24,28 @@ cload out 0 2p
 .control
 let supply = @vsup[dc]
 
-* Input range, from 0.4 V outwards on each side
-* Between the dominant pole and the UGF, OUT/INP at 1 MHz is gm/(2 pi f Cc),
-* so its ratio to the value at 0.4 V is that of the input pair's gm. Each AC
+* Input range, from 0.3 V outwards on each side
+* The offset and gm are taken against their values at 0.3 V, the middle of
+* the span that the SAR ADC samples, so that an end just inside 0.2 V or
+* 0.4 V reads inside it. Between the dominant pole and the UGF, OUT/INP at
+* 1 MHz is gm/(2 pi f Cc), so its ratio to the value at 0.3 V is that of the
+* input pair's gm. Each AC
 * point needs an operating point of its own, so gm is taken every other
 * step of the offset's sweep until either has gone too far, then at the
 * step between. The end lies between the last step inside and the first
 * outside, where the offset has moved by 1 mV or gm has fallen by 10 %.
 foreach direction -1 1
   if $direction < 0
-    dc vin 0.4 -0.4 -0.02
+    dc vin 0.3 -0.4 -0.02
   else
-    dc vin 0.4 $&supply 0.02
+    dc vin 0.3 $&supply 0.02
   end
   set sweep = $curplot
   let vcm = v(inp)
   let vos = v(inn) - v(inp)
   let moved = abs(vos - vos[0])
 
+  alter vin dc = vcm[0]
   ac lin 1 1meg 1meg
   let gm = mag(v(out))
   set point = $curplot

@@ -382,9 +382,8 @@ test bench_range-6 "an offset moved by 1 mV at 0.41 V is a high end inside the c
     rounded [range_run vos_hi_inside {vos_hi 0.41}] cmr_hi_v %.3f
 } -result 0.410
 
-# The bench takes gm and the offset at 0.4 V as its reference, so a high end
-# just below 0.4 V still reads above it, and both cases fail: the gm case
-# reads 0.405 V, and the offset case 0.41 V with a low end of 0.39 V
+# With gm and the offset taken at 0.4 V these two cases failed, reading
+# 0.405 V and 0.41 V; the bench now takes them at 0.3 V
 test bench_range-7 "gm 10 % down at 0.39 V is a high end past the cmr_hi row" -body {
     expr {[dict get [range_run gm_hi_past {gm_hi 0.39}] cmr_hi_v] < 0.4}
 } -result 1
