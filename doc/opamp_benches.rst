@@ -467,15 +467,15 @@ stage stays where it is and only the input stage sees the common mode move.
 With INP at 0.4 V and vstage swept, the op-amp is an inverting stage of gain
 -1 about 0.4 V, and only the output stage moves.
 
-The input range is taken from 0.4 V outwards on each side, in 20 mV steps
-down to -0.4 V and up to VDD. A DC sweep gives the offset (INN - INP) at every
+The input range is taken from 0.3 V, the middle of the sampled span,
+outwards on each side, in 20 mV steps down to -0.4 V and up to VDD. A DC sweep gives the offset (INN - INP) at every
 step. The input pair's gm is read as OUT/INP at 1 MHz, which lies above the
 dominant pole and below the UGF, where the response is gm/(2 pi f Cc). Each
 of these AC points needs an operating point of its own (0.5 s on the
 extracted netlist), so the bench takes gm at every other step, and at the
 step between once it has gone too far. An end is where the offset has moved
-by 1 mV from its value at 0.4 V or gm has fallen by 10 % from its value at
-0.4 V, whichever comes first, interpolated between the last step inside and
+by 1 mV from its value at 0.3 V or gm has fallen by 10 % from its value at
+0.3 V, whichever comes first, interpolated between the last step inside and
 the first outside. A side whose sweep ends before either happens prints no
 figure.
 
@@ -495,14 +495,14 @@ number, and signoff voids the run.
      - Worst, schematic
    * - cmr_lo_v
      - cmr_lo, at most 0.2 V
-     - 0.2323 V, missed
+     - 0.2279 V, missed
      - ss_1v32_hot
-     - 0.2298 V, missed
+     - 0.2298 V, missed (at the reference of 0.4 V)
    * - cmr_hi_v
      - cmr_hi, at least 0.4 V
-     - 0.5998 V
+     - 0.5506 V
      - ss_1v08_cold
-     - 0.5994 V
+     - 0.5994 V (at the reference of 0.4 V)
    * - swing_lo_v
      - none
      - 0.0603 V
@@ -514,9 +514,12 @@ number, and signoff voids the run.
      - ff_1v32_hot
      - 1.2978 V, 22.2 mV under VDD
 
-The figures are from ``signoff sim signoff/miller_opamp.toml range noise -j
-2`` on commit 472e77c, and the same with ``--schematic``. By corner, on the
-extracted netlist:
+The extracted figures are from ``signoff sim signoff/miller_opamp.toml range
+noise -j 4`` on commit 1214c1c, where the bench takes its reference at 0.3 V.
+The schematic's figures and the swing's come from the first form of the
+bench, with its reference at 0.4 V, on commit 472e77c (``--schematic``); the
+swing does not depend on the reference, and the extracted swing figures of
+both runs agree. By corner, on the extracted netlist of commit 1214c1c:
 
 .. list-table::
    :header-rows: 1
@@ -527,78 +530,78 @@ extracted netlist:
      - swing_lo_v, V
      - swing_hi_v, V
    * - tt
-     - 0.1541
-     - 0.7865
+     - 0.1530
+     - 0.7419
      - 0.0350
      - 1.1959
    * - tt_1v08_cold
-     - 0.1155
-     - 0.6402
+     - 0.1154
+     - 0.5965
      - 0.0257
      - 1.0765
    * - tt_1v08_hot
-     - 0.2277
-     - 0.7263
+     - 0.2238
+     - 0.6867
      - 0.0584
      - 1.0654
    * - tt_1v32_cold
-     - 0.1178
-     - 0.8811
+     - 0.1167
+     - 0.8349
      - 0.0258
      - 1.3165
    * - tt_1v32_hot
-     - 0.2295
-     - 0.9665
+     - 0.2250
+     - 0.9255
      - 0.0587
      - 1.3047
    * - ss_1v08_cold
-     - 0.1179
-     - 0.5998
+     - 0.1181
+     - 0.5505
      - 0.0263
      - 1.0765
    * - ss_1v08_hot
-     - 0.2302
-     - 0.6810
+     - 0.2267
+     - 0.6388
      - 0.0601
      - 1.0707
    * - ss_1v32_cold
-     - 0.1207
-     - 0.8172
+     - 0.1194
+     - 0.7888
      - 0.0264
      - 1.3165
    * - ss_1v32_hot
-     - 0.2323
-     - 0.9213
+     - 0.2279
+     - 0.8774
      - 0.0603
      - 1.3103
    * - ff_1v08_cold
-     - 0.1161
-     - 0.6881
+     - 0.1156
+     - 0.6443
      - 0.0254
      - 1.0769
    * - ff_1v08_hot
-     - 0.2296
-     - 0.7789
+     - 0.2255
+     - 0.7383
      - 0.0576
      - 1.0575
    * - ff_1v32_cold
-     - 0.1180
-     - 0.9290
+     - 0.1168
+     - 0.8833
      - 0.0256
      - 1.3170
    * - ff_1v32_hot
-     - 0.2311
-     - 1.0194
+     - 0.2265
+     - 0.9774
      - 0.0579
      - 1.2965
 
 The input range must cover the span the SAR ADC samples, 0.2 to 0.4 V, at
-every corner. The high end is far from it: 0.60 V at ss, -40 C, 1.08 V, where
+every corner. The high end is far from it: 0.55 V at ss, -40 C, 1.08 V, where
 the review had put the tail's headroom near 0.43 V. The low end misses at all
-six 125 C corners, by 28 to 32 mV, so the row cmr_lo stands in
-``signoff/pending``. It is gm that sets both ends at every corner. A copy of
-the bench that reports the two rules apart, run on the same extracted
-netlists, puts the offset's 1 mV at 0.06 to 0.10 V at the cold corners and
+six 125 C corners, by 24 to 28 mV, so the row cmr_lo stands in
+``signoff/pending``. On commit 472e77c, with the reference at 0.4 V, gm set
+both ends at every corner. A copy of that bench that reports the two rules
+apart, run on the extracted netlists of that commit, puts the offset's 1 mV at 0.06 to 0.10 V at the cold corners and
 0.17 to 0.22 V at the hot ones (0.05 V at tt), against gm's 0.12 V and
 0.23 V. At the tt and ff hot corners the offset alone would miss the row as
 well, at 0.21 and 0.22 V.
@@ -637,11 +640,10 @@ resistor in series with INP. gm and the offset read 0.190 V and 0.210 V for
 low ends put at 0.19 and 0.21 V, and 0.410 V for high ends at 0.41 V. Each
 end is the nearer of the two rules, a range beyond both sweeps prints no end,
 and an output clipped at 0.1 and 1.1 V reads 0.10 and 1.10 V, while one that
-never clips prints no swing. The two cases of a high end just below 0.4 V,
-bench_range-7 and bench_range-8, fail. The bench takes its reference at
-0.4 V, so a gm that falls before 0.4 V reads 0.405 V, and an offset that
-moves before 0.4 V reads 0.41 V (with a low end of 0.39 V, which the cmr_lo
-row does catch). The cmr_hi row can therefore never read below 0.4 V.
+never clips prints no swing. With its reference at 0.4 V the bench could
+never read a high end below 0.4 V: the two cases of a high end just below it,
+bench_range-7 and bench_range-8, failed, reading 0.405 V and 0.41 V. The
+reference moved to 0.3 V, and both cases now read under 0.4 V and pass.
 
 Noise
 -----
