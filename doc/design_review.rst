@@ -237,10 +237,10 @@ on every build.
        and the range bench fails at any corner that does not cover that
        span.
      - The rows cmr_lo (at most 0.2 V) and cmr_hi (at least 0.4 V) on
-       ``benches/range.sp``. On commit 472e77c the high end is at least
-       0.600 V (ss, -40 C, 1.08 V), and the low end misses at the six 125 C
-       corners, worst 0.232 V at ss, 125 C, 1.32 V, so the row cmr_lo stands
-       in signoff/pending
+       ``benches/range.sp``. On commit 1214c1c, with the bench's reference
+       at 0.3 V, the high end is at least 0.551 V (ss, -40 C, 1.08 V), and
+       the low end misses at the six 125 C corners, worst 0.228 V at ss,
+       125 C, 1.32 V, so the row cmr_lo stands in signoff/pending
    * - C1
      - Units beside the dummy ring gain sideways coupling to a dummy plate on
        the shared net
