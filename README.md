@@ -9,8 +9,8 @@ input driver of an 8-bit SAR ADC that follows.
 The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
 mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`) and the two
 guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp is
-drawn whole from them and signed off on its extracted layout. What is still
-open is listed, with its reason, in `signoff/pending`.
+drawn whole from them and judged by signoff on its extracted layout. What is
+still open is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -36,13 +36,14 @@ netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
 `make crossings` runs the op-amp's ac and loop benches and the primitives'
 benches at the corner crossings, outside CI (`doc/crossings.rst`).
 `make opamp-gds` writes its GDS, from which `characterise/layout_png.py`
-(`klayout -zz`) draws the picture in `doc/`. `.ci/run` is what CI runs: it installs, builds, tests,
-signs off and prints the open items.
+(`klayout -zz`) draws the picture in `doc/`.
 `make mc200` runs the yield bench at both slow 1.08 V corners and the offset
 bench at tt on 200 mismatch samples each and counts the yield with
 `sizing/yield.tcl` (`doc/mc200.rst`). On commit 4aa1fb2, run as
 `taskset -c 2-7 make mc200` on six of the build machine's eight cores, which
 other jobs shared, with signoff's three runs at a time, it took 378 s (about 6 minutes).
+`.ci/run` is what CI runs: it installs, builds, tests, signs off and prints
+the open items.
 
 ## CI
 
