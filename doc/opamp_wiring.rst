@@ -234,8 +234,8 @@ IBIAS and VDD above the pair. We have not traced the last 0.03 fF or less of
 each X and Y coupling to a single shape. No difference exceeds 0.13 fF, and
 on the couplings to the inputs and to TAIL none exceeds 1.1 %.
 
-INN by hand
------------
+A hand estimate of INN
+----------------------
 
 INN in the extraction is oa_pair's own G1 wiring plus what the op-amp adds.
 Extracting oa_pair alone, as ``pair_caps.tcl`` does, gives G1 62.12 fF, so
@@ -305,9 +305,9 @@ By the net on the other side:
    :header-rows: 1
 
    * - Other net
-     - Stub by hand
+     - Stub, estimated
      - Added by the op-amp
-     - INN by hand
+     - INN, estimated
      - INN extracted
    * - INP
      - 0.69

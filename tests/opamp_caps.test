@@ -1,4 +1,4 @@
-# The op-amp's wiring capacitance tally, on written netlists, against a second extraction and by hand.
+# The op-amp's wiring capacitance tally, on written netlists, against a second extraction and a hand estimate.
 
 source [file join [file dirname [info script]] common.tcl]
 source characterise/opamp_caps.tcl
@@ -231,7 +231,7 @@ test opamp-caps-hand-geometry "the drawn dimensions of the hand estimate are tho
     list {*}[inn_stub] [pair_gate_metal [lindex [pair_gate_extracted] 1]]
 } -result {{34.04 0.30 2.50 0.00 0.00} {{1.10 2.70} {1.10 2.70}} {{-3.00 0.30} {3.00 0.30}} 14.50 {m1 2.448 30.72 m2 23.544 159.36 m3 9.978 67.12}}
 
-test opamp-caps-hand-1 "INN's stub by hand is within 25% of what the op-amp adds to oa_pair's G1" -body {
+test opamp-caps-hand-1 "INN's stub, estimated from its drawing, is within 25% of what the op-amp adds to oa_pair's G1" -body {
     lassign [inn_stub] stub between trunks well
     lassign $stub length width gap
     set hand [opamp_hand::sum [opamp_hand::stub $length $width $gap $well]]
@@ -239,7 +239,7 @@ test opamp-caps-hand-1 "INN's stub by hand is within 25% of what the op-amp adds
     list [expr {$added > 1.0}] [expr {abs($hand / $added - 1) < 0.25}]
 } -result {1 1}
 
-test opamp-caps-hand-2 "INN by hand, the stub and oa_pair's G1, is within 25% of signoff's extraction" -body {
+test opamp-caps-hand-2 "INN estimated from its drawing, the stub and oa_pair's G1, is within 25% of signoff's extraction" -body {
     set parts [concat [opamp_hand::stub 34.04 0.30 2.50 14.50] [opamp_hand::pair_gate]]
     expr {abs([opamp_hand::sum $parts] / [opamp_total INN] - 1) < 0.25}
 } -result 1

@@ -1,4 +1,4 @@
-# INN of the op-amp estimated by hand from its drawn dimensions and the kit's
+# A hand estimate of the op-amp's INN, computed from its drawn dimensions and the kit's
 # Magic capacitance rules, for tests/opamp_caps.test.
 #
 # Every area couples to what lies under it, every edge fringes in full to what
