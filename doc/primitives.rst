@@ -541,9 +541,10 @@ caparray_large took 12,159.4 um2 for 288 um2 of capacitor in the column
 layout of commit 1dd7370. It now takes 3,885.4 um2 (under a third of that) for
 twice the capacitor, since its counts are doubled. The op-amp's Cc (oa_cc,
 ``blocks/miller_opamp/sizes.tcl``) is now nine units of 9.165 um in a 3 x 3
-core with the bottom shared, 62.1 x 58.6 um (3,640 um2 by test
-caparray-area-2) against 8,212 um2 for two 19.5 um units, with the same
-capacitance within 0.015 % (test caparray-area-3). The small arrays spend
+core with the bottom shared, 62.1 x 58.6 um (3,640 um2) against 8,212 um2 for two 19.5 um units, with the same
+capacitance within 0.015 % (test caparray-area-3). The layout's attempts
+later trimmed Cc to nine 8.9 um units, 3,481 um2 and 5.7 % less capacitance
+(doc/attempts.rst). The small arrays spend
 most of their area on the bus fields that keep 8.1 um from the shared plate,
 so the share grows with the array.
 

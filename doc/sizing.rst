@@ -446,6 +446,12 @@ whole number of that primitive's fingers or units.
      - two 19.5 um cap_cmim units at commit cc64a22, nine 9.165 um units in
        the dense array since
 
+The column "On the schematic" gives the sizes of commit cc64a22. The
+layout's extraction later changed three of them (doc/attempts.rst, commit
+0283063): the pair to 24 fingers a side (132/1), M5, M7, M9 and M12 to
+fingers of 3 um at L = 1.5 um with the same W/L, and Cc to nine 8.9 um units,
+about 1.08 pF.
+
 Two departures matter. M8 is 2.6 times narrower, so Rz is about 2.6 times
 the formula's value, since the formula's zero, placed without the
 first-stage node's capacitance, sat above p2 and the fast corners missed their
