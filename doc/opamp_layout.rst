@@ -117,7 +117,8 @@ Wiring capacitance
 netlist, the netlist that the benches simulate, and extracts the flattened
 layout in Magic beside it (doc/opamp_wiring.rst gives the method and a hand
 estimate of INN from its drawn dimensions). These figures come from the run on
-commit c792f2b, whose layout is that of commit 37bdc08.
+commit 37bdc08, and the run on commit 1c44047 that doc/opamp_wiring.rst
+quotes gave the same figures.
 
 .. list-table::
    :header-rows: 1
