@@ -655,6 +655,14 @@ op-amp's own input noise. The integral runs over 1 Hz to 10 MHz at 20 points a
 decade, and the two spot densities come from single-point runs at 1 kHz and
 1 MHz, since ngspice's meas does not read a noise analysis.
 
+signoff runs a bench only where a row reads one of its figures, so the noise
+bench, and the swing of the range bench, have stretch rows of our own in
+``signoff/miller_opamp.toml``. noise_int is at most 113 uV rms, half the
+quantisation noise of the 8-bit ADC on its 0.2 V span (0.2 V / 256 / sqrt(12)
+= 226 uV). swing_lo is at most 0.2 V and swing_hi at least 0.4 V, the span the
+buffer must carry. They gate nothing, and the spot densities appear only in
+the bench's logs.
+
 .. list-table::
    :header-rows: 1
 
