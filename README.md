@@ -48,10 +48,10 @@ the open items.
 ## CI
 
 `.ci/run` must end within 60 minutes on two cores. On a clean clone of commit
-8411dee with an empty HOME, held to two cores by `taskset -c 0,1`, it passed
-in 1980 s (33 minutes). The sizing tables took 610 s of that, the op-amp's
-spec check 468 s and its faults check 762 s, most of it the 520 offset runs
-of the shortened input device.
+d012488 with an empty HOME, held to two cores by `taskset -c 0,1`, it passed
+in 2397 s (40 minutes). The sizing tables took 784 s of that, the op-amp's
+spec check 782 s over its ten benches, and its faults check 696 s, most of it
+the 520 offset runs of the shortened input device.
 
 ## Sign-off
 
