@@ -735,9 +735,9 @@ proc honwick::caparray::route {shared stubs span groups two_sides middle ports} 
         lassign $entry group side vx vy
         lassign [dict get $ends $side] x0 x1
         honwick::paint_box $stub_layer $x0 [expr {$vy - $half_width}] $x1 [expr {$vy + $half_width}]
-        honwick::paint_box $unit_via {*}[square $vx $vy $unit_cut]
+        honwick::paint_box $unit_via {*}[honwick::square $vx $vy $unit_cut]
         set bx [expr {[dict get $bus_x $side,$group] + $bus / 2}]
-        honwick::paint_box $bus_via {*}[square $bx $vy $bus_cut]
+        honwick::paint_box $bus_via {*}[honwick::square $bx $vy $bus_cut]
         dict lappend heights $side,$group $vy
     }
 
@@ -773,7 +773,3 @@ proc honwick::caparray::route {shared stubs span groups two_sides middle ports} 
     return $pins
 }
 
-proc honwick::caparray::square {x y size} {
-    set half [expr {$size / 2}]
-    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-}

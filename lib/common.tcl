@@ -179,6 +179,12 @@ proc honwick::mirrored {axis script} {
     return -options $options $result
 }
 
+# A square box of the given side in nm centred on (x, y)
+proc honwick::square {x y size} {
+    set half [expr {$size / 2}]
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
 # The area of one cut centred on (x, y).  Magic paints a contact type over
 # the cut's area, and its output rules put Via1 to Via4 cuts 5 nm inside it.
 proc honwick::paint_cut {kind x y} {
@@ -190,7 +196,7 @@ proc honwick::paint_cut {kind x y} {
         via4 { set half [expr {[rule_nm Vn.a] / 2 + 5}] }
         default { error "unknown cut $kind" }
     }
-    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    return [square $x $y [expr {2 * $half}]]
 }
 
 proc honwick::paint_via {layer x y} {

@@ -58,11 +58,6 @@ namespace eval miller_opamp::layout {
     variable edge 1000
 }
 
-# A box of the given size in nm centred on (x, y)
-proc miller_opamp::layout::square {x y size} {
-    set half [expr {$size / 2}]
-    list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # The box of a placed cell's pin, in the top cell's nm
 proc miller_opamp::layout::pin_box {cell port} {
@@ -93,15 +88,16 @@ proc miller_opamp::layout::place {cell x y instance} {
     list [expr {$x - $x0}] [expr {$y - $y0}]
 }
 
-# Via3 on a strap at (x, y), Via4 on a trunk
-proc miller_opamp::layout::via {kind x y} {
-    honwick::paint_via $kind $x $y
+# How far Metal4 or Metal5 reaches past the centre of a Via3 or Via4 on its
+# line: the cut's painted half and the endcap enclosure (Vn.c1)
+proc miller_opamp::layout::reach {} {
+    expr {[honwick::rule_nm Vn.a] / 2 + 5 + [honwick::rule_nm Vn.c1]}
 }
 
 # Via1 to Via3 with their pads on a ring's side, at (x, y)
 proc miller_opamp::layout::ring_stack {x y} {
     variable ring_side
-    set pad [square $x $y $ring_side]
+    set pad [honwick::square $x $y $ring_side]
     honwick::paint_via via1 $x $y
     honwick::paint_box metal2 {*}$pad
     honwick::paint_via via2 $x $y
@@ -175,7 +171,7 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
     variable stub_width
     variable stub_length
     variable crossing
-    set reach [expr {[honwick::rule_nm Vn.a] / 2 + 5 + [honwick::rule_nm Vn.c1]}]
+    set reach [reach]
     set half [expr {$stub_width / 2}]
 
     set y0s {}
@@ -232,13 +228,13 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
                     set x0 [expr {$x0 - $short}]
                     set x1 [expr {$x1 + $short}]
                 }
-                via via4 $tx $y
+                honwick::paint_via via4 $tx $y
                 dict lappend heights $target $y
             }
         }
         honwick::paint_box metal4 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
         foreach x $xs {
-            via via3 $x $y
+            honwick::paint_via via3 $x $y
         }
         if {$target eq "cc"} {
             dict lappend heights Z $y
@@ -252,7 +248,7 @@ proc miller_opamp::layout::trunk {net ys {low ""}} {
     variable trunks
     variable trunk_width
     set x [dict get $trunks $net]
-    set reach [expr {[honwick::rule_nm Vn.a] / 2 + 5 + [honwick::rule_nm Vn.c1]}]
+    set reach [reach]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - $reach}]
     if {$low ne ""} {
         set y0 [expr {min($y0, $low)}]
@@ -266,8 +262,8 @@ proc miller_opamp::layout::trunk {net ys {low ""}} {
 proc miller_opamp::layout::ring_to_trunk {x y} {
     variable ring_side
     ring_stack $x $y
-    honwick::paint_box metal4 {*}[square $x $y $ring_side]
-    via via4 $x $y
+    honwick::paint_box metal4 {*}[honwick::square $x $y $ring_side]
+    honwick::paint_via via4 $x $y
 }
 
 # A strap of a placed cell carried on Metal3 to a rail, with Via3 there
@@ -275,7 +271,7 @@ proc miller_opamp::layout::strap_to_rail {cell port y} {
     lassign [pin_box $cell $port] x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2}]
     honwick::paint_box metal3 $x0 [expr {min($y0, $y - 150)}] $x1 [expr {max($y1, $y + 150)}]
-    via via3 $x $y
+    honwick::paint_via via3 $x $y
 }
 
 # Stacks on a ring's side under a rail, spread along it and clear of the
@@ -347,8 +343,8 @@ proc miller_opamp::layout::draw {} {
     set via5_y [expr {$z + 1500}]
     honwick::paint_box metal5 [expr {$cc_bus - 410}] [expr {$z - 150}] \
         [expr {$cc_bus + 410}] [expr {$via5_y + 410}]
-    via via4 $cc_bus $z
-    honwick::paint_box via5 {*}[square $cc_bus $via5_y 620]
+    honwick::paint_via via4 $cc_bus $z
+    honwick::paint_box via5 {*}[honwick::square $cc_bus $via5_y 620]
     if {$via5_y + 410 > $by1 || $z - 150 < $by0} {
         error "layout: the Z stub at $z misses Cc's bus"
     }
@@ -371,14 +367,14 @@ proc miller_opamp::layout::draw {} {
     }
     set out_x [dict get $trunks OUT]
     honwick::paint_box metal4 [expr {$out_x - 150}] [expr {$out_y - 150}] $right [expr {$out_y + 150}]
-    via via4 $out_x $out_y
-    via via4 [expr {$ccdx - 1200}] $out_y
+    honwick::paint_via via4 $out_x $out_y
+    honwick::paint_via via4 [expr {$ccdx - 1200}] $out_y
     dict lappend heights OUT $out_y
 
     # VSS: the trunk from the rail, with Via4 there and on the rings of the
     # load and the zero's devices
     set vss_x [dict get $trunks VSS]
-    via via4 $vss_x [expr {$rail / 2}]
+    honwick::paint_via via4 $vss_x [expr {$rail / 2}]
     foreach cell {oa_zero oa_load} {
         lassign [pin_box $cell B] rx0 ry0 rx1 ry1
         set ry [expr {($ry0 + $ry1) / 2}]
