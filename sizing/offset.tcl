@@ -15,26 +15,11 @@ namespace eval offset {
 proc offset::spread {dir corner} {
     variable row
     set path [file join $dir spec values.csv]
-    set lines [yield::csv_lines $path]
-    lassign [lindex $lines 0] number header
-    foreach column {row where value unit} {
-        if {[llength [lsearch -all -exact $header $column]] != 1} {
-            error "$path line $number: the header must name column $column once"
-        }
-    }
-
     set values {}
     set units {}
     set counts {}
-    foreach entry [lrange $lines 1 end] {
-        lassign $entry number fields
-        if {[llength $fields] != [llength $header]} {
-            error "$path line $number: [llength $fields] fields where the header has [llength $header]"
-        }
-        set record [dict create]
-        foreach column $header field $fields {
-            dict set record $column $field
-        }
+    foreach entry [yield::records $path {row where value unit}] {
+        lassign $entry number record
         if {[dict get $record row] ne $row} {
             continue
         }

@@ -9,6 +9,9 @@
 
 package require csv
 package require json
+if {[info commands honwick::read_file] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] lib common.tcl]
+}
 
 namespace eval yield {
     variable here [file dirname [file normalize [info script]]]
@@ -46,15 +49,9 @@ proc yield::limits {path} {
 
 # The fields of each line that holds any, with its line number
 proc yield::csv_lines {path} {
-    if {![file isfile $path]} {
-        error "there is no file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
     set lines {}
     set number 0
-    foreach line [split $text \n] {
+    foreach line [split [honwick::read_file $path] \n] {
         incr number
         set line [string trimright $line \r]
         if {[string trim $line] eq ""} {
@@ -69,6 +66,31 @@ proc yield::csv_lines {path} {
         error "$path is empty"
     }
     return $lines
+}
+
+# {number record} of each line after the header, the record a dict by the
+# header's columns, which must name each of the given columns once
+proc yield::records {path columns} {
+    set lines [csv_lines $path]
+    lassign [lindex $lines 0] number header
+    foreach column $columns {
+        if {[llength [lsearch -all -exact $header $column]] != 1} {
+            error "$path line $number: the header must name column $column once"
+        }
+    }
+    set records {}
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry number fields
+        if {[llength $fields] != [llength $header]} {
+            error "$path line $number: [llength $fields] fields where the header has [llength $header]"
+        }
+        set record [dict create]
+        foreach column $header field $fields {
+            dict set record $column [string trim $field]
+        }
+        lappend records [list $number $record]
+    }
+    return $records
 }
 
 # Samples
@@ -87,25 +109,10 @@ proc yield::add_sample {samplesVar corner sample values where} {
 # corner -> sample -> figure -> value, from a list whose header names corner,
 # sample and every figure
 proc yield::read_list {path names} {
-    set lines [csv_lines $path]
-    lassign [lindex $lines 0] number header
-    foreach column [concat corner sample $names] {
-        if {[llength [lsearch -all -exact $header $column]] != 1} {
-            error "$path line $number: the header must name column $column once"
-        }
-    }
-
     set samples [dict create]
-    foreach entry [lrange $lines 1 end] {
-        lassign $entry number fields
+    foreach entry [records $path [concat corner sample $names]] {
+        lassign $entry number record
         set where "$path line $number"
-        if {[llength $fields] != [llength $header]} {
-            error "$where: [llength $fields] fields where the header has [llength $header]"
-        }
-        set record [dict create]
-        foreach column $header field $fields {
-            dict set record $column [string trim $field]
-        }
         set values [dict create]
         foreach name $names {
             set value [dict get $record $name]
@@ -141,12 +148,8 @@ proc yield::read_runs {dir names} {
         if {![file isfile $log]} {
             error "there is no file $log"
         }
-        set in [open $log]
-        set text [read $in]
-        close $in
-
         set values [dict create]
-        foreach line [split $text \n] {
+        foreach line [split [honwick::read_file $log] \n] {
             if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $names} {
                 continue
             }
@@ -207,24 +210,9 @@ proc yield::count {corner_samples limits} {
 proc yield::signoff_shares {dir} {
     variable share_row
     set path [file join $dir spec values.csv]
-    set lines [csv_lines $path]
-    lassign [lindex $lines 0] number header
-    foreach column {row where value} {
-        if {[llength [lsearch -all -exact $header $column]] != 1} {
-            error "$path line $number: the header must name column $column once"
-        }
-    }
-
     set shares [dict create]
-    foreach entry [lrange $lines 1 end] {
-        lassign $entry number fields
-        if {[llength $fields] != [llength $header]} {
-            error "$path line $number: [llength $fields] fields where the header has [llength $header]"
-        }
-        set record [dict create]
-        foreach column $header field $fields {
-            dict set record $column $field
-        }
+    foreach entry [records $path {row where value}] {
+        lassign $entry number record
         if {[dict get $record row] ne $share_row} {
             continue
         }
