@@ -93,16 +93,17 @@ check-structure: gds
 # on the library's cells, the edge cells and the op-amp
 check-rules: rules-cells opamp-gds
 	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl rules-cells
-	$(PYTHON) rules/lu_b.py $(BUILD)/gds/miller_opamp.gds miller_opamp
-	$(PYTHON) rules/wide_metal.py $(BUILD)/gds/miller_opamp.gds miller_opamp
+	$(call rule_checks,$(BUILD)/gds/miller_opamp.gds miller_opamp)
 
 opamp-gds: opamp
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl miller_opamp > $(BUILD)/write_gds_opamp.log 2>&1 \
 		|| { cat $(BUILD)/write_gds_opamp.log; exit 1; }
 
+# Both scripts on pairs of GDS file and cell
+rule_checks = $(PYTHON) rules/lu_b.py $(1) && $(PYTHON) rules/wide_metal.py $(1)
+
 rules-cells: gds
-	$(PYTHON) rules/lu_b.py $(GDS_CELLS)
-	$(PYTHON) rules/wide_metal.py $(GDS_CELLS)
+	$(call rule_checks,$(GDS_CELLS))
 
 # Each signoff configuration lists the cells of its size table
 check-lists:
