@@ -188,18 +188,8 @@ proc opamp_caps::extract_flat {build scratch} {
     select top cell
     flatten miller_opamp_flat
     load miller_opamp_flat
-    select top cell
-    extract path $scratch
-    extract do capacitance
-    extract do coupling
-    extract no resistance
-    extract all
-    ext2spice lvs
-    ext2spice cthresh 0
-    ext2spice subcircuit top on
-    set path [file join $scratch miller_opamp_flat.spice]
-    ext2spice -p $scratch -o $path
-    return $path
+    honwick::extract_loaded miller_opamp_flat $scratch $pair_caps::settings
+    return [pair_caps::write_spice miller_opamp_flat $scratch]
 }
 
 # A netlist made before the layout was last drawn describes another layout

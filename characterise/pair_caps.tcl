@@ -10,6 +10,8 @@ package require honwick
 
 namespace eval pair_caps {
     variable nets {G1 G2 D1 D2}
+    # Coupling capacitance and no resistance
+    variable settings {{do capacitance} {do coupling} {no resistance}}
 }
 
 # A SPICE number with an optional scale letter, in SI units
@@ -61,7 +63,13 @@ proc pair_caps::tally {path nets} {
 }
 
 proc pair_caps::extract_cell {cell build scratch} {
-    honwick::extract_built $cell $build $scratch {{do capacitance} {do coupling} {no resistance}}
+    variable settings
+    honwick::extract_built $cell $build $scratch $settings
+    return [write_spice $cell $scratch]
+}
+
+# The extracted cell as SPICE with every capacitor kept
+proc pair_caps::write_spice {cell scratch} {
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice subcircuit top on

@@ -116,6 +116,11 @@ proc honwick::extract_built {cell build scratch {settings {}}} {
         error "there is no file $layout"
     }
     load [file rootname $layout]
+    return [extract_loaded $cell $scratch $settings]
+}
+
+# Extract the loaded cell into scratch after the given "extract" settings
+proc honwick::extract_loaded {cell scratch {settings {}}} {
     select top cell
     extract path $scratch
     foreach setting $settings {
