@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings mc200 clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings sweep mc200 clean
 
 all: cells opamp spiceinit
 
@@ -76,6 +76,16 @@ crossings: all
 	signoff sim signoff/crossings_primitives.toml pair mirror caparray -j 3 --samples 0 \
 		--out build/signoff/crossings_primitives || status=1; \
 	exit $$status
+
+# The op-amp's ac, loop, op and range benches over a grid of its sizes at
+# every corner of the crossings' configuration, outside CI (doc/recentre.rst).
+# EXTRACTED=1 draws each point's layout and judges its extracted netlist.
+GRID ?= characterise/grids/recentre.tcl
+SWEEP_JOBS ?= 2
+
+sweep: spiceinit
+	tclsh characterise/sweep.tcl $(if $(EXTRACTED),-extracted) -j $(SWEEP_JOBS) \
+		-benches "ac loop op range" -out build/sweep/$(basename $(notdir $(GRID)))$(if $(EXTRACTED),_extracted) $(GRID)
 
 # Each cell's GDS, as Magic writes it, for the checks of our own
 PYTHON = $(if $(PYTHON_EXE),$(PYTHON_EXE),$(error PYTHON_EXE is not set))

@@ -1,11 +1,14 @@
 Open-loop response of the op-amp, by the report's large-RC loop
 
-* INP carries the AC source on 0.4 V. INN is held at OUT's DC level through
-* 100 MOhm and 1000 uF, whose corner near 1.6 uHz leaves the loop open at
-* every frequency of the sweep. The load is 2 pF.
+* INP carries the AC source on the input common mode vcm, 0.4 V unless a
+* row sets it. INN is held at OUT's DC level through 100 MOhm and 1000 uF,
+* whose corner near 1.6 uHz leaves the loop open at every frequency of the
+* sweep, so OUT rests at vcm as in the unity-gain buffer. The load is 2 pF.
+
+.param vcm=0.4
 
 vsup vdd 0 {vdd}
-vin inp 0 dc 0.4 ac 1
+vin inp 0 dc {vcm} ac 1
 ibias ibias 0 10u
 xdut vdd 0 inp inn out ibias miller_opamp
 rdc out inn 100meg

@@ -5,7 +5,11 @@ lappend auto_path $env(HONWICK_LIB)
 package require honwick
 honwick::check_kit [expr {[info exists env(PDK)] ? $env(PDK) : "(unset)"}]
 set here [file dirname [file normalize [info script]]]
-source [file join $here sizes.tcl]
+set sizes_file [file join $here sizes.tcl]
+if {[info exists env(HONWICK_OPAMP_SIZES)] && $env(HONWICK_OPAMP_SIZES) ne ""} {
+    set sizes_file $env(HONWICK_OPAMP_SIZES)
+}
+source $sizes_file
 if {[info exists env(HONWICK_BUILD)] && $env(HONWICK_BUILD) ne ""} {
     set honwick::build_dir $env(HONWICK_BUILD)
 }

@@ -1,0 +1,5 @@
+include = "tests/cases/sweep/included.toml"
+
+[[corner]]
+name = "ff"
+process = "ff"

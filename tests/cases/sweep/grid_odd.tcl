@@ -1,0 +1,4 @@
+lever load {
+    load_w1.5  {oa_load {w 1.5}}
+    load_l3
+}

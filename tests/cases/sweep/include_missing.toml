@@ -1,0 +1,5 @@
+include = "tests/cases/sweep/none.toml"
+
+[[corner]]
+name = "tt"
+process = "tt"
