@@ -79,13 +79,13 @@ crossings: all
 
 # The op-amp's ac, loop, op and range benches over a grid of its sizes at
 # every corner of the crossings' configuration, outside CI (doc/recentre.rst).
-# EXTRACTED=1 draws each point's layout and judges its extracted netlist.
+# SWEEP_EXTRACTED=1 draws each point's layout and judges its extracted netlist.
 GRID ?= characterise/grids/recentre.tcl
 SWEEP_JOBS ?= 2
 
 sweep: spiceinit
-	tclsh characterise/sweep.tcl $(if $(EXTRACTED),-extracted) -j $(SWEEP_JOBS) \
-		-benches "ac loop op range" -out build/sweep/$(basename $(notdir $(GRID)))$(if $(EXTRACTED),_extracted) $(GRID)
+	tclsh characterise/sweep.tcl $(if $(SWEEP_EXTRACTED),-extracted) -j $(SWEEP_JOBS) \
+		-benches "ac loop op range" -out build/sweep/$(basename $(notdir $(GRID)))$(if $(SWEEP_EXTRACTED),_extracted) $(GRID)
 
 # Each cell's GDS, as Magic writes it, for the checks of our own
 PYTHON = $(if $(PYTHON_EXE),$(PYTHON_EXE),$(error PYTHON_EXE is not set))
