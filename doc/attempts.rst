@@ -161,3 +161,123 @@ three sigma and 40 of 40 yield samples at both corners, and the same benches
 on the schematic (``--schematic``) met every row. The routing changes that
 followed (commits 6aa786b and the pair's tracks) moved no figure by more than
 the table in doc/opamp_layout.rst shows.
+
+The re-centring
+---------------
+
+On commit fffe842 the extracted op-amp met every binding row at its thirteen
+corners with 0.15 dB of gain, 0.40 MHz of loop UGF and 1.72 deg of phase
+margin to spare, missed the loop UGF at the crossing ff_wcs_1v08_hot
+(19.84 MHz) and missed our own cmr_lo at every 125 C corner. We set goals
+of 60.5 dB, 21 MHz, 57 deg, 145 uA and 4.5 mV on the worst corner
+(doc/recentre.rst) and searched with ``characterise/sweep.tcl``, which runs
+the ac, loop, op and range benches of one grid point at a time through
+``signoff sim`` on ``signoff/crossings_opamp.toml``. Each grid below is a
+file in ``characterise/grids/``. The first five and the first two rounds of
+finalists were run on the working tree that became commit 6882a21, whose
+sizes are those of fffe842, on the schematic and at a few corners given with
+``-corners``. The later rounds name their own base in the grid file. Our own
+rows at VREFN (gain_vrefn, ugf_vrefn and pm_vrefn) were taken at 0.2 V in
+these runs and at 0.23 V from the zero grids on.
+
+1. Load and M6 (``stage1.tcl``, 54 points, 6 corners). A wider load and a
+   wider M6 lower X and Y, the drains of the input pair, which is what moves
+   cmr_lo. Load W 1.5 um with M6 W 1.5 um took cmr_lo from 0.225 to 0.178 V
+   but the gain from 60.22 to 59.10 dB. At the same L, a device in weaker
+   inversion has a proportionally larger gds for its current, and at ff,
+   125 C, 1.08 V the load's Vds is only 50 to 90 mV above its Vdsat, so its
+   output resistance falls fast. A longer load wins some of it back (W 3 um,
+   L 4 um with M6 W 1.5 um: 60.51 dB, 0.175 V) but halves the mirror pole,
+   and the UGF at ff_wcs_1v08_hot fell to 20.3 MHz and the phase margin at
+   ff_1v32_cold to 56.6 deg. The gain in unity gain at 0.2 V stayed between
+   29 and 50 dB at the hot corners whatever the sizes (see doc/recentre.rst).
+2. Thirty of the 140 uA in the tail (``stage2.tcl``, 36 points, 8 corners).
+   M5 at 3 units and M7 at 9 (sources ratio 1:3:9:1) raise gm1 by half at
+   the same supply current, and Cc from 8.9 to 10 um units gives most of it
+   back as phase margin. Load W 3 um, L 4 um and M6 W 1.25 um with Cc 10 um
+   gave 59.97 dB, 23.39 MHz, 57.07 deg and a loop UGF of 21.22 MHz.
+3. The current sources' length and the load (``stage3.tcl``, 36 points).
+   Sources at L 2 um and W 4 um add 0.12 dB through M7's output resistance
+   and take 0.4 uA less. M6 at L 1.2 um adds 0.8 dB but costs 4 deg.
+4. Rz, by M8's width (``stage4.tcl``, 20 points, 10 corners). A wider M8
+   lowers Rz and lost phase margin at every point: M8 and M10 at 8:4 gave
+   46.3 deg where 5:4 gave 56.65 deg (load W 3.5 um, L 4 um, M6 W 1.25 um,
+   Cc 10 um).
+5. A larger Rz (``stage5.tcl``, 20 points, 10 corners). M8 and M10 at 4:4
+   lift the UGF by 12 % and the phase margin at 0.4 V by 1.7 deg, but the
+   phase margin at VREFN fell to 50.6 deg. At 4:3, M10 runs at a higher
+   current density, so M8 sits further above its threshold where it is
+   weakest, at the slow cold corners, and pm_vrefn rose to 59.6 deg.
+
+The finalists of these grids were run after extraction at all 21 corners
+(``finalists.tcl``, ``finalists2.tcl`` and ``finalists3.tcl``, each with
+``-extracted``). The figures are the worst over the 21 corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Gain, dB
+     - UGF, MHz
+     - PM, deg
+     - Loop UGF, MHz
+     - Loop PM, deg
+     - cmr_lo, V
+   * - c1: tail 30 uA, load W 3.5 L 4, M6 W 1.25, 4:4, Cc 10.5
+     - 60.16
+     - 22.81
+     - 59.76
+     - 20.67
+     - 64.27
+     - 0.177
+   * - c4: as c1 with load W 4, M6 W 1.5 L 1.2
+     - 60.40
+     - 22.48
+     - 56.37
+     - 20.36
+     - 61.30
+     - 0.168
+   * - c5: c1 with Cc 10.25
+     - 60.16
+     - 23.31
+     - 58.17
+     - 21.11
+     - 62.31
+     - 0.178
+   * - c6: c1 with the pair at 28 fingers a side
+     - 60.43
+     - 23.08
+     - 56.23
+     - 20.49
+     - 61.90
+     - 0.184
+   * - f2: c5 with M6 W 1.15, Cc 10.1
+     - 60.37
+     - 23.34
+     - 57.23
+     - 21.17
+     - 60.53
+     - 0.183
+   * - f3: c5 with M6 W 1.1, Cc 10.05
+     - 60.46
+     - 23.30
+     - 56.85
+     - 21.15
+     - 59.80
+     - 0.187
+
+Two more attempts on the gain did not reach the schematic's 60.5 dB either.
+With M12 at 5 uA (sources 2:7:18:1, the mirror's unit limit raised to 32 for
+the run only), its 5 uA went into the tail, and M6 and M11 were drawn at one
+current density (18:1). The gain fell to 59.61 dB (``bias_current.tcl`` and
+``bias_zero.tcl``), since the load then carries 17.5 uA a side. With M6 at
+W 1.0 um on c5 (``driver_width.tcl``, schematic, 21 corners) the gain rose
+to 60.66 dB, but cmr_lo rose to 0.200 V, since Y then sits above X, and the
+loop UGF fell to 21.83 MHz before extraction.
+
+f2 met every row and goal at 0.4 V but the gain's, and at VREFN its phase
+margin fell to 53.3 deg at the crossing ss_bcs_1v08_cold, where the UGF is
+highest (56 MHz) and Rz most above its mark (``zero_vrefn.tcl``). M8 and M10
+at 3:2 (``zero_dense.tcl``) held pm_vrefn at 57.45 deg there, at a loop UGF
+of 20.50 MHz. That is the zero of the chosen point, and doc/recentre.rst
+gives its final round.
