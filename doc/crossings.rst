@@ -11,7 +11,7 @@ benches on theirs.
 
 The kit's ``cornerCAP.lib`` scales cap_cmim's area capacitance by 0.9 at bcs
 and by 1.1 at wcs. In the op-amp the cap_cmim units are Cc (oa_cc, nine
-8.9 um units, about 1.08 pF at typical) and its dummies, whose plates are both
+10.1 um units, about 1.39 pF at typical) and its dummies, whose plates are both
 on OUT, so the crossings move Cc against the speed of the devices around it.
 In the primitives only the capacitor arrays hold cap_cmim.
 
@@ -20,7 +20,9 @@ Corners
 
 The crossings are numbered as in the table below. Crossing 1 and crossing 2
 are already corners of the op-amp's locked list, with their matching cap_cmim,
-and are new only for the primitives. Crossings 3 and 4 are new for both.
+and are new only for the primitives. Crossings 3 and 4 are new for both, but
+ff_wcs_1v08_hot, which the first layout missed, is now a corner of the
+op-amp's configuration.
 
 .. list-table::
    :header-rows: 1
@@ -50,11 +52,13 @@ on two configurations of our own. ``signoff/crossings_opamp.toml`` includes
 ``signoff/miller_opamp.toml`` and ``signoff/crossings_primitives.toml``
 includes ``signoff/primitives.toml``, so the cells, benches and extraction
 settings are the ones that are signed off, and the rows and limits are the
-locked ones. Both add the eight corners of crossings 3 and 4 from
-``signoff/crossings.corners.toml``, and the primitives' configuration adds
-the three of crossings 1 and 2 itself. signoff refuses a second name over an
-included one, so each configuration keeps the included name and the target
-gives each run a folder of its own under ``build/signoff/``.
+ones that CI judges. Both add the seven corners of crossings 3 and 4 that
+neither configuration holds from ``signoff/crossings.corners.toml``. The
+primitives' configuration adds the three of crossings 1 and 2 itself, and
+the crossing ff_wcs_1v08_hot, which ``signoff/miller_opamp.toml`` holds as a
+corner of its own. signoff refuses a second name over an included one, so
+each configuration keeps the included name and the target gives each run a
+folder of its own under ``build/signoff/``.
 
 The op-amp's benches run at all 21 of its corners, and the primitives' at all
 14 of theirs, so each crossing can be read beside the locked corner with the
@@ -62,95 +66,59 @@ same MOS corner, supply and temperature. ``--samples 0`` leaves out the
 primitives' 40-sample stretch row. The target runs both configurations before
 it fails on a miss, so that every figure is printed.
 
-Every figure below is from one run of ``make crossings`` on commit 3c2c2ba,
-on the extracted netlists, which took 45 s with ``-j 3``. A second run on
-commit a373ad9 gave the primitives' figures unchanged and the op-amp's within
-5 parts per million, which moves only the pm of ss_bcs_1v32_hot, to 59.65 deg
-at two decimals.
+On the first layout (commit 3c2c2ba) the study found one miss: the loop UGF
+at ff_wcs_1v08_hot, 19.84 MHz against at least 20 MHz. Trimming Cc only moved
+the miss onto the phase margin at ff_1v32_cold, so the op-amp was re-centred
+(doc/recentre.rst) and ff_wcs_1v08_hot became a corner of
+``signoff/miller_opamp.toml``, where every binding row is judged on every
+landing. Every figure below is from one run of ``make crossings`` on the
+re-centred commit ff5ddcc, on the extracted netlists, which took 68 s on four
+cores.
 
 The op-amp
 ----------
 
-The table gives the six figures of the ac and loop benches at every corner of
-the run. Crossings 1 and 2 are locked corners of the op-amp, and each row of
-crossings 3 and 4 follows the locked corner that it differs from only in
-cap_cmim.
+The table gives the ac and loop benches' figures at every corner of the run,
+with our own rows at VREFN (0.24 V, the ac bench with the input common mode
+there). Crossings 1 and 2 and ff_wcs_1v08_hot are corners of the op-amp's
+configuration, and each other row of crossings 3 and 4 follows the corner
+that it differs from only in cap_cmim.
 
-================  ========  =======  =======  ======  ============  ============  ===========
-Corner            Crossing  gain dB  ugf MHz  pm deg  loop_gain dB  loop_ugf MHz  loop_pm deg
-================  ========  =======  =======  ======  ============  ============  ===========
-tt                          63.29    31.97    63.70   63.31         28.55         66.97
-tt_1v08_cold                64.55    41.34    62.94   64.56         36.16         67.08
-tt_1v08_hot                 60.71    23.39    63.71   60.74         21.15         66.53
-tt_1v32_cold                64.81    41.35    62.17   64.83         36.34         66.15
-tt_1v32_hot                 60.97    23.58    63.27   61.00         21.34         66.12
-ss_1v08_cold      1         64.77    44.15    67.08   64.78         37.48         73.20
-ss_bcs_1v08_cold  3         64.77    47.46    58.19   64.78         40.48         64.01
-ss_1v08_hot                 61.00    22.61    68.98   61.01         20.40         71.93
-ss_bcs_1v08_hot   3         61.00    25.27    60.39   61.01         22.68         63.53
-ss_1v32_cold      1         65.03    40.97    66.97   65.04         35.69         71.53
-ss_bcs_1v32_cold  3         65.03    44.86    57.85   65.04         39.06         62.39
-ss_1v32_hot                 61.25    22.61    68.18   61.27         20.45         71.09
-ss_bcs_1v32_hot   3         61.25    25.31    59.64   61.27         22.77         62.74
-ff_1v08_cold                64.31    42.20    57.32   64.34         37.21         60.93
-ff_wcs_1v08_cold  4         64.31    37.92    66.36   64.34         33.58         69.80
-ff_1v08_hot       2         60.15    24.57    58.40   60.21         22.22         61.17
-ff_wcs_1v08_hot   4         60.15    21.80    66.65   60.21         19.84 (miss)  69.20
-ff_1v32_cold                64.57    42.65    56.72   64.61         37.64         60.34
-ff_wcs_1v32_cold  4         64.57    38.30    65.75   64.61         33.96         69.20
-ff_1v32_hot                 60.40    24.81    58.09   60.47         22.43         60.90
-ff_wcs_1v32_hot   4         60.40    22.02    66.36   60.47         20.04         68.94
-================  ========  =======  =======  ======  ============  ============  ===========
+================  ========  =======  =======  ======  ============  ============  ===========  ==========  =========  ========
+Corner            Crossing  gain dB  ugf MHz  pm deg  loop_gain dB  loop_ugf MHz  loop_pm deg  gain_vrefn  ugf_vrefn  pm_vrefn
+================  ========  =======  =======  ======  ============  ============  ===========  ==========  =========  ========
+tt                          63.21    32.12    62.99   63.24         28.93         64.81        59.43       32.83      64.16
+tt_1v08_cold                64.33    41.06    62.69   64.36         36.31         65.04        60.95       42.98      63.13
+tt_1v08_hot                 61.02    23.79    62.83   61.06         21.68         64.30        53.02       23.42      64.75
+tt_1v32_cold                64.53    41.02    62.05   64.56         36.44         64.37        61.04       42.38      62.83
+tt_1v32_hot                 61.22    23.92    62.47   61.26         21.82         64.00        53.05       23.43      64.44
+ss_1v08_cold      1         64.54    45.06    66.31   64.56         38.61         70.63        61.03       49.00      64.29
+ss_bcs_1v08_cold  3         64.54    47.29    58.86   64.56         40.72         62.45        61.03       50.60      57.56
+ss_1v08_hot                 61.30    23.47    67.80   61.32         21.28         69.58        52.90       23.27      69.50
+ss_bcs_1v08_hot   3         61.30    25.53    59.93   61.32         23.09         61.46        52.90       25.25      61.66
+ss_1v32_cold      1         64.74    40.93    66.30   64.75         36.12         69.22        61.12       42.85      66.59
+ss_bcs_1v32_cold  3         64.74    43.85    58.31   64.75         38.72         60.79        61.12       45.46      58.80
+ss_1v32_hot                 61.50    23.27    66.98   61.52         21.19         68.76        52.93       22.88      68.84
+ss_bcs_1v32_hot   3         61.50    25.39    59.13   61.52         23.06         60.67        52.93       24.92      61.00
+ff_1v08_cold                64.12    41.55    57.63   64.16         36.99         59.42        60.79       42.84      58.52
+ff_wcs_1v08_cold  4         64.12    38.25    65.73   64.16         34.12         67.83        60.79       39.74      66.62
+ff_1v08_hot       2         60.37    24.62    57.88   60.43         22.45         59.12        52.20       24.04      60.05
+ff_wcs_1v08_hot   4         60.37    22.39    65.61   60.43         20.50         67.02        52.20       21.88      67.77
+ff_1v32_cold                64.32    41.86    57.17   64.37         37.34         59.02        60.89       42.83      58.19
+ff_wcs_1v32_cold  4         64.32    38.53    65.28   64.37         34.42         67.43        60.89       39.67      66.31
+ff_1v32_hot                 60.57    24.79    57.65   60.63         22.62         58.96        52.21       24.12      59.86
+ff_wcs_1v32_hot   4         60.57    22.56    65.38   60.63         20.66         66.86        52.21       21.94      67.58
+================  ========  =======  =======  ======  ============  ============  ===========  ==========  =========  ========
 
-One figure misses. At ff_wcs_1v08_hot the loop gain crosses unity at
-19.84 MHz, under the loop_ugf row's 20 MHz. With cap_cmim at bcs, at the
-locked corner ff_1v08_hot, it crosses at 22.22 MHz. Moving cap_cmim from bcs
-to wcs lowers loop_ugf by 10.7 % and the open-loop ugf by 11.3 % (24.57 to
-21.80 MHz), while both phase margins rise by about 8 deg. ff_wcs_1v32_hot
-reads 20.04 MHz, just inside the row. Among the locked corners the least
-loop_ugf is 20.40 MHz, at ss_1v08_hot.
-
-Crossing 3 costs phase margin as expected, down to 57.85 deg (pm) and 62.39
-deg (loop_pm) at ss_bcs_1v32_cold. Both stay above the least locked figures,
-56.72 and 60.34 deg at ff_1v32_cold. The gains do not depend on cap_cmim and
-are the same as at the matching locked corners.
-
-We tried to mend it by trimming Cc, which raises the UGF everywhere and
-takes phase margin at the cold fast corners. Each try is ``signoff sim
-signoff/crossings_opamp.toml ac loop`` on the extracted netlist at all 21
-corners, on commit 57063a4 with only Cc's unit changed in
-``blocks/miller_opamp/sizes.tcl``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cc's unit
-     - loop_ugf at ff_wcs_1v08_hot
-     - pm at ff_1v32_cold
-     - loop_pm at ff_1v32_cold
-   * - 8.9 um (the design)
-     - 19.84 MHz
-     - 56.72 deg
-     - 60.34 deg
-   * - 8.8 um
-     - 20.12 MHz
-     - 55.68 deg
-     - 59.31 deg
-   * - 8.75 um
-     - 20.26 MHz
-     - 55.17 deg
-     - 58.77 deg
-
-A unit of 8.8 um meets the crossing by 0.12 MHz but leaves 0.68 deg of phase
-margin at ff_1v32_cold, a locked corner, and 8.75 um leaves 0.17 deg. Cc alone
-only moves the miss from the crossing onto the locked corners' phase margin,
-since the UGF at 125 C and the phase margin at -40 C pull it in opposite
-directions, as doc/attempts.rst describes for the layout. Mending it for good
-takes more second-stage current (gm6) or a smaller first-stage node, and the
-supply current has 8 uA left under its row. We keep Cc at 8.9 um, so
-ff_wcs_1v08_hot is not a corner of ``signoff/miller_opamp.toml``, where it
-would fail loop_ugf in CI, and honwick:crossings stays open in
-``signoff/pending`` with this figure and reason.
+Every figure meets its row at every corner and crossing, so no other
+crossing joins the configuration. The least loop UGF is still at
+ff_wcs_1v08_hot, 20.50 MHz, where cap_cmim at wcs makes Cc largest, and the
+least phase margin at VREFN is at ss_bcs_1v08_cold, 57.56 deg, where Cc is
+smallest and the slow devices' second pole lowest. Moving cap_cmim from bcs
+to wcs at ff, 125 C, 1.08 V lowers the loop UGF by 8.7 % (22.45 to
+20.50 MHz), and from wcs to bcs at ss, -40 C, 1.08 V it takes 7.4 deg of the
+phase margin (66.31 to 58.86 deg). The gains do not depend on cap_cmim and
+are the same as at the matching corners.
 
 The primitives
 --------------
@@ -215,6 +183,10 @@ ff_wcs_1v08_hot   4         0               0.0746           0.0417
 ff_wcs_1v32_cold  4         0               0.0746           0.0417
 ff_wcs_1v32_hot   4         0               0.0746           0.0417
 ================  ========  ==============  ===============  ==============
+
+The primitives are unchanged by the re-centring, and the run on commit
+ff5ddcc gave the figures of the tables below, from the run on commit
+3c2c2ba, at every printed digit.
 
 The pair and mirror benches give the same figures, to four digits, at both
 supplies and both cap_cmim corners, so for them the crossings add only the MOS
