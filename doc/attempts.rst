@@ -279,5 +279,121 @@ f2 met every row and goal at 0.4 V but the gain's, and at VREFN its phase
 margin fell to 53.3 deg at the crossing ss_bcs_1v08_cold, where the UGF is
 highest (56 MHz) and Rz most above its mark (``zero_vrefn.tcl``). M8 and M10
 at 3:2 (``zero_dense.tcl``) held pm_vrefn at 57.45 deg there, at a loop UGF
-of 20.50 MHz. That is the zero of the chosen point, and doc/recentre.rst
-gives its final round.
+of 20.50 MHz. That is the zero of the chosen point.
+
+The final round (``final_zero32.tcl``, ``-extracted``, all 21 corners, on the
+working tree of commit 46dd330, with the grid's own base) set M6's
+width against Cc with M8 and M10 at 3:2. gain_vrefn is taken here at
+0.23 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M6 W, um
+     - Cc unit, um
+     - Gain, dB
+     - UGF, MHz
+     - PM, deg
+     - Loop UGF, MHz
+     - Loop PM, deg
+     - pm_vrefn, deg
+     - gain_vrefn, dB
+     - cmr_lo, V
+   * - 1.1
+     - 9.9
+     - 60.46
+     - 22.73
+     - 55.26
+     - 20.80
+     - 57.01
+     - 55.90
+     - 49.44
+     - 0.187
+   * - 1.1
+     - 10.1
+     - 60.46
+     - 22.28
+     - 56.88
+     - 20.41
+     - 58.62
+     - 57.28
+     - 49.44
+     - 0.187
+   * - 1.1
+     - 10.3
+     - 60.46
+     - 21.85
+     - 58.48
+     - 20.02
+     - 60.19
+     - 58.62
+     - 49.44
+     - 0.187
+   * - 1.15
+     - 9.9
+     - 60.37
+     - 22.85
+     - 55.54
+     - 20.89
+     - 57.31
+     - 56.06
+     - 50.19
+     - 0.184
+   * - 1.15
+     - 10.1
+     - 60.37
+     - 22.39
+     - 57.17
+     - 20.50
+     - 58.96
+     - 57.45
+     - 50.18
+     - 0.183
+   * - 1.15
+     - 10.3
+     - 60.37
+     - 21.96
+     - 58.77
+     - 20.11
+     - 60.52
+     - 58.80
+     - 50.18
+     - 0.183
+   * - 1.2
+     - 9.9
+     - 60.27
+     - 22.96
+     - 55.78
+     - 20.98
+     - 57.58
+     - 56.26
+     - 52.67
+     - 0.180
+   * - 1.2
+     - 10.1
+     - 60.27
+     - 22.50
+     - 57.43
+     - 20.59
+     - 59.26
+     - 57.70
+     - 52.67
+     - 0.180
+   * - 1.2
+     - 10.3
+     - 60.27
+     - 22.07
+     - 59.03
+     - 20.20
+     - 60.84
+     - 59.06
+     - 52.67
+     - 0.180
+
+Each 0.2 um of Cc's unit trades about 0.4 MHz of loop UGF for 1.6 deg of
+phase margin, and each 0.05 um of M6's width about 0.1 dB of gain for 3 to
+4 mV of cmr_lo and 0.7 to 2.5 dB of gain at VREFN. We took M6 at 1.15 um and
+Cc at 10.1 um, which keeps the gain row's margin, the scarcest, at 0.37 dB
+and puts the phase margin on its goal. M6 at 1.2 um would give 0.1 dB of it
+for a lower VREFN. doc/recentre.rst gives the chosen point's figures from
+the runs of its own commit.

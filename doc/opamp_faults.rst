@@ -17,20 +17,20 @@ must catch has an entry for each row.
    * - cc_cut
      - ``cc_cut.patch``
      - Cc as four 4 um units in ``sizes.tcl``, 98.6 fF at typical (108.2 fF
-       at wcs, 89.0 fF at bcs) against 1.08 pF
+       at wcs, 89.0 fF at bcs) against 1.39 pF
      - spec:pm
-     - -16.02 deg at ff_1v32_cold, under 55 deg at all thirteen corners
+     - -17.17 deg at ff_1v32_cold, under 55 deg at all fourteen corners
    * - half_m7_pm
      - ``half_m7.patch``
-     - M7, the third output of oa_sources, at 5 units instead of 10, so the
-       second stage runs on about 50 uA
+     - M7, the third output of oa_sources, at 4 units instead of 9, so the
+       second stage runs on about 40 uA
      - spec:pm
-     - 36.53 deg at ff_1v32_cold, under 55 deg at all thirteen corners
+     - 32.78 deg at ff_1v32_cold, under 55 deg at all fourteen corners
    * - half_m7_gain
      - ``half_m7.patch``
      - as half_m7_pm
      - spec:gain
-     - 57.02 dB at ff_1v08_hot, under 60 dB at two corners
+     - 53.79 dB at ff_1v08_hot, under 60 dB at five corners
    * - short_input_lvs
      - ``short_input.patch``
      - the contacts of the three D1 strips in the first row of oa_pair erased
@@ -43,27 +43,45 @@ must catch has an entry for each row.
      - ``short_input.patch``
      - as short_input_lvs
      - spec:offset
-     - mean plus three sigma of -18.26 mV, negative at every corner
+     - mean less 3 sigma of -17.77 mV, negative at every corner
 
 The figures come from the faults check of ``signoff run
-signoff/miller_opamp.toml`` in ``.ci/run`` on a clean clone of commit
-8411dee, which caught all five entries in 762 s on two cores. On the same
-run, without a fault, the phase margin was 56.72 deg and the gain 60.15 dB at
-their worst corners, and the offset 2.91 mV.
+signoff/miller_opamp.toml`` on a clean worktree of commit ff5ddcc, the
+re-centred op-amp (doc/recentre.rst), which caught all five entries in 695 s
+on four cores. On the same run, without a fault, the phase margin was
+57.17 deg and the gain 60.37 dB at their worst corners, and the offset
+1.90 mV. The half-width fault takes 4 of M7's 9 units, the nearest whole
+count under half. On the first layout (commit 8411dee, with M7 at 5 of 10
+units and Cc at nine 8.9 um units) the same entries were caught with
+-16.02 deg, 36.53 deg, 57.02 dB and -18.26 mV.
 
 The shortened input device
 --------------------------
 
 short_input changes only the layout, so ``build/spice/oa_pair.spice`` still
 has 24 fingers a side. The six dead fingers keep their gate on INN and their
-source on TAIL, so no net is shorted and no gate floats. We chose the count
-from a first-order estimate before the run. M1 loses a width fraction of
-6/24 = 0.25, and the offset is about that fraction over the pair's gm/Id. The
-gm/Id was read from one finger of M1 at the operating point of the offset
-bench on the schematic of commit 2852d03 (the present sizes), in a copy of the
-deck that prints the device's gm and drain current. The table sets the
-estimate beside the mean of the 40 samples of V(INN) - V(INP) that the
-fault's run printed.
+source on TAIL, so no net is shorted and no gate floats. The count of six was
+taken from the patched layout, not from the patch: the GDS of oa_pair,
+written by Magic after the patch and ``make -B opamp`` on commit ff5ddcc, was
+read with KLayout's Python module, and for every poly gate the diffusion
+strips on both sides and their contact cuts were listed. Three strips have
+no cut, all in the pair's first row, and each is the drain of two fingers
+on INN, so six of M1's 24 fingers carry no current. The unpatched layout has
+no strip without cuts. A Magic extraction of the patched pair gives the same
+three floating drains, each with two fingers. signoff's lvs counts each of
+them as a device of its own, which is why it reports 9 pmos devices against
+6, 15 nets against 12 and three gates on INN. The re-centring left oa_pair as
+it was, so the count of the first layout's fault is the same.
+
+M1 loses a width fraction of 6/24 = 0.25, and the offset is about that
+fraction over the pair's gm/Id. The gm/Id was read from one finger of M1 at
+the unity-gain operating point on the schematic of commit ff5ddcc, which is
+the offset bench's but for the 4 mV that the gate current drops across its
+100 MOhm, in a deck that prints the device's gm and drain current. The table
+sets the estimate beside the mean and sigma of the 40 samples of
+V(INN) - V(INP) that the fault's run printed in its run logs
+(``faults/short_input_offset/run/spec/offset/CORNER_sample_N/run.log`` in
+the faults check of ff5ddcc above).
 
 .. list-table::
    :header-rows: 1
@@ -74,26 +92,30 @@ fault's run printed.
      - Mean of 40 samples, mV
      - Sigma, mV
    * - tt_1v08_cold
-     - 30.9
-     - 8.1
-     - -9.38
-     - 0.92
+     - 28.2
+     - 8.9
+     - -10.03
+     - 0.43
    * - tt
-     - 24.8
-     - 10.1
-     - -11.78
-     - 0.93
+     - 22.9
+     - 10.9
+     - -12.55
+     - 0.43
    * - tt_1v08_hot
-     - 19.2
-     - 13.0
-     - -15.37
-     - 0.91
+     - 18.0
+     - 13.9
+     - -16.27
+     - 0.42
 
-The printed offset is 16 to 18 % above the estimate at all three
+The printed offset is 13 to 17 % above the estimate at all three
 temperatures, with the sign of a weaker M1, because a quarter of the width is
 not a small change. The pair runs in weak inversion, where the offset goes
-with the logarithm of the width ratio, and ln(24/18)/24.8 = 11.6 mV is close
-to the 11.78 mV at tt.
+with the logarithm of the width ratio, and ln(24/18)/22.9 = 12.6 mV is close
+to the 12.55 mV at tt. The sigma is half the first layout's 0.92 mV, because
+the mirror load now has 56 um2 of gate area a device instead of 8 um2. By the
+kit's 3.9 mV um over the root of the area and a gm ratio of the load to the
+pair near 0.4, the load's share of the sigma falls from about 0.8 to 0.3 mV,
+beside the pair's own 0.27 mV.
 
 Note that the offset row is a lone maximum of 6 mV on the signed figure, and
 M1's missing fingers make the offset negative. signoff fails the row here

@@ -5,13 +5,14 @@ The op-amp's layout
 primitive cells that ``netlist.tcl`` draws from ``sizes.tcl``, so the layout
 and the netlist always come from one set of sizes. ``make opamp`` runs it and
 writes ``build/mag/miller_opamp.mag`` beside ``build/spice/miller_opamp.spice``.
-The cell is 122.98 um wide and 87.48 um tall, 10,758 um2.
+The cell is 143.98 um wide and 94.63 um tall, 13,625 um2, with the
+re-centred sizes (doc/recentre.rst).
 
 .. image:: miller_opamp_layout.png
 
 The picture was drawn by ``characterise/layout_png.py`` (``klayout -zz``,
 with the kit's layer colours) from the GDS that ``make opamp-gds`` writes, on
-commit 4d182a2. VSS runs along the bottom, VDD along the top, the inputs and
+commit 8afdc92. VSS runs along the bottom, VDD along the top, the inputs and
 IBIAS leave on the left and OUT on the right.
 
 Floorplan
@@ -116,9 +117,9 @@ Wiring capacitance
 ``make opamp-caps`` sums each net's capacitors in signoff's extracted
 netlist, the netlist that the benches simulate, and extracts the flattened
 layout in Magic beside it (doc/opamp_wiring.rst gives the method and a hand
-estimate of INN from its drawn dimensions). These figures come from the run on
-commit 37bdc08, and the run on commit 1c44047 that doc/opamp_wiring.rst
-quotes gave the same figures.
+estimate of INN from its drawn dimensions). These figures come from the run
+on commit 8afdc92, with the re-centred sizes. doc/opamp_wiring.rst quotes
+the first layout's (commit 1c44047).
 
 .. list-table::
    :header-rows: 1
@@ -128,52 +129,53 @@ quotes gave the same figures.
      - To other nets, fF
      - Total, fF
    * - X
-     - 13.39
-     - 71.39
-     - 84.78
+     - 31.35
+     - 80.79
+     - 112.14
    * - Y
-     - 26.95
-     - 111.13
-     - 138.08
+     - 30.39
+     - 112.04
+     - 142.42
    * - Z
-     - 17.54
-     - 51.19
-     - 68.73
+     - 18.86
+     - 50.53
+     - 69.39
    * - OUT
-     - 52.70
-     - 122.62
-     - 175.32
+     - 59.97
+     - 142.40
+     - 202.37
    * - TAIL
      - 0.00
-     - 155.45
-     - 155.45
+     - 171.35
+     - 171.35
    * - INP
-     - 1.82
-     - 63.59
-     - 65.41
+     - 2.08
+     - 63.80
+     - 65.88
    * - INN
-     - 1.80
-     - 63.64
-     - 65.43
+     - 2.08
+     - 63.79
+     - 65.87
 
-INN and INP differ by 0.03 fF. Between the matched pairs, X to INN and Y to
-INP differ by 0.11 fF, X to INP and Y to INN by 0.05 fF, and X to TAIL and Y
-to TAIL by 0.13 fF. Most of each figure is the primitives' own wiring. oa_pair
-alone, extracted by ``characterise/pair_caps.tcl`` on commit c792f2b, gives
-each drain 57.98 fF and each gate 62.12 fF. TAIL's
-figure to VSS is zero because Magic gives no substrate capacitance to a net
-that contains a well.
+INN and INP differ by 0.01 fF. Between the matched pairs, X to INN and Y to
+INP differ by 0.12 fF, X to INP and Y to INN by 0.11 fF, and X to TAIL and Y
+to TAIL by 0.14 fF. X grew from 85 fF on the first layout to 112 fF with the
+wider and longer load, whose drain and gate wiring it carries. Y still
+carries more, 30 fF over X, because it is also M6's gate and M8's drain.
+TAIL's figure to VSS is zero because Magic gives no substrate capacitance to
+a net that contains a well.
 
 The rows on the schematic and after extraction
 -----------------------------------------------
 
 The schematic figures come from ``signoff sim signoff/miller_opamp.toml ac
-loop op offset yield --schematic`` on commit 4d182a2, and the extracted
-figures from the spec check of ``signoff run signoff/miller_opamp.toml`` on
-commit 37bdc08, both over all thirteen corners. The sizes are those of
-commit 0283063; doc/attempts.rst tells how the layout's first extraction
-missed two rows and how they were mended. Each figure is the worst over the
-corners, with the corner that gave it.
+loop op offset yield range --schematic``, and the extracted figures from the
+spec check of ``signoff run signoff/miller_opamp.toml``, both on a clean
+worktree of commit ff5ddcc over the fourteen corners of the configuration,
+whose own corner ff_wcs_1v08_hot is the crossing that the first layout
+missed. doc/recentre.rst gives our own rows beside these and the first
+layout's figures. Each figure is the worst over the corners, with the corner
+that gave it.
 
 .. list-table::
    :header-rows: 1
@@ -185,44 +187,44 @@ corners, with the corner that gave it.
      - Margin after extraction
    * - gain
      - at least 60 dB
-     - 60.22 (ff_1v08_hot)
-     - 60.15 (ff_1v08_hot)
-     - 0.15 dB
+     - 60.44 (ff_1v08_hot)
+     - 60.37 (ff_1v08_hot)
+     - 0.37 dB
    * - ugf
      - at least 20 MHz
-     - 24.52 (ss_1v08_hot)
-     - 22.61 (ss_1v32_hot)
-     - 2.61 MHz
+     - 24.17 (ff_wcs_1v08_hot)
+     - 22.39 (ff_wcs_1v08_hot)
+     - 2.39 MHz
    * - pm
      - at least 55 deg
-     - 60.61 (ff_1v32_cold)
-     - 56.72 (ff_1v32_cold)
-     - 1.72 deg
+     - 59.88 (ff_1v32_cold)
+     - 57.17 (ff_1v32_cold)
+     - 2.17 deg
    * - loop_gain
      - at least 60 dB
-     - 60.29 (ff_1v08_hot)
-     - 60.21 (ff_1v08_hot)
-     - 0.21 dB
+     - 60.51 (ff_1v08_hot)
+     - 60.43 (ff_1v08_hot)
+     - 0.43 dB
    * - loop_ugf
      - at least 20 MHz
-     - 21.90 (ss_1v08_hot)
-     - 20.40 (ss_1v08_hot)
-     - 0.40 MHz
+     - 21.79 (ff_wcs_1v08_hot)
+     - 20.50 (ff_wcs_1v08_hot)
+     - 0.50 MHz
    * - loop_pm
      - at least 55 deg
-     - 64.68 (ff_1v32_cold)
-     - 60.34 (ff_1v32_cold)
-     - 5.34 deg
+     - 62.20 (ff_1v32_hot)
+     - 58.96 (ff_1v32_hot)
+     - 3.96 deg
    * - idd
      - at most 150 uA at 1.2 V
-     - 142.15 (ff_1v08_hot)
-     - 142.06 (ff_1v08_hot)
-     - 7.94 uA
+     - 141.66 (ff_1v08_hot)
+     - 141.61 (ff_1v08_hot)
+     - 8.39 uA
    * - offset
      - at most 6 mV, mean plus 3 sigma of 40 samples
-     - 2.84 (ss_1v08_cold)
-     - 2.91 (ss_1v08_cold)
-     - 3.09 mV
+     - 2.04 (ss_1v08_cold)
+     - 1.90 (ss_1v08_cold)
+     - 4.10 mV
    * - yield_lv
      - at least 0.95 of 40 samples
      - 1.00 at both corners
@@ -231,21 +233,16 @@ corners, with the corner that gave it.
    * - area (stretch)
      - at most 20,000 um2
      - none
-     - 10,758 um2
-     - 9,242 um2
+     - 13,625 um2
+     - 6,375 um2
 
-The margins are thin in the gain, the loop's UGF and the open-loop phase
-margin, as they were on the schematic. The gain is set by the output
-resistance at ff, 125 C, 1.08 V and barely moves with extraction. The loop's
-UGF and the phase margin lose 1.5 MHz and 4 deg to the wiring on Y, which
-the sizes were chosen to absorb. The stretch rows for PSRR, CMRR, slew and
-settling were not measured in these runs. Their benches came after, and
-doc/opamp_benches.rst gives their figures. doc/crossings.rst gives the ac and
-loop benches at the corner crossings, one of which misses the loop's UGF.
+Extraction takes 1.8 MHz of the UGF and 2.7 deg of the phase margin, mostly
+through the wiring on Y, and barely moves the gain, which is set by the
+devices' output resistance at ff, 125 C, 1.08 V.
 
 Our own rule checks
 -------------------
 
 ``make check-rules`` runs ``rules/lu_b.py`` and ``rules/wide_metal.py`` on the
 op-amp's GDS, as on every library cell, and both reported no violation on
-commit c792f2b.
+commit c792f2b and on the re-centred layout of commit 8afdc92.

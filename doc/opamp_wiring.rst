@@ -247,8 +247,8 @@ on the same layer adds c / (s + offset) per um of facing edge, and two lines
 that cross add their overlap and the fringe of each one's edges onto the
 other. ``tests/opamp_hand.tcl`` holds the estimate.
 
-The stub is 34.04 um by 0.30 um, from the left edge to 0.30 um past Y's
-trunk. INP's stub of the same span lies 2.50 um above it, with the X and Y
+On the first layout the stub is 34.04 um by 0.30 um, from the left edge to
+0.30 um past Y's trunk. INP's stub of the same span lies 2.50 um above it, with the X and Y
 stubs between the two, 1.10 um above INN's along 2.70 um each. X's and Y's
 trunks cross it on Metal5, and its last 14.50 um lie over the pair's n-well,
 which is TAIL. Test opamp-caps-hand-geometry reads these from the built
@@ -356,3 +356,10 @@ half of it on X. The estimate cannot tell X from INP, but it would catch a
 tally or an extraction that was off by a factor of 2. Tests opamp-caps-hand-1
 and opamp-caps-hand-2 hold the stub within 25 % of what the op-amp adds and
 the whole of INN within 25 % of signoff's figure.
+
+The re-centred layout (doc/recentre.rst) is wider, so its stub is 41.54 um
+long, with the same 14.50 um over the n-well and the same neighbours. The
+estimate then gives the stub 3.98 fF, against 3.75 fF that the op-amp adds
+to oa_pair's unchanged G1 in ``make opamp-caps`` on commit 8afdc92 (INN
+65.87 fF), 6 % more, and INN 66.44 fF against 65.87 fF. The per-net table
+above stays the first layout's.

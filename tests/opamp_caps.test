@@ -229,7 +229,7 @@ proc inn_stub {} {
 
 test opamp-caps-hand-geometry "the drawn dimensions of the hand estimate are those of the built layout" -body {
     list {*}[inn_stub] [pair_gate_metal [lindex [pair_gate_extracted] 1]]
-} -result {{34.04 0.30 2.50 0.00 0.00} {{1.10 2.70} {1.10 2.70}} {{-3.00 0.30} {3.00 0.30}} 14.50 {m1 2.448 30.72 m2 23.544 159.36 m3 9.978 67.12}}
+} -result {{41.54 0.30 2.50 0.00 0.00} {{1.10 2.70} {1.10 2.70}} {{-3.00 0.30} {3.00 0.30}} 14.50 {m1 2.448 30.72 m2 23.544 159.36 m3 9.978 67.12}}
 
 test opamp-caps-hand-1 "INN's stub, estimated from its drawing, is within 25% of what the op-amp adds to oa_pair's G1" -body {
     lassign [inn_stub] stub between trunks well
@@ -240,6 +240,6 @@ test opamp-caps-hand-1 "INN's stub, estimated from its drawing, is within 25% of
 } -result {1 1}
 
 test opamp-caps-hand-2 "INN estimated from its drawing, the stub and oa_pair's G1, is within 25% of signoff's extraction" -body {
-    set parts [concat [opamp_hand::stub 34.04 0.30 2.50 14.50] [opamp_hand::pair_gate]]
+    set parts [concat [opamp_hand::stub 41.54 0.30 2.50 14.50] [opamp_hand::pair_gate]]
     expr {abs([opamp_hand::sum $parts] / [opamp_total INN] - 1) < 0.25}
 } -result 1

@@ -9,8 +9,13 @@ input driver of an 8-bit SAR ADC that follows.
 The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
 mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`) and the two
 guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp is
-drawn whole from them and judged by signoff on its extracted layout. What is
-still open is listed, with its reason, in `signoff/pending`.
+drawn whole from them and judged by signoff on its extracted layout. In the
+spec check of `signoff run signoff/miller_opamp.toml` on commit ff5ddcc, the
+re-centred op-amp's worst figures over its fourteen corners were 60.37 dB of
+gain, 22.39 MHz of UGF (20.50 MHz in the loop), 57.17 deg of phase margin,
+141.6 uA, 1.90 mV of offset at mean plus 3 sigma and an input range of
+0.183 to 0.541 V, on 13,625 um2 (`doc/recentre.rst`). What is still open is listed,
+with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -35,6 +40,10 @@ the kit's lv devices into tables and runs the op-amp's sizing procedure
 netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
 `make crossings` runs the op-amp's ac and loop benches and the primitives'
 benches at the corner crossings, outside CI (`doc/crossings.rst`).
+`make sweep GRID=characterise/grids/recentre.tcl` runs the op-amp's ac, loop,
+op and range benches over a grid of its sizes at every corner and crossing
+and prints each point's worst figure of every row (`characterise/sweep.tcl`,
+`doc/recentre.rst`); `SWEEP_EXTRACTED=1` judges the extracted layouts.
 `make opamp-gds` writes its GDS, from which `characterise/layout_png.py`
 (`klayout -zz`) draws the picture in `doc/`.
 `make mc200` runs the yield bench at both slow 1.08 V corners and the offset
@@ -87,7 +96,7 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | sizing/ | device sweeps, their tables and the op-amp's sizing procedure |
 | blocks/miller_opamp/ | the op-amp's sizes, its netlist script and its layout script |
 | rules/ | our own layout checks |
-| characterise/ | measurements of the drawn cells beside the benches |
+| characterise/ | measurements of the drawn cells beside the benches, and the sweep of the op-amp's sizes with its grids |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `attempts.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`) and the table of the design review's findings (`design_review.rst`) |
