@@ -3,7 +3,7 @@
 # A grid file names levers, each a set of named settings that override
 # parameters of blocks/miller_opamp/sizes.tcl, and every combination of one
 # setting per lever is a point. Each point gets its own sizes file, netlist
-# (or layout, with --extracted) and signoff sim run at every corner of the
+# (or layout, with -extracted) and signoff sim run at every corner of the
 # configuration, and the script prints the worst figure of each row over the
 # corners with its corner and its margin to the row's limit.
 # Run as tclsh characterise/sweep.tcl [options] GRID, from the project's root.
@@ -46,6 +46,9 @@ proc sweep::read_grid {path} {
             if {[llength $settings] == 0 || [llength $settings] % 2} {
                 error "lever $name needs pairs of setting name and overrides"
             }
+            if {[dict size $settings] != [llength $settings] / 2} {
+                error "lever $name names a setting twice"
+            }
             dict set levers $name $settings
         }
     }
@@ -78,10 +81,16 @@ proc sweep::points {levers} {
         }
         set points $grown
     }
-    return [lmap point $points {
+    set named {}
+    foreach point $points {
         lassign $point names chosen overrides
-        list [join $names _] $chosen $overrides
-    }]
+        set name [join $names _]
+        if {$name in [lmap entry $named {lindex $entry 0}]} {
+            error "two points are both named $name"
+        }
+        lappend named [list $name $chosen $overrides]
+    }
+    return $named
 }
 
 # The base cells with a point's overrides, each of a cell and a parameter

@@ -2,8 +2,9 @@ Findings of the design review
 =============================
 
 This is our table of the findings in the review of the plan, of the cases
-from the second review of the plan, and of the review of the dense capacitor
-array (rows C1 to C4). Each row gives the failing case in short,
+from the second review of the plan, of the review of the dense capacitor
+array (rows C1 to C4), and so far the one finding of the review of the SAR
+ADC's plan that the op-amp carries (row S1). Each row gives the failing case in short,
 its severity, what we did about it and the test or run that covers it. A
 finding whose part is not built yet names the part of the work that will
 carry it.
@@ -237,10 +238,11 @@ on every build.
        and the range bench fails at any corner that does not cover that
        span.
      - The rows cmr_lo (at most 0.2 V) and cmr_hi (at least 0.4 V) on
-       ``benches/range.sp``. On commit 1214c1c, with the bench's reference
-       at 0.3 V, the high end is at least 0.551 V (ss, -40 C, 1.08 V), and
-       the low end misses at the six 125 C corners, worst 0.228 V at ss,
-       125 C, 1.32 V, so the row cmr_lo stands in signoff/pending
+       ``benches/range.sp``. On commit 1214c1c the low end missed at the six
+       125 C corners, worst 0.228 V. On the re-centred commit ff5ddcc the
+       low end is at most 0.183 V (ff, 125 C, 1.32 V) and the high end at
+       least 0.541 V (ss, -40 C, 1.08 V) after extraction, and both rows are
+       met (doc/recentre.rst)
    * - C1
      - Units beside the dummy ring gain sideways coupling to a dummy plate on
        the shared net
@@ -281,3 +283,15 @@ on every build.
      - Tests caparray-linear-1 to 6 and caparray-radial-1 to 5; the stretch
        row caparray_large_ratio_mismatch (40 samples, at most 0.442 % on
        commit 4c7fe22)
+   * - S1
+     - The ADC's span starts below the buffer's input range at 125 C
+     - In unity gain the buffer's input is VIN, and the first layout's low
+       end was 0.224 to 0.228 V at 125 C
+     - high
+     - The op-amp was re-centred, and its gain, UGF and phase margin are held
+       at the bottom of the span as rows of our own. In unity gain the gain
+       falls well before the range bench's low end, so VREFN is set where
+       those rows hold, 0.24 V, not at the range bench's 0.193 V
+     - The rows gain_vrefn, ugf_vrefn and pm_vrefn at 0.24 V in ``signoff run
+       signoff/miller_opamp.toml`` (at least 52.20 dB, 21.88 MHz and
+       58.19 deg on commit ff5ddcc); ``make crossings`` for the crossings

@@ -109,9 +109,10 @@ this comparison.
 The figures of 200 samples
 --------------------------
 
-``taskset -c 2-7 make mc200`` ran on commit 4aa1fb2 in 378 s, with three runs
-at a time. Every sample passed at both corners, and signoff's yield_lv
-agreed with the count at both.
+``taskset -c 0-3 make mc200 MC200_JOBS=4`` ran on a clean worktree of commit
+ff5ddcc, the re-centred op-amp (doc/recentre.rst), in 225 s, with four runs
+at a time while another job held the other four cores. Every sample passed
+at both corners, and signoff's yield_lv agreed with the count at both.
 
 .. list-table::
    :header-rows: 1
@@ -123,26 +124,33 @@ agreed with the count at both.
      - Worst phase margin
    * - ss_1v08_cold
      - 200 of 200
-     - 64.7346 dB, sample 101
-     - 39.2737 MHz, sample 147
-     - 61.9721 deg, sample 71
+     - 64.5219 dB, sample 155
+     - 41.4318 MHz, sample 171
+     - 63.3081 deg, sample 138
    * - ss_1v08_hot
      - 200 of 200
-     - 60.9695 dB, sample 101
-     - 21.7369 MHz, sample 147
-     - 67.4462 deg, sample 191
+     - 61.2924 dB, sample 158
+     - 22.6060 MHz, sample 171
+     - 66.8672 deg, sample 171
 
-Samples 101 and 147 give the least gain and the least UGF at both corners.
-The worst UGF at ss_1v08_hot, 21.74 MHz, is 0.29 MHz below the worst of 40
-samples at that corner (22.02 MHz, in a 40-sample run on commit 69d520e).
-The gain at ss_1v08_hot is the figure nearest its limit, 0.97 dB above it at
-the worst sample, against a sigma over the samples of 0.0075 dB.
+Sample 171 gives the least UGF at both corners. The gain at ss_1v08_hot is
+the figure nearest its limit, 1.29 dB above it at the worst sample, against
+a sigma over the samples of 0.004 dB. The UGF at ss_1v08_hot has a sigma of
+0.35 MHz and its worst sample is 2.6 MHz above the row.
 
-The offset at tt over the 200 samples has a mean of 0.055 mV and 3 sigma of
-2.578 mV, so the mean less and plus 3 sigma are -2.523 and 2.634 mV.
-signoff printed the same two values and a sigma of 0.859 mV for the run.
+The offset at tt over the 200 samples has a mean of 0.400 mV and 3 sigma of
+1.286 mV, so the mean less and plus 3 sigma are -0.887 and 1.686 mV.
+signoff printed the same two values and a sigma of 0.429 mV for the run.
+The 3 sigma is half the first layout's 2.578 mV, since the mirror load's
+mismatch, the largest share, fell with its area (doc/opamp_faults.rst).
+
+On the first layout (commit 4aa1fb2, 378 s on six shared cores) every
+sample passed as well. Its worst gain was 60.97 dB and its worst UGF
+21.74 MHz at ss_1v08_hot, and its worst phase margin 61.97 deg at
+ss_1v08_cold.
 
 Note that signoff extracts the layout again for each run, and the
-extraction's resistor network comes out with other node names each time.
-Samples 1 to 40 of ss_1v08_cold in the 200-sample run therefore differ from
-the 40-sample run above by up to 0.0002 in the last printed digit.
+extraction's resistor network comes out with other node names each time. On
+the first layout, samples 1 to 40 of ss_1v08_cold in the 200-sample run
+differed from the 40-sample run above by up to 0.0002 in the last printed
+digit.

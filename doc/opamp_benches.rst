@@ -3,7 +3,10 @@ The op-amp's benches
 
 Every bench here instantiates ``miller_opamp`` with 10 uA drawn from IBIAS and
 2 pF on OUT, and signoff runs it on the extracted netlist at the thirteen
-corners of ``signoff/miller_opamp.limits.toml``.
+corners of ``signoff/miller_opamp.limits.toml`` and at ff_wcs_1v08_hot, a
+corner of our own. The figures below are the first layout's, from the
+commits that each section names. doc/recentre.rst gives the re-centred
+op-amp's figures of the same rows.
 
 CMRR
 ----

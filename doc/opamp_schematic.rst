@@ -21,26 +21,26 @@ carries no ideal element and no m=.
    * - oa_load
      - mirror_n, shared
      - M3 (diode), M4
-     - W 1 um, L 2 um, 1:1 in twin rows
+     - W 3.5 um, L 4 um, 1:1 in twin rows
    * - oa_sources
      - mirror_p, shared, gate on IBIAS
      - M9 (diode), M5, M7, M12
-     - W 3 um, L 1.5 um, 1:2:10:1 in twin rows
+     - W 4 um, L 2 um, 1:3:9:1 in twin rows
    * - oa_driver
      - mirror_n, named
      - M6 (gate on the first-stage output), M11 (diode)
-     - W 1 um, L 1 um, 13:1 in one row
+     - W 1.15 um, L 1 um, 13:1 in one row
    * - oa_zero
      - mirror_n, named
      - M8 (triode, between the first-stage output and Cc), M10 (diode on M11)
-     - W 1 um, L 1 um, 5:4 in one row
+     - W 1 um, L 1 um, 3:2 in one row
    * - oa_cc
      - caparray
      - Cc, top plate at M8, bottom plate at OUT
-     - nine 8.9 um units in a 3 x 3 core, bottom plate shared, about 1.08 pF
+     - nine 10.1 um units in a 3 x 3 core, bottom plate shared, about 1.39 pF
 
-M9 takes the 10 uA that IBIAS sinks, so M5 carries 20 uA, M7 100 uA and M12
-10 uA. M11 and M10 stand on each other from VSS, and M8's gate sits on M10's
+M9 takes the 10 uA that IBIAS sinks, so M5 carries 30 uA, M7 90 uA and M12
+10 uA. These are the re-centred sizes of commit ff5ddcc (doc/recentre.rst). M11 and M10 stand on each other from VSS, and M8's gate sits on M10's
 drain. The bottom plate of Cc, with its larger parasitic capacitance, is on
 OUT, which drives it.
 
@@ -93,6 +93,10 @@ no number for pass, which voids the run.
 
 Results
 -------
+
+The results below are those of the first sizes, before the layout and the
+re-centring, and doc/recentre.rst gives the re-centred op-amp's figures on
+the schematic and after extraction side by side.
 
 Every binding row is met on the schematic at all thirteen corners, in
 ``signoff sim signoff/miller_opamp.toml ac loop op offset yield --schematic``

@@ -34,36 +34,44 @@ changes five of its six instances.
      - W 5.5 um, L 1 um, 24 fingers a side
      - unchanged
 
-The supply current stays at 141.6 uA, since the 10 uA that M5 gains come from
-M7. The cell grows from 10,758 to 13,625 um2.
+The supply current falls a little, from 142.1 to 141.6 uA at its worst
+corner, since the 10 uA that M5 gains come from M7. The cell grows from
+10,758 to 13,625 um2.
 
 How the changes work
 --------------------
 
 The input pair runs in weak inversion, so its gm follows its current. A
-tail of 30 uA in place of 20 uA raises gm1 by about half, and the UGF with
-it, at every corner. We spend that on a larger Cc, which lowers the UGF
+tail of 30 uA in place of 20 uA raises gm1 by about 40 %, since the pair's
+gm/Id falls a little at the higher current, and the UGF with it, at every
+corner. We spend that on a larger Cc, which lowers the UGF
 again and moves the crossover away from the second pole and the mirror
 doublet, and on a longer load. The net effect is more phase margin at the
 cold corners for the same UGF at the hot ones.
 
-cmr_lo is set by the pair running out of Vsd against its drains. At the low
+cmr_lo is set by the pair running out of Vsd against its drains. The
+operating points below are from an ngspice run of the unity-gain buffer on
+the schematic of commit 8afdc92, in a deck that prints the devices' figures. At the low
 end TAIL sits at VIN + \|Vgs1\| while the drains X and Y sit at the Vgs of the
 load and of M6. At ff, 125 C, 1.08 V, \|Vgs1\| is only 0.24 V, so every
 millivolt taken off X and Y moves the low end down by one. The wider load
-brings X from 0.332 V to 0.297 V there (at 15 uA a side against 10), and the
-wider M6 keeps Y within 15 mV of X, so that M2 does not run out first. A wider
+brings X from 0.332 V to 0.296 V there (at 15 uA a side against 10), and the
+wider M6 keeps Y within 6 mV of X, so that M2 does not run out first. A wider
 load at the same length would lose gain, because at that corner its Vds is
 only 50 to 90 mV above its Vdsat and its output resistance falls quickly as
 its inversion weakens. At L 4 um it keeps about the first layout's gain.
 
 At the slow, cold corners M8 sits only just above its threshold, so Rz and
-the zero move most there, and with 5:4 the phase margin at the bottom of the
-ADC's span fell to 53 deg at ss, -40 C with cap_cmim at bcs. At 3:2 M10 runs
-at twice the current density, which lifts M8's gate by about 30 mV, and M8
-has three units so that Rz stays near its mark at the other corners. The
-price is headroom for M12, which at ss, -40 C, 1.08 V keeps 0.12 V across it
-against the budget's 0.1 V.
+the zero move most there. With M8 and M10 at 4:4, which gave the most UGF,
+the phase margin at the bottom of the ADC's span fell to 53.3 deg at ss,
+-40 C with cap_cmim at bcs (doc/attempts.rst). At 3:2 M10 runs
+at twice the current density, which lifts M8's gate by 31 mV at ss, -40 C,
+1.08 V and by 57 mV at ff, 125 C, 1.08 V, and M8 has three units so that Rz
+stays near its mark at the other corners. The price is headroom for M12,
+which at ss, -40 C, 1.08 V keeps 0.122 V across it against the budget's
+0.1 V, below its Vdsat of 0.152 V, so that it passes 9.0 uA where it should
+pass 10 uA. With 4:4, in the same deck on the netlist of point f2 of
+``finalists3.tcl``, it kept 0.153 V.
 
 The current sources at L 2 um raise M7's output resistance, which was a
 tenth of the second stage's output conductance, and add about 0.1 dB.
@@ -102,7 +110,59 @@ The grid
 setting and at the chosen point's, 32 points. The mismatch rows are left out
 (``--samples 0``).
 
-@@GRID@@
+The grid ran as ``make sweep GRID=characterise/grids/recentre.tcl
+SWEEP_JOBS=4`` on a clean worktree of commit ff5ddcc in 32 minutes, while
+other jobs held the other four of the machine's eight cores. Its lever
+"tail" carries the current sources' whole setting (20 uA with W 3 um,
+L 1.5 um, or 30 uA with W 4 um, L 2 um), and the load is given as W/L in um.
+Each figure is the worst over all 21 corners on the schematic, with our own
+rows at VREFN taken at 0.24 V. The first row is the first layout's sizes and
+the last the chosen point.
+
+=======  ========  ====  ====  ====  ======  ======  ======  ========  =======  ======  ==========  ========
+tail uA  load W/L  M6 W  zero  Cc    gain    ugf     pm      loop_ugf  loop_pm  cmr_lo  gain_vrefn  pm_vrefn
+=======  ========  ====  ====  ====  ======  ======  ======  ========  =======  ======  ==========  ========
+20       1/2       1.0   5:4   8.9   60.22   23.54   60.61   21.26     64.68    0.227   45.31       58.50
+20       1/2       1.0   5:4   10.1  60.22   19.35   72.81   17.74     75.01    0.225   45.31       69.49
+20       1/2       1.0   3:2   8.9   60.22   24.98   58.30   22.27     66.78    0.227   45.31       52.36
+20       1/2       1.0   3:2   10.1  60.22   20.65   68.94   18.69     78.43    0.225   45.31       60.01
+20       1/2       1.15  5:4   8.9   60.00   23.85   61.18   21.51     65.45    0.234   48.64       58.19
+20       1/2       1.15  5:4   10.1  60.00   19.59   73.63   17.94     76.01    0.234   48.64       69.23
+20       1/2       1.15  3:2   8.9   60.00   25.36   58.94   22.55     67.37    0.234   48.64       53.35
+20       1/2       1.15  3:2   10.1  60.00   20.96   70.13   18.93     79.31    0.234   48.64       61.65
+20       3.5/4     1.0   5:4   8.9   60.57   19.64   53.67   18.07     55.03    0.236   45.98       55.96
+20       3.5/4     1.0   5:4   10.1  60.57   16.64   62.85   15.48     63.99    0.236   45.98       65.56
+20       3.5/4     1.0   3:2   8.9   60.57   20.34   56.29   18.58     58.06    0.236   45.98       57.69
+20       3.5/4     1.0   3:2   10.1  60.57   17.30   66.08   15.99     67.33    0.236   45.98       68.14
+20       3.5/4     1.15  5:4   8.9   60.56   19.80   54.64   18.21     55.97    0.218   49.75       56.86
+20       3.5/4     1.15  5:4   10.1  60.56   16.77   63.89   15.60     64.98    0.218   49.75       66.31
+20       3.5/4     1.15  3:2   8.9   60.56   20.52   57.17   18.73     58.92    0.218   49.75       58.48
+20       3.5/4     1.15  3:2   10.1  60.56   17.46   67.04   16.13     68.24    0.218   49.75       68.87
+30       1/2       1.0   5:4   8.9   58.89   30.95   50.81   27.33     56.23    0.274   47.50       48.97
+30       1/2       1.0   5:4   10.1  58.89   26.25   62.71   23.37     67.80    0.274   47.50       58.88
+30       1/2       1.0   3:2   8.9   58.89   33.74   46.35   29.19     58.38    0.274   47.50       41.98
+30       1/2       1.0   3:2   10.1  58.89   29.15   54.79   25.31     70.34    0.274   47.50       48.25
+30       1/2       1.15  5:4   8.9   57.94   31.49   50.78   27.71     56.93    0.275   49.04       47.96
+30       1/2       1.15  5:4   10.1  57.94   26.74   62.21   23.72     69.04    0.275   49.04       57.57
+30       1/2       1.15  3:2   8.9   57.94   34.50   46.14   29.66     58.71    0.275   49.04       41.75
+30       1/2       1.15  3:2   10.1  57.94   29.88   54.72   25.79     70.32    0.275   49.04       48.10
+30       3.5/4     1.0   5:4   8.9   60.66   25.83   45.45   23.44     47.04    0.200   50.43       47.18
+30       3.5/4     1.0   5:4   10.1  60.66   22.32   55.35   20.42     56.95    0.200   50.43       58.12
+30       3.5/4     1.0   3:2   8.9   60.66   27.24   47.98   24.44     50.53    0.200   50.43       49.01
+30       3.5/4     1.0   3:2   10.1  60.66   23.77   58.99   21.48     61.13    0.200   50.43       59.27
+30       3.5/4     1.15  5:4   8.9   60.44   26.17   46.51   23.71     48.16    0.182   52.43       48.04
+30       3.5/4     1.15  5:4   10.1  60.44   22.64   56.59   20.68     58.18    0.180   52.43       59.12
+30       3.5/4     1.15  3:2   8.9   60.44   27.65   48.76   24.75     51.45    0.182   52.43       49.62
+30       3.5/4     1.15  3:2   10.1  60.44   24.17   59.88   21.79     62.20    0.180   52.43       59.72
+=======  ========  ====  ====  ====  ======  ======  ======  ========  =======  ======  ==========  ========
+
+The grid shows the levers' parts. With the first layout's load, the 30 uA
+tail raises X and loses both the gain and cmr_lo (0.27 V), which is why the
+load had to grow with it. With the 20 uA tail, the long load gains 0.35 dB
+but costs a sixth of the UGF. Only the 30 uA tail with the long load keeps
+cmr_lo under 0.2 V, with M6 at 1.0 um by only 0.3 mV before extraction, and
+there M8 and M10 at 3:2 with the larger Cc give the best phase margins, at
+VREFN included.
 
 After extraction
 ----------------
@@ -110,7 +170,94 @@ After extraction
 ``characterise/grids/recentre_finalists.tcl`` runs the first layout's sizes,
 the chosen point and four neighbours after extraction at all 21 corners.
 
-@@FINALISTS@@
+The run, ``make sweep GRID=characterise/grids/recentre_finalists.tcl
+SWEEP_EXTRACTED=1 SWEEP_JOBS=4`` on the worktree of commit ff5ddcc, took
+11.5 minutes. Each figure is the worst over the 21 corners after extraction,
+with our own rows at VREFN at 0.24 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Gain, dB
+     - UGF, MHz
+     - PM, deg
+     - Loop UGF, MHz
+     - Loop PM, deg
+     - cmr_lo, V
+     - gain_vrefn, dB
+     - ugf_vrefn, MHz
+     - pm_vrefn, deg
+   * - first layout
+     - 60.15
+     - 21.80
+     - 56.72
+     - 19.84
+     - 60.34
+     - 0.229
+     - 44.48
+     - 19.56
+     - 56.19
+   * - chosen
+     - 60.37
+     - 22.39
+     - 57.17
+     - 20.50
+     - 58.96
+     - 0.183
+     - 52.20
+     - 21.88
+     - 57.56
+   * - chosen, Cc 9.9 um
+     - 60.37
+     - 22.85
+     - 55.54
+     - 20.89
+     - 57.31
+     - 0.184
+     - 52.20
+     - 22.31
+     - 56.16
+   * - chosen, Cc 10.3 um
+     - 60.37
+     - 21.96
+     - 58.77
+     - 20.11
+     - 60.52
+     - 0.183
+     - 52.20
+     - 21.45
+     - 58.92
+   * - chosen, M6 W 1.1 um
+     - 60.46
+     - 22.28
+     - 56.88
+     - 20.41
+     - 58.62
+     - 0.187
+     - 51.63
+     - 21.67
+     - 57.39
+   * - chosen, M8 and M10 at 4:4
+     - 60.37
+     - 23.34
+     - 57.23
+     - 21.17
+     - 60.53
+     - 0.183
+     - 52.20
+     - 23.15
+     - 53.65
+
+The first layout's figures at 0.4 V repeat those of its own runs
+(doc/crossings.rst), and at 0.24 V it would miss gain_vrefn and ugf_vrefn.
+Each neighbour of the chosen point wins one figure and loses another that
+sits near its limit or goal. A smaller Cc brings the loop UGF closer to its
+goal (20.89 MHz) and takes the phase margin under 57 deg. M8 and M10 at 4:4
+reach the goal (21.17 MHz) but take the phase margin at VREFN under 55 deg
+on the crossing ss_bcs_1v08_cold (53.65 deg). A larger Cc gives phase margin
+and leaves the loop UGF 0.11 MHz above its limit, and a narrower M6 gives
+0.09 dB of gain for 0.3 deg of phase margin and 4 mV of cmr_lo.
 
 The chosen point
 ----------------

@@ -175,3 +175,9 @@ test sweep-19 "the expected rows follow the benches run and leave the mismatch r
     list [sweep::expected_rows $sweep_spec {ac op}] [sweep::expected_rows $sweep_spec {ac}] \
         [sweep::expected_rows $sweep_spec {offset}]
 } -result {{gain idd pm} {gain pm} {}}
+
+test sweep-20 "a lever that names a setting twice, and two points of one name, fail" -body {
+    catch {sweep::read_grid $sweep_cases/grid_twice.tcl} twice
+    catch {sweep::points [sweep::read_grid $sweep_cases/grid_clash.tcl]} clash
+    list $twice $clash
+} -result {{tests/cases/sweep/grid_twice.tcl: lever load names a setting twice} {two points are both named a_b_c}}
