@@ -75,9 +75,8 @@ it was, so the count of the first layout's fault is the same.
 
 M1 loses a width fraction of 6/24 = 0.25, and the offset is about that
 fraction over the pair's gm/Id. The gm/Id was read from one finger of M1 at
-the unity-gain operating point on the schematic of commit ff5ddcc, which is
-the offset bench's but for the 4 mV that the gate current drops across its
-100 MOhm, in a deck that prints the device's gm and drain current. The table
+the operating point of the offset bench on the schematic of commit ff5ddcc,
+in a copy of the deck that prints the device's gm and drain current. The table
 sets the estimate beside the mean and sigma of the 40 samples of
 V(INN) - V(INP) that the fault's run printed in its run logs
 (``faults/short_input_offset/run/spec/offset/CORNER_sample_N/run.log`` in

@@ -48,9 +48,9 @@ and prints each point's worst figure of every row (`characterise/sweep.tcl`,
 (`klayout -zz`) draws the picture in `doc/`.
 `make mc200` runs the yield bench at both slow 1.08 V corners and the offset
 bench at tt on 200 mismatch samples each and counts the yield with
-`sizing/yield.tcl` (`doc/mc200.rst`). On commit 4aa1fb2, run as
-`taskset -c 2-7 make mc200` on six of the build machine's eight cores, which
-other jobs shared, with signoff's three runs at a time, it took 378 s (about 6 minutes).
+`sizing/yield.tcl` (`doc/mc200.rst`). On commit ff5ddcc, run as
+`taskset -c 0-3 make mc200 MC200_JOBS=4` on four of the build machine's eight
+cores, with four runs at a time, it took 225 s (under 4 minutes).
 `.ci/run` is what CI runs: it installs, builds, tests, signs off and prints
 the open items.
 
