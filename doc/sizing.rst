@@ -450,7 +450,8 @@ The column "On the schematic" gives the sizes of commit cc64a22. The
 layout's extraction later changed three of them (doc/attempts.rst, commit
 0283063): the pair to 24 fingers a side (132/1), M5, M7, M9 and M12 to
 fingers of 3 um at L = 1.5 um with the same W/L, and Cc to nine 8.9 um units,
-about 1.08 pF.
+about 1.08 pF. The re-centring changed the current split, the load, M6, the
+zero and Cc again (doc/recentre.rst).
 
 Two departures matter. M8 is 2.6 times narrower, so Rz is about 2.6 times
 the formula's value, since the formula's zero, placed without the
