@@ -436,7 +436,7 @@ crossing ss_bcs_1v08_cold, which would have made that crossing a failing
 corner. Cc at 9.9 um units gave 20.89 MHz with the phase margin at
 55.54 deg. The loop UGF sits below the open-loop UGF (22.39 MHz at the same
 corner), because in the buffer the input pair's gate capacitance loads OUT,
-and at ff_wcs_1v08_hot Cc is at its largest, so the goal would need about 5 %
+and at ff_wcs_1v08_hot Cc is at its largest, so the goal would need about 2.5 %
 more gm1 at that corner with no phase margin lost at the cold ones.
 
 The input range and the span of the ADC
