@@ -144,13 +144,7 @@ proc sweep::write_sizes {path cells grid name} {
 # Corners and row bounds of the configuration, read by spec_rows.py
 proc sweep::spec_rows {config} {
     variable here
-    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
-        error "PYTHON_EXE is not set, so the configuration's rows can't be read"
-    }
-    if {[catch {exec $::env(PYTHON_EXE) [file join $here spec_rows.py] $config 2>@1} text]} {
-        error "no rows: $text"
-    }
-    return [json::json2dict $text]
+    yield::python_json rows [file join $here spec_rows.py] $config
 }
 
 # How far a value lies inside a row's bounds; negative outside
@@ -271,8 +265,6 @@ proc sweep::run_point {name cells opts} {
     set script [expr {[dict get $opts extracted] ? "layout.tcl" : "netlist.tcl"}]
     set ::env(HONWICK_BUILD) $dir
     set ::env(HONWICK_OPAMP_SIZES) [file join $dir sizes.tcl]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
     run [file join $dir draw.log] {} [file join $root lib run_magic] blocks/miller_opamp/$script
     unset ::env(HONWICK_BUILD) ::env(HONWICK_OPAMP_SIZES)
 
@@ -296,6 +288,8 @@ proc sweep::main {argv} {
         error [cmdline::usage $options $usage]
     }
     dict set opts grid [lindex $argv 0]
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
 
     set spec [spec_rows [dict get $opts config]]
     set corners [dict get $opts corners]

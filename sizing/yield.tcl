@@ -26,18 +26,23 @@ proc yield::number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-# The rows' limits, {name unit min} each, name being what the bench prints.
-# tcllib reads no TOML, so Python's tomllib does.
+# The JSON that a Python helper prints, as a dict. tcllib reads no TOML, so
+# the helpers read it with Python's tomllib.
+proc yield::python_json {what script args} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set, so the $what can't be read"
+    }
+    if {[catch {exec $::env(PYTHON_EXE) $script {*}$args 2>@1} text]} {
+        error "no $what: $text"
+    }
+    return [json::json2dict $text]
+}
+
+# The rows' limits, {name unit min} each, name being what the bench prints
 proc yield::limits {path} {
     variable here
     variable rows
-    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
-        error "PYTHON_EXE is not set, so the limits can't be read"
-    }
-    if {[catch {exec $::env(PYTHON_EXE) [file join $here spec_limits.py] $path {*}$rows 2>@1} text]} {
-        error "no limits: $text"
-    }
-    set found [json::json2dict $text]
+    set found [python_json limits [file join $here spec_limits.py] $path {*}$rows]
     set limits {}
     foreach row $rows {
         set figure [dict get $found $row figure]

@@ -181,3 +181,8 @@ test sweep-20 "a lever that names a setting twice, and two points of one name, f
     catch {sweep::points [sweep::read_grid $sweep_cases/grid_clash.tcl]} clash
     list $twice $clash
 } -result {{tests/cases/sweep/grid_twice.tcl: lever load names a setting twice} {two points are both named a_b_c}}
+
+test sweep-21 "without PYTHON_EXE the configuration's rows can't be read, which fails" -body {
+    lassign [run_command env -u PYTHON_EXE tclsh characterise/sweep.tcl $sweep_cases/grid.tcl] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {sweep: PYTHON_EXE is not set, so the rows can't be read}}
