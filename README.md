@@ -57,12 +57,12 @@ the open items.
 ## CI
 
 `.ci/run` must end within 60 minutes on two cores. On a clean clone of commit
-531762b with an empty HOME, held to two cores by `taskset -c 2,3`, it passed
-in 2080 s (35 minutes). The sizing tables took 732 s of that, the op-amp's
-spec check 608 s over its ten benches and our own rows at VREFN, and its
-faults check 606 s, most of it the 520 offset runs of the shortened input
-device. The commits after 531762b change only notes. On the first layout
-(commit d012488) the same run took 2397 s.
+f5d16d3 with an empty HOME, held to two cores by `taskset -c 0,1` on an
+otherwise idle machine, it passed in 2006 s (33 minutes). The sizing tables
+took 656 s of that, the op-amp's spec check 618 s over its ten benches and
+our own rows at VREFN, and its faults check 606 s, most of it the 520 offset
+runs of the shortened input device. On the first layout (commit d012488) the
+same run took 2397 s.
 
 ## Sign-off
 
