@@ -71,7 +71,7 @@ signoff: all check-rings check-structure check-rules
 # Both run before a miss fails the target, so that every figure is printed.
 crossings: all
 	status=0; \
-	signoff sim signoff/crossings_opamp.toml ac loop -j 3 \
+	signoff sim signoff/crossings_opamp.toml ac loop range -j 3 \
 		--out build/signoff/crossings_opamp || status=1; \
 	signoff sim signoff/crossings_primitives.toml pair mirror caparray -j 3 --samples 0 \
 		--out build/signoff/crossings_primitives || status=1; \
