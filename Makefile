@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings sweep mc200 clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span sweep mc200 clean
 
 all: cells opamp spiceinit
 
@@ -76,6 +76,23 @@ crossings: all
 	signoff sim signoff/crossings_primitives.toml pair mirror caparray -j 3 --samples 0 \
 		--out build/signoff/crossings_primitives || status=1; \
 	exit $$status
+
+# The span that the buffer allows the SAR ADC, outside CI (doc/recentre.rst):
+# the ac bench at input common modes from 0.20 to 0.57 V and the range bench,
+# both after extraction at every corner of the crossings' configuration, and
+# characterise/span.py on their values. signoff sim exits 1 when a row misses
+# at some input, which the grid expects, and 2 when it can't run.
+SPAN = build/signoff/span
+SPAN_VCM = $(shell seq -s, -f %.2f 0.20 0.01 0.57)
+SPAN_JOBS ?= 4
+
+span: all
+	mkdir -p $(SPAN)
+	signoff sim signoff/crossings_opamp.toml ac --at vcm=$(SPAN_VCM) -j $(SPAN_JOBS) \
+		--out $(SPAN)/ac > $(SPAN)_ac.log 2>&1 || [ $$? -eq 1 ] || { cat $(SPAN)_ac.log; exit 1; }
+	signoff sim signoff/crossings_opamp.toml range -j $(SPAN_JOBS) \
+		--out $(SPAN)/range > $(SPAN)_range.log 2>&1 || [ $$? -eq 1 ] || { cat $(SPAN)_range.log; exit 1; }
+	python3 characterise/span.py $(SPAN)/ac/spec/values.csv $(SPAN)/range/spec/values.csv
 
 # The op-amp's ac, loop, op and range benches over a grid of its sizes at
 # every corner of the crossings' configuration, outside CI (doc/recentre.rst).
