@@ -92,7 +92,7 @@ span: all
 		--out $(SPAN)/ac > $(SPAN)_ac.log 2>&1 || [ $$? -eq 1 ] || { cat $(SPAN)_ac.log; exit 1; }
 	signoff sim signoff/crossings_opamp.toml range -j $(SPAN_JOBS) \
 		--out $(SPAN)/range > $(SPAN)_range.log 2>&1 || [ $$? -eq 1 ] || { cat $(SPAN)_range.log; exit 1; }
-	python3 characterise/span.py $(SPAN)/ac/spec/values.csv $(SPAN)/range/spec/values.csv
+	$(PYTHON) characterise/span.py $(SPAN)/ac/spec/values.csv $(SPAN)/range/spec/values.csv
 
 # The op-amp's ac, loop, op and range benches over a grid of its sizes at
 # every corner of the crossings' configuration, outside CI (doc/recentre.rst).

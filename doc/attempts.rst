@@ -397,3 +397,103 @@ Cc at 10.1 um, which keeps the gain row's margin, the scarcest, at 0.37 dB
 and puts the phase margin on its goal. M6 at 1.2 um would give 0.1 dB of it
 for a lower VREFN. doc/recentre.rst gives the chosen point's figures from
 the runs of its own commit.
+
+The input range's low end at the skewed corners
+-----------------------------------------------
+
+The crossings study with the skewed MOS corners (doc/crossings.rst) found
+our own cmr_lo missed at sf, 125 C: 0.2247 V at 1.08 V and 0.2254 V at
+1.32 V after extraction, against at most 0.2 V, while it is at most
+0.183 V at every other corner. At sf the PMOS pair is fast and the NMOS
+devices slow, so the pair's |Vgs| is least and M6's Vgs greatest. The
+range bench holds OUT at 0.4 V, so the first-stage output rests at Vgs6,
+and M2's source-drain voltage at the low end is VIN + |Vgs2| - Vgs6.
+
+The three attempts below are ``tclsh characterise/sweep.tcl -j 8 -benches
+"ac loop op range"`` on the schematic at all 29 corners of
+``signoff/crossings_opamp.toml`` (the 14 of the configuration, 7 cap_cmim
+crossings and the 8 skewed corners), on a worktree of commit 418bde1 with
+the grid files ``characterise/grids/skewed_load.tcl`` and
+``characterise/grids/skewed_driver.tcl`` that commit a6a4877 holds. Each
+figure is the worst over the 29 corners; cmr_lo's worst is at sf_1v32_hot
+in every point, and gain_vrefn is the gain at 0.24 V. Extraction adds about
+3 mV to cmr_lo and takes about 0.07 dB of gain at 0.4 V.
+
+1. A wider or shorter mirror load, to lower Vgs3. It made cmr_lo worse
+   (0.2226 V at W 3.5 um, 0.2316 V at 4.5 um, 0.2355 V at 5.5 um, 0.2375 V
+   at 7 um, all at L 4 um, and 0.2293 V at W 3.5 um, L 3 um), and each step
+   cost gain at 0.4 V (59.90 dB at 5.5 um). The load's own Vgs is not the
+   limit; M2's drain is held at Vgs6 whatever the load.
+2. The pair in 20 fingers a side in place of 24, to raise |Vgs2|. cmr_lo
+   fell by 7 mV to 0.2157 V and the gain at 0.24 V rose by 1.3 dB, but the
+   gain at 0.4 V fell to 60.08 dB at ff_1v08_hot (60.44 dB with 24), and
+   the loop UGF to 21.16 MHz.
+3. M6 wider, to lower Vgs6: 1.3 and 1.5 um a unit in place of 1.15 um, with
+   24 and 20 pair fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M6 W, um
+     - Pair fingers
+     - cmr_lo, V
+     - Gain at 0.24 V, dB
+     - Gain, dB
+     - UGF, MHz
+     - PM, deg
+     - Loop UGF, MHz
+   * - 1.15
+     - 24
+     - 0.2226
+     - 46.24
+     - 60.44
+     - 24.17
+     - 59.88
+     - 21.79
+   * - 1.3
+     - 24
+     - 0.2133
+     - 49.20
+     - 60.10
+     - 24.49
+     - 60.52
+     - 22.02
+   * - 1.3
+     - 20
+     - 0.2058
+     - 50.15
+     - 59.74
+     - 23.40
+     - 61.96
+     - 21.39
+   * - 1.5
+     - 24
+     - 0.2030
+     - 51.83
+     - 59.45
+     - 24.80
+     - 61.07
+     - 22.25
+   * - 1.5
+     - 20
+     - 0.1958
+     - 52.41
+     - 59.09
+     - 23.67
+     - 62.80
+     - 21.59
+
+Analysis: cmr_lo at sf, 125 C and the locked gain at ff, 125 C, 1.08 V pull
+M6 the opposite ways. A wider M6 lowers Vgs6 and the low end, but runs M6
+at a higher gm/Id, nearer weak inversion at the hot corners, where its
+intrinsic gain at L = 1 um is lower, and the gain row has only 0.37 dB to
+spare after extraction. The one point that meets cmr_lo (0.1958 V) misses
+the gain by 0.91 dB on the schematic, and the point that keeps the most of
+the gain (M6 at 1.3 um, 60.10 dB on the schematic, about 60.03 dB after
+extraction) still misses cmr_lo by 13 mV. The first-stage current could buy
+|Vgs2| back only through the supply current, which has 3.4 uA to its goal.
+We keep the design and list cmr_lo at the skewed corners in
+``signoff/pending`` as honwick:crossings:cmr_lo, with its best figure after
+extraction, 0.2254 V at sf_1v32_hot. The span's low end is set by rows of
+our own that the design meets there (doc/recentre.rst), so the ADC's span
+is not narrowed by this miss.

@@ -53,16 +53,17 @@ on two configurations of our own. ``signoff/crossings_opamp.toml`` includes
 includes ``signoff/primitives.toml``, so the cells, benches and extraction
 settings are the ones that are signed off, and the rows and limits are the
 ones that CI judges. Both add the seven corners of crossings 3 and 4 that
-neither configuration holds from ``signoff/crossings.corners.toml``. The
+neither configuration holds from ``signoff/crossings.corners.toml``, and
+the eight skewed MOS corners (the section The skewed MOS corners below). The
 primitives' configuration adds the three of crossings 1 and 2 itself, and
 the crossing ff_wcs_1v08_hot, which ``signoff/miller_opamp.toml`` holds as a
 corner of its own. signoff refuses a second name over an included one, so
 each configuration keeps the included name and the target gives each run a
 folder of its own under ``build/signoff/``.
 
-The op-amp's benches run at all 21 of its corners, and the primitives' at all
-14 of theirs, so each crossing can be read beside the locked corner with the
-same MOS corner, supply and temperature. ``--samples 0`` leaves out the
+The op-amp's ac, loop and range benches run at all 29 of its corners, and
+the primitives' at all 22 of theirs, so each crossing can be read beside the
+locked corner with the same MOS corner, supply and temperature. ``--samples 0`` leaves out the
 primitives' 40-sample stretch row. The target runs both configurations before
 it fails on a miss, so that every figure is printed.
 
@@ -197,3 +198,77 @@ The arrays' errors follow the cap_cmim corner. The wiring's capacitance does
 not scale with the corner, so it is a larger share of each group at bcs, where
 caparray_medium reads 0.0898 % against 0.0746 % at wcs. Crossings 3 and 4 read
 within 0.0001 % of the locked corner with the same cap_cmim corner.
+
+The skewed MOS corners
+----------------------
+
+The locked corners move both MOS types together, so a fast PMOS pair over a
+slow NMOS load (sf) or the other way round (fs) is seen nowhere else. The
+review after the re-centring (shared design review, R2) found the gain at
+an input common mode of 0.24 V at sf, 125 C under our own 50 dB, while every
+row at 0.4 V was met there. ``signoff/crossings.corners.toml`` therefore
+holds sf and fs at 1.08 and 1.32 V, at -40 and 125 C, with cap_cmim typical,
+and both configurations of the study run them.
+
+The figures below are from one run of ``make crossings`` on commit a6a4877,
+after extraction, which took 3 minutes with three runs at a time. At
+the 21 other corners it repeats every figure of the op-amp's table above at
+0.4 V, and its rows at VREFN and VREFP are those of the span that doc/recentre.rst
+chooses (0.28 and 0.53 V). The target fails, because cmr_lo is missed at
+sf, 125 C, and prints every figure before it does.
+
+The op-amp, at 0.4 V:
+
+============  =======  =======  ======  ============  ============  ===========  ==========  ==========
+Corner        gain dB  ugf MHz  pm deg  loop_gain dB  loop_ugf MHz  loop_pm deg  cmr_lo V    cmr_hi V
+============  =======  =======  ======  ============  ============  ===========  ==========  ==========
+sf_1v08_cold  64.10    42.77    62.72   64.14         37.40         65.68        0.136       0.612
+sf_1v08_hot   60.79    24.25    63.25   60.84         21.99         64.92        0.225       0.696
+sf_1v32_cold  64.30    41.90    62.10   64.34         36.98         64.74        0.136       0.852
+sf_1v32_hot   60.98    24.28    62.79   61.04         22.05         64.48        0.225       0.936
+fs_1v08_cold  64.49    39.94    62.58   64.50         35.58         64.54        0.039       0.563
+fs_1v08_hot   61.03    23.41    62.48   61.05         21.40         63.78        0.133       0.640
+fs_1v32_cold  64.69    40.26    61.96   64.70         35.97         64.01        0.042       0.803
+fs_1v32_hot   61.23    23.59    62.16   61.25         21.59         63.56        0.134       0.879
+============  =======  =======  ======  ============  ============  ===========  ==========  ==========
+
+The op-amp at the span's ends, VREFN 0.28 V and VREFP 0.53 V:
+
+============  ==========  =========  ========  ==========  =========  ========
+Corner        gain_vrefn  ugf_vrefn  pm_vrefn  gain_vrefp  ugf_vrefp  pm_vrefp
+============  ==========  =========  ========  ==========  =========  ========
+sf_1v08_cold  61.37       44.42      62.78     65.88       40.71      62.91
+sf_1v08_hot   54.26       24.11      64.56     62.68       23.81      62.49
+sf_1v32_cold  61.48       42.99      62.58     66.23       40.77      61.57
+sf_1v32_hot   54.32       24.04      64.15     63.04       24.01      61.89
+fs_1v08_cold  62.48       41.31      63.03     65.97       37.50      63.51
+fs_1v08_hot   58.22       23.54      63.50     62.42       22.93      61.96
+fs_1v32_cold  62.60       41.24      62.61     66.31       39.26      61.31
+fs_1v32_hot   58.32       23.63      63.22     62.78       23.34      61.30
+============  ==========  =========  ========  ==========  =========  ========
+
+Every locked row of the ac and loop benches is met at the skewed corners,
+each with more margin than at the locked corners: the least gain there is
+60.79 dB (sf_1v08_hot) against 60.37 dB at ff_1v08_hot, the least loop UGF
+21.40 MHz (fs_1v08_hot) against 20.50 MHz, and the least phase margin
+61.96 deg against 57.17 deg. The rows at the span's ends are met too; the
+gain at VREFN is least at sf, 125 C (54.26 dB against 51.8 dB), which is
+why that corner sets VREFN (doc/recentre.rst). The op, offset and yield
+benches are not run at the crossings.
+
+Our own cmr_lo is missed at sf, 125 C: 0.2247 V at 1.08 V and 0.2254 V at
+1.32 V, against at most 0.2 V. At sf the pair's |Vgs| is least and M6's
+Vgs, at which the first-stage output rests, is greatest, so M2 runs out of
+source-drain voltage first. Three recorded attempts (doc/attempts.rst, The
+input range's low end at the skewed corners) found no design that meets it
+and keeps the locked gain row, so it stays open in ``signoff/pending`` as
+honwick:crossings:cmr_lo with that figure. cmr_hi's least at the skewed
+corners is 0.5631 V (fs_1v08_cold), over the 0.5412 V of ss_1v08_cold that
+sets VREFP.
+
+The primitives' rows hold at every skewed corner. The pair and mirror
+figures stay within the span of the locked corners except two, which are
+far inside their limits: pair_n_small's offset reads 1.99e-05 uV and
+pair_p_small's 1.33e-06 uV at fs, 125 C (1.94e-05 and 1.18e-06 uV at most
+elsewhere, against 250 uV). The arrays read as at tt, since the skewed
+corners take cap_cmim typical.

@@ -3,8 +3,9 @@ Findings of the design review
 
 This is our table of the findings in the review of the plan, of the cases
 from the second review of the plan, of the review of the dense capacitor
-array (rows C1 to C4), and so far the one finding of the review of the SAR
-ADC's plan that the op-amp carries (row S1). Each row gives the failing case in short,
+array (rows C1 to C4), so far the one finding of the review of the SAR
+ADC's plan that the op-amp carries (row S1), and the four findings of the
+review after the re-centring (rows R1 to R4). Each row gives the failing case in short,
 its severity, what we did about it and the test or run that covers it. A
 finding whose part is not built yet names the part of the work that will
 carry it.
@@ -13,7 +14,8 @@ The tests named below run in ``make test``. The runs named below are
 ``signoff run signoff/primitives.toml``, ``signoff run
 signoff/miller_opamp.toml``, ``make check-rings``, ``make check-structure``,
 ``make check-rules``, ``make edges`` and ``make sizing``, all of which CI runs
-on every build.
+on every build. ``make crossings`` and ``make span`` are run outside CI, and each row
+that names them gives the commit of the run.
 
 .. list-table::
    :header-rows: 1
@@ -289,9 +291,65 @@ on every build.
        end was 0.224 to 0.228 V at 125 C
      - high
      - The op-amp was re-centred, and its gain, UGF and phase margin are held
-       at the bottom of the span as rows of our own. In unity gain the gain
+       at both ends of the span as rows of our own. In unity gain the gain
        falls well before the range bench's low end, so VREFN is set where
-       those rows hold, 0.24 V, not at the range bench's 0.193 V
-     - The rows gain_vrefn, ugf_vrefn and pm_vrefn at 0.24 V in ``signoff run
-       signoff/miller_opamp.toml`` (at least 52.20 dB, 21.88 MHz and
-       58.19 deg on commit ff5ddcc); ``make crossings`` for the crossings
+       those rows hold, now 0.28 V (row R1)
+     - The rows gain_vrefn, ugf_vrefn and pm_vrefn at 0.28 V in ``signoff run
+       signoff/miller_opamp.toml`` (at least 56.72 dB, 22.41 MHz and
+       57.92 deg on commit a6a4877); ``make crossings`` for the crossings and
+       skewed corners; the end codes converted through the op-amp come with
+       the ADC's core (sar8:spec:end_codes in ``signoff/pending``)
+   * - R1
+     - The span's low end was set by the input range's criteria, but in unity
+       gain the gain falls first
+     - cmr_lo met at 0.183 V, yet 41 dB of gain at VIN = 0.2 V at ff,
+       1.32 V, 125 C
+     - high
+     - VREFN is the lowest input at which our own gain, UGF and phase margin
+       rows hold at every corner, crossing and skewed corner, plus 10 mV:
+       0.28 V. The gain limit follows from the end_codes row (half an LSB
+       between the end and mid-scale): 51.8 dB. The locked end_codes row
+       runs at ff_1v32_hot too
+     - ``make span`` on commit a6a4877 (doc/recentre.rst, The span with the
+       skewed corners), with tests span-1 to span-14 of
+       ``characterise/span.py``; the rows at VREFN in ``signoff run
+       signoff/miller_opamp.toml``; end_codes itself comes with the ADC's
+       core (sar8:spec:end_codes in ``signoff/pending``)
+   * - R2
+     - No skewed MOS corner was run
+     - sf at 1.08 and 1.32 V, 125 C: 45.6 dB at 0.24 V against our own
+       50 dB
+     - medium
+     - sf and fs at 1.08 and 1.32 V, -40 and 125 C join the crossings study,
+       and the span is chosen over them. Every locked row that the ac and
+       loop benches judge is met there; our own cmr_lo misses at sf, 125 C
+       (0.2254 V against 0.2 V) and stays open after three recorded
+       attempts, as honwick:crossings:cmr_lo in ``signoff/pending``
+     - ``make crossings`` and ``make span`` on commit a6a4877
+       (doc/crossings.rst, doc/recentre.rst); the attempts in
+       doc/attempts.rst, The input range's low end at the skewed corners
+   * - R3
+     - The offset rows bounded a signed figure with a maximum only
+     - A negative mean with a wide spread would pass a lone maximum
+     - medium
+     - The locked rows now hold both ends (-6 to 6 mV for the op-amp, -3 to
+       3 mV for the comparator); our goal on the op-amp's offset likewise
+       holds -4.5 to 4.5 mV
+     - The offset row in ``signoff run signoff/miller_opamp.toml`` on commit
+       a6a4877: -1.21 to 1.90 mV; the fault short_input_offset fails the
+       minimum at all 13 corners, from -17.76 to -8.53 mV (doc/opamp_faults.rst).
+       The comparator's row comes with the comparator (sar8:spec:comp_offset
+       in ``signoff/pending``)
+   * - R4
+     - The span's top was left at 0.4 V although the input range reaches
+       higher
+     - A span of 0.24 to 0.4 V gives 0.625 mV steps
+     - low
+     - VREFP is the highest input at which cmr_hi, the swing and our own rows
+       hold 10 mV above it: 0.53 V (cmr_hi 0.5412 V at ss_1v08_cold). Rows
+       of our own at VREFP join the configuration, and cmr_hi's limit rises
+       to 0.54 V. The span is 0.28 to 0.53 V, an LSB of 0.9766 mV
+     - ``make span`` on commit a6a4877; the rows gain_vrefp, ugf_vrefp,
+       pm_vrefp and cmr_hi in ``signoff run signoff/miller_opamp.toml``
+       (at least 61.82 dB, 22.05 MHz, 56.47 deg and 0.5412 V on commit
+       a6a4877)

@@ -116,10 +116,19 @@ kit's 3.9 mV um over the root of the area and a gm ratio of the load to the
 pair near 0.4, the load's share of the sigma falls from about 0.8 to 0.3 mV,
 beside the pair's own 0.27 mV.
 
-Note that the offset row is a lone maximum of 6 mV on the signed figure, and
-M1's missing fingers make the offset negative. signoff fails the row here
-because a figure that meets a lone maximum only by being negative fails, and
-says so in its message. The limit by itself bounds only the upper end of the
-offset's spread: a mean of -2 mV with a sigma of 1.5 mV would pass the row
-with 6.5 mV at its lower end. A fault that weakened M2 instead would push the
-offset positive and fail the maximum directly.
+The locked offset row bounds both ends of the signed figure: signoff's
+3sigma statistic writes the mean less three sigma and the mean plus three
+sigma of the 40 samples at each corner, and both must lie within -6 and
+6 mV. A negative offset is judged against the minimum as a positive one is
+against the maximum, so a mean of -2 mV with a sigma of 1.5 mV (-6.5 mV at
+its lower end) now fails. M1's missing fingers make the offset negative, and
+the fault fails the minimum at every corner. In the faults check of
+``signoff run signoff/miller_opamp.toml`` on commit a6a4877, all 26 ends
+over the 13 corners of the row lie under -6 mV, from -17.76 mV (mean less
+3 sigma at ff_1v32_hot, mean -16.49 mV, sigma 0.42 mV) to -8.53 mV (mean
+plus 3 sigma at ss_1v08_cold, mean -9.83 mV, sigma 0.43 mV), so even the
+upper end of the spread is 2.5 mV past the minimum. The design's own run
+on the same commit reads -1.21 to 1.90 mV, inside both ends. The means and
+sigmas were worked out from the 40 printed values of each corner's run logs
+(``faults/short_input_offset/run/spec/offset/CORNER_sample_N/run.log``),
+and their ends agree with signoff's -17.7645 and -8.5317 mV.

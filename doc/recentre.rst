@@ -315,7 +315,7 @@ samples at ss, 1.08 V, both temperatures.
      - 141.61 (ff_1v08_hot)
      - 8.39 uA
    * - offset
-     - at most 6 mV
+     - at most 6 mV (the locked row then; now -6 to 6 mV)
      - 2.04 (ss_1v08_cold)
      - 1.90 (ss_1v08_cold)
      - 4.10 mV
@@ -349,6 +349,11 @@ samples at ss, 1.08 V, both temperatures.
      - 60.83 (ff_1v32_cold)
      - 58.19 (ff_1v32_cold)
      - 3.19 deg
+
+The rows at VREFN in this table are those of commit ff5ddcc, at 0.24 V with
+a gain of at least 50 dB. The section The span with the skewed corners below
+moves them to 0.28 V with a limit derived from the ADC's end codes, and adds
+rows at VREFP.
 
 Against the first layout (commit fffe842) after extraction, the gain's
 margin grew from 0.15 to 0.37 dB, the loop UGF's from 0.40 MHz at
@@ -442,21 +447,48 @@ more gm1 at that corner with no phase margin lost at the cold ones.
 The input range and the span of the ADC
 ---------------------------------------
 
-Our own cmr_lo is met after extraction at every corner, at most 0.183 V
-(ff_1v32_hot) against 0.2 V, and no crossing reads higher (the final round
-of doc/attempts.rst ran the range bench at all 21 corners). The high end and
-the swing are far from their rows. By the range bench alone the ADC could
-therefore use VREFN from 0.193 V, which clears the worst low end by 10 mV,
-up to VREFP of 0.531 V, 10 mV under the least cmr_hi (0.541 V at
-ss_1v08_cold), since the swing's high end is 1.055 V.
+On the re-centred commit ff5ddcc our own cmr_lo was met after extraction at
+the 21 corners of the study then, at most 0.183 V (ff_1v32_hot) against
+0.2 V, and the high end and the swing were far from their rows. In unity
+gain, however, the buffer's output rests at VIN too, so at a low input both
+the pair's Vsd and M6's Vds shrink, and the DC gain falls long before the
+range bench's criteria (a 1 mV move of the offset or a 10 % fall of gm, with
+OUT held at 0.4 V) mark the end. The ac bench at input common modes from
+0.20 to 0.26 V (``signoff sim signoff/crossings_opamp.toml ac --at
+vcm=...`` on the worktree of commit ff5ddcc, after extraction, at those 21
+corners) gave a least gain of 40.97 dB at 0.20 V and 52.20 dB at 0.24 V, and
+that commit set VREFN at 0.24 V with a gain of our own of at least 50 dB
+there. The next section replaces that choice: the skewed MOS corners, which
+that study did not run, take the gain at 0.24 V down to 45.60 dB.
 
-In unity gain, however, the buffer's output rests at VIN too, so at a low
-input both the pair's Vsd and M6's Vds shrink, and the DC gain falls long
-before the range bench's criteria (a 1 mV move of the offset or a 10 % fall
-of gm, with OUT held at 0.4 V) mark the end. We ran the ac bench at input
-common modes from 0.20 to 0.26 V (``signoff sim signoff/crossings_opamp.toml
-ac --at vcm=...`` on the worktree of commit ff5ddcc, after extraction, at
-all 21 corners):
+The span with the skewed corners
+--------------------------------
+
+The span is chosen from ``make span`` on commit a6a4877, which took 10
+minutes on three cores. It runs the ac bench after extraction at input
+common modes from 0.20 to 0.57 V in 10 mV steps, and the range bench, at all
+29 corners of ``signoff/crossings_opamp.toml``: the 14 of the op-amp's
+configuration, the 7 cap_cmim crossings and the 8 skewed MOS corners (sf and
+fs at 1.08 and 1.32 V, -40 and 125 C). ``characterise/span.py`` reads both
+benches' ``spec/values.csv`` and applies these rules:
+
+* VREFN is the lowest input at which our own rows at the span's low end
+  (gain, UGF of at least 20 MHz and phase margin of at least 55 deg) hold at
+  every one of the 29 corners, plus 10 mV.
+* VREFP is the highest input at which the input range's high end (cmr_hi)
+  and the output swing's lie at least 10 mV above it and the same rows hold
+  10 mV above it.
+* The gain limit at each end follows from the ADC's end_codes row (at most
+  1 LSB), of which the buffer takes half. A buffer of gain A leaves OUT short
+  of VIN by VIN/A, and the ADC judges its end transitions after the offset at
+  mid-scale, so at every corner VEND/A(VEND) less VMID/A(VMID) must stay
+  within half an LSB. The limit is VEND / (LSB/2 + the least VMID/A(VMID)
+  over the corners); a corner whose gain meets it then meets the half LSB
+  whatever its own gain at mid-scale.
+* Of the spans that pass on the 10 mV grid, the widest is chosen, since a
+  larger LSB eases the comparator's noise and offset and the DAC's settling.
+
+The least figures over the 29 corners at the low end:
 
 .. list-table::
    :header-rows: 1
@@ -466,69 +498,151 @@ all 21 corners):
      - Least UGF, MHz
      - Least phase margin, deg
    * - 0.20
-     - 40.97 (ff_1v32_hot)
-     - 19.63 (ff_wcs_1v08_hot)
-     - 57.14 (ss_bcs_1v08_cold)
-   * - 0.21
-     - 44.59 (ff_1v32_hot)
-     - 20.48
-     - 57.24
+     - 31.10 (sf_1v32_hot)
+     - 18.45 (sf_1v32_hot)
+     - 57.12 (ss_bcs_1v08_cold)
    * - 0.22
-     - 47.66 (ff_1v32_hot)
-     - 21.10
-     - 57.35
-   * - 0.23
-     - 50.18 (ff_1v32_hot)
-     - 21.56
-     - 57.45
+     - 38.87 (sf_1v32_hot)
+     - 21.10 (ff_wcs_1v08_hot)
+     - 57.32 (ss_bcs_1v08_cold)
    * - 0.24
-     - 52.20 (ff_1v08_hot)
-     - 21.88
-     - 57.56
+     - 45.60 (sf_1v32_hot)
+     - 21.88 (ff_wcs_1v08_hot)
+     - 57.54 (ss_bcs_1v08_cold)
    * - 0.25
-     - 53.77 (ff_1v08_hot)
-     - 22.09
-     - 57.67
+     - 48.39 (sf_1v08_hot)
+     - 22.10 (ff_wcs_1v08_hot)
+     - 57.64 (ss_bcs_1v08_cold)
    * - 0.26
-     - 55.00 (ff_1v08_hot)
-     - 22.24
-     - 57.77
+     - 50.74 (sf_1v08_hot)
+     - 22.25 (ff_wcs_1v08_hot)
+     - 57.74 (ss_bcs_1v08_cold)
+   * - 0.27
+     - 52.68 (sf_1v08_hot)
+     - 22.35 (ff_wcs_1v08_hot)
+     - 57.84 (ss_bcs_1v08_cold)
+   * - 0.28
+     - 54.26 (sf_1v08_hot)
+     - 22.41 (ff_wcs_1v08_hot)
+     - 57.91 (ff_1v32_cold)
+   * - 0.30
+     - 56.53 (sf_1v08_hot)
+     - 22.48 (ff_wcs_1v08_hot)
+     - 57.78 (ff_1v32_cold)
 
-At tt the gain at 0.2 V is still 56.6 dB, but at the hot corners it is 41 to
-43 dB. A gain A leaves the buffer's output short of VIN by VIN/A, and the
-ADC judges its end codes after the offset at mid-scale, so what counts is
-the difference of VIN/A between VREFN and mid-scale. For a span of 0.24 to
-0.4 V, mid-scale is 0.32 V, where the gain at ff_1v08_hot is 58.61 dB
-(0.38 mV short). A gain of 50 dB at VREFN (0.76 mV short at 0.24 V) moves
-the 0|1 transition by 0.38 mV against mid-scale, 0.6 of a 0.625 mV step and
-inside the 1 LSB of the ADC's end_codes row, and the 52.20 dB measured there
-moves it by 0.21 mV. For the plan's span of 0.2 to 0.4 V, the 41 dB at 0.2 V
-against 57.84 dB at 0.3 V would move it by 1.4 mV, about two steps of
-0.78 mV. The gains at 0.3 and 0.32 V come from two more runs of the same
-command.
+At the top, the least gain rises with the input (61.82 dB at 0.53 V and
+61.90 dB at 0.54 V, both at ff_1v08_hot), the least UGF falls slowly
+(22.02 MHz at 0.54 V) and so does the least phase margin (56.41 deg at
+0.54 V, ff_1v32_cold). The least cmr_hi over the 29 corners is 0.5412 V at
+ss_1v08_cold (the skewed corners' least is 0.5631 V at fs_1v08_cold), and
+the least high end of the swing 1.0551 V, so the range bench sets the top.
 
-We therefore hold the buffer's own rows at the bottom of the span with the
-locked rows' UGF and phase margin limits and a gain of at least 50 dB, and
-take VREFN as the lowest input, on a 10 mV grid, at which all three hold at
-every corner and crossing (0.23 V) plus the same 10 mV of clearance. The
-span that the ADC may use is then
+The span
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
 
-   * - End
-     - Level
+   * - Quantity
+     - Value
      - Set by
    * - VREFN
-     - 0.24 V
-     - gain_vrefn, 50.18 dB at 0.23 V at ff_1v32_hot, plus 10 mV
+     - 0.28 V
+     - the gain at 0.27 V, least 52.68 dB at sf_1v08_hot, over its limit of
+       51.79 dB; at 0.26 V the least gain, 50.74 dB at sf_1v08_hot, is under
+       the limit that a VREFN of 0.27 V would need (51.25 dB)
    * - VREFP
-     - 0.531 V
-     - cmr_hi, 0.541 V at ss_1v08_cold, less 10 mV
+     - 0.53 V
+     - cmr_hi, 0.5412 V at ss_1v08_cold, less 10 mV, on the 10 mV grid
+   * - Span
+     - 0.25 V
+     -
+   * - LSB
+     - 0.9766 mV
+     - the span over 256
+   * - Mid-scale
+     - 0.405 V
+     -
 
-The rows gain_vrefn, ugf_vrefn and pm_vrefn of ``signoff/miller_opamp.toml``
-run the ac bench with the input common mode at 0.24 V at every corner, after
-extraction. The locked rows sit at 0.4 V. An ADC span of 0.24 to 0.4 V is
-0.16 V wide (0.625 mV a step), and the plan's 0.2 to 0.4 V span is not
-available from this buffer at the hot corners. A VREFP above 0.4 V would
-need rows of our own at VREFP as well.
+This is the span that the ADC uses; every ADC document takes it from here.
+Against the plan's 0.2 to 0.4 V, it is 25 % wider, and its LSB is 1.56 times
+the 0.625 mV of the earlier 0.24 to 0.4 V.
+
+The rows at the span's ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The least V/A at mid-scale over the 29 corners is 0.2326 mV (ss_1v32_cold,
+interpolated between 0.40 and 0.41 V). Half an LSB is 0.4883 mV. So the
+gain limit at VREFN is 20 log10(280 mV / (0.4883 + 0.2326) mV) = 51.79 dB,
+and at VREFP 20 log10(530 / 0.7209) = 57.33 dB. The rows of our own in
+``signoff/miller_opamp.toml`` round each up to 0.1 dB: gain_vrefn at least
+51.8 dB at 0.28 V and gain_vrefp at least 57.4 dB at 0.53 V, each with UGF
+and phase margin rows at the locked limits (20 MHz, 55 deg), at every corner
+of the configuration after extraction. cmr_hi is tightened from 0.4 V to
+0.54 V, VREFP plus 10 mV, and the swing_hi stretch row likewise. cmr_lo and
+swing_lo keep their 0.2 V, which no limit eases.
+
+As a check of the derivation at one point, from the same run's values at
+sf_1v08_hot: the gain at 0.28 V is 54.26 dB, A = 516, so OUT stands
+0.28 V / 516 = 0.542 mV short of VIN; at mid-scale the gain is 60.89 dB
+(60.79 at 0.40 V and 60.99 at 0.41 V), A = 1107, 0.366 mV short. The end
+transition therefore moves 0.177 mV against mid-scale, 0.18 LSB, inside the
+half LSB. ``characterise/span.py`` prints the largest such share over the
+corners, 0.185 LSB at VREFN (sf_1v32_hot) and 0.046 LSB at VREFP
+(ff_wcs_1v08_hot).
+
+``signoff run signoff/miller_opamp.toml`` on commit a6a4877 meets them at
+the 14 corners of the configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst after extraction
+     - Margin
+   * - gain_vrefn
+     - at least 51.8 dB at 0.28 V
+     - 56.72 dB (ff_1v08_hot)
+     - 4.92 dB
+   * - ugf_vrefn
+     - at least 20 MHz at 0.28 V
+     - 22.41 MHz (ff_wcs_1v08_hot)
+     - 2.41 MHz
+   * - pm_vrefn
+     - at least 55 deg at 0.28 V
+     - 57.92 deg (ff_1v32_cold)
+     - 2.92 deg
+   * - gain_vrefp
+     - at least 57.4 dB at 0.53 V
+     - 61.82 dB (ff_1v08_hot)
+     - 4.42 dB
+   * - ugf_vrefp
+     - at least 20 MHz at 0.53 V
+     - 22.05 MHz (ff_wcs_1v08_hot)
+     - 2.05 MHz
+   * - pm_vrefp
+     - at least 55 deg at 0.53 V
+     - 56.47 deg (ff_1v32_cold)
+     - 1.47 deg
+   * - cmr_hi
+     - at least 0.54 V
+     - 0.5412 V (ss_1v08_cold)
+     - 1.2 mV
+
+The configuration's corners do not hold the skewed ones, where the gain at
+0.28 V is least (54.26 dB at sf_1v08_hot, 2.46 dB over its limit); ``make
+crossings`` judges the same rows there (doc/crossings.rst). cmr_hi's margin
+of 1.2 mV is thin by construction: VREFP sits 10 mV under the least high
+end, on the 10 mV grid. Our own cmr_lo stays at 0.2 V and is missed at sf,
+125 C (doc/attempts.rst), 55 mV under VREFN.
+
+TOP's range
+~~~~~~~~~~~
+
+After sampling, TOP falls to VCM - a (VIN - VREFN) and, in the first bit
+cycle, rises by a (VREFP - VREFN)/2 (shared architecture, Operation), with
+a = Ctot/(Ctot + Cp) under 1. For the span of 0.25 V, TOP therefore stays
+within VCM - 0.25 V and VCM + 0.125 V, and the comparator's input pair must
+work over that range at every corner: for a VCM of 0.3 V, from 0.05 to
+0.425 V.

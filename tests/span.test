@@ -11,7 +11,7 @@ file mkdir $span_dir
 # The ac values with some overridden, {row corner vcm value} each, as a path
 proc span_ac {name args} {
     set path [file join $::span_dir $name.csv]
-    lassign [run_command python3 $::span_cases/make_ac.py $path {*}$args] status output
+    lassign [run_command $::env(PYTHON_EXE) $::span_cases/make_ac.py $path {*}$args] status output
     if {$status} {
         error "make_ac: $output"
     }
@@ -29,7 +29,7 @@ proc span_lines {ac {range ""}} {
     if {$range eq ""} {
         set range $::span_cases/range.csv
     }
-    lassign [run_command python3 characterise/span.py $ac $range] status output
+    lassign [run_command $::env(PYTHON_EXE) characterise/span.py $ac $range] status output
     if {$status} {
         set lines [lsearch -all -inline -not -exact [split $output \n] "child process exited abnormally"]
         return [list $status [lindex $lines end]]

@@ -10,11 +10,14 @@ The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
 mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`) and the two
 guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp is
 drawn whole from them and judged by signoff on its extracted layout. In the
-spec check of `signoff run signoff/miller_opamp.toml` on commit ff5ddcc, the
+spec check of `signoff run signoff/miller_opamp.toml` on commit a6a4877, the
 re-centred op-amp's worst figures over its fourteen corners were 60.37 dB of
 gain, 22.39 MHz of UGF (20.50 MHz in the loop), 57.17 deg of phase margin,
-141.6 uA, 1.90 mV of offset at mean plus 3 sigma and an input range of
-0.183 to 0.541 V, on 13,625 um2 (`doc/recentre.rst`). What is still open is listed,
+141.6 uA, an offset from -1.21 to 1.90 mV at mean less and plus 3 sigma and
+an input range of 0.183 to 0.541 V, on 13,625 um2 (`doc/recentre.rst`). The
+span that it allows the SAR ADC, over the corners, the cap_cmim crossings
+and the skewed MOS corners, is 0.28 to 0.53 V, an LSB of 0.9766 mV
+(`doc/recentre.rst`, The span with the skewed corners). What is still open is listed,
 with its reason, in `signoff/pending`.
 
 ## Commands
@@ -38,8 +41,11 @@ that of the op-amp's signal nets, from the netlist that `signoff extract` writes
 the kit's lv devices into tables and runs the op-amp's sizing procedure
 (`doc/sizing.rst`), and `make opamp` draws the op-amp's layout and writes its
 netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
-`make crossings` runs the op-amp's ac and loop benches and the primitives'
-benches at the corner crossings, outside CI (`doc/crossings.rst`).
+`make crossings` runs the op-amp's ac, loop and range benches and the
+primitives' benches at the corner crossings and the skewed MOS corners,
+outside CI (`doc/crossings.rst`). `make span` runs the ac bench over a grid
+of input common modes and the range bench at the same corners, and chooses
+the ADC's span from them (`characterise/span.py`, `doc/recentre.rst`).
 `make sweep GRID=characterise/grids/recentre.tcl` runs the op-amp's ac, loop,
 op and range benches over a grid of its sizes at every corner and crossing
 and prints each point's worst figure of every row (`characterise/sweep.tcl`,
