@@ -26,9 +26,9 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span sweep mc200 clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span datasheet sweep mc200 lef clean
 
-all: cells opamp spiceinit
+all: cells opamp lef spiceinit
 
 cells: $(LAYOUTS) $(NETLISTS)
 
@@ -42,6 +42,14 @@ opamp: $(OPAMP)
 $(BUILD)/spice/miller_opamp.spice $(BUILD)/mag/miller_opamp.mag &: $(OPAMP_SOURCES) $(LIBRARY) | $(BUILD)
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/miller_opamp/layout.tcl > $(BUILD)/miller_opamp.log 2>&1 \
 		|| { cat $(BUILD)/miller_opamp.log; exit 1; }
+
+# The op-amp's LEF abstract; views/lef/miller_opamp.lef is the committed copy,
+# which signoff's rebuilt check holds equal to this one
+lef: $(BUILD)/lef/miller_opamp.lef
+
+$(BUILD)/lef/miller_opamp.lef: $(BUILD)/mag/miller_opamp.mag views/lef.tcl $(LIBRARY)
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) views/lef.tcl > $(BUILD)/lef.log 2>&1 \
+		|| { cat $(BUILD)/lef.log; exit 1; }
 
 # One Magic run draws a cell's layout and its netlist together
 $(BUILD)/mag/%.mag $(BUILD)/spice/%.spice: $(LIBRARY) $(HONWICK_SIZES)
@@ -93,6 +101,24 @@ span: all
 	signoff sim signoff/crossings_opamp.toml range -j $(SPAN_JOBS) \
 		--out $(SPAN)/range > $(SPAN)_range.log 2>&1 || [ $$? -eq 1 ] || { cat $(SPAN)_range.log; exit 1; }
 	$(PYTHON) characterise/span.py $(SPAN)/ac/spec/values.csv $(SPAN)/range/spec/values.csv
+
+# The op-amp's datasheet and its plots, from the report, values and bench data
+# of the last `signoff run signoff/miller_opamp.toml` (views/datasheet.tcl),
+# then compared with the committed doc/datasheet.rst to the last digit that
+# it prints. The first line names the commit, with -dirty for a changed tree.
+DATASHEET = build/datasheet
+OPAMP_SIGNOFF = build/signoff/miller_opamp
+DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no),-dirty)
+
+datasheet: $(OPAMP_SIGNOFF)/report.json
+	mkdir -p $(DATASHEET)
+	PYTHON_EXE=$(PYTHON) tclsh views/datasheet.tcl -commit $(DATASHEET_COMMIT) \
+		-report $(OPAMP_SIGNOFF)/report.json -values $(OPAMP_SIGNOFF)/spec/values.csv \
+		$(DATASHEET)/datasheet.rst
+	tclsh views/check_datasheet.tcl doc/datasheet.rst $(DATASHEET)/datasheet.rst
+
+$(OPAMP_SIGNOFF)/report.json:
+	@echo "there is no $@: run signoff run signoff/miller_opamp.toml first" >&2; exit 1
 
 # The op-amp's ac, loop, op and range benches over a grid of its sizes at
 # every corner of the crossings' configuration, outside CI (doc/recentre.rst).

@@ -28,5 +28,10 @@ let pm_deg = 180 + phase_ugf
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+
+* Gain and phase beside the frequency in the run's folder, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain phase
 .endc
 .end

@@ -50,5 +50,10 @@ end
 if quiet_fall < 0.2m
   echo "settle_fall_ns = $&settle_fall_ns"
 end
+
+* INP and OUT beside the time in the run's folder, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(inp) v(out)
 .endc
 .end

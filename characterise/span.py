@@ -1,22 +1,11 @@
 """The widest span VREFN to VREFP that the buffer allows the SAR ADC.
 
-Reads signoff's spec/values.csv of the op-amp's ac bench run at a grid of
-input common modes (signoff sim ... ac --at vcm=...) and of its range bench,
-both over the same corners, and chooses the span as doc/recentre.rst states:
-
-* the rows at each end (gain, UGF and phase margin) must hold at every corner
-  one clearance beyond the end, below VREFN and above VREFP;
-* VREFP also lies one clearance under the least high end of the input range
-  and of the output swing;
-* the gain limit at each end follows from the ADC's end codes: at every
-  corner, V/A at the end less V/A at mid-scale stays within half an LSB.
-  The limit is VEND / (LSB/2 + the least V/A at mid-scale over the corners),
-  so that a corner whose gain meets it meets the end codes' share too;
-* of the spans that pass, the widest is chosen.
-
-Usage: span.py AC_VALUES RANGE_VALUES [--ugf 20] [--pm 55] [--clear 0.01]
-[--bits 8]. It prints the worst figures at each input, the chosen span and
-the rows' limits, and exits 1 when no span passes or an input is bad.
+Reads signoff's spec/values.csv of the ac bench run over a grid of input
+common modes and of the range bench, both at the same corners. Each end must
+hold the gain, UGF and phase margin rows one clearance beyond it, VREFP must
+sit one clearance under the least high end of the input range and the swing,
+and the gain limit at each end keeps V/A there, less V/A at mid-scale, within
+half an LSB at every corner. Of the spans that pass, the widest is chosen.
 """
 
 import argparse

@@ -50,6 +50,11 @@ the ADC's span from them (`characterise/span.py`, `doc/recentre.rst`).
 op and range benches over a grid of its sizes at every corner and crossing
 and prints each point's worst figure of every row (`characterise/sweep.tcl`,
 `doc/recentre.rst`); `SWEEP_EXTRACTED=1` judges the extracted layouts.
+`make lef` writes the op-amp's LEF abstract (`views/lef.tcl`) into
+`build/lef/`, and `make` runs it too; `views/lef/miller_opamp.lef` is the
+committed copy, which signoff's rebuilt check holds equal to it.
+`make datasheet` writes the op-amp's datasheet from signoff's report into
+`build/datasheet/` and compares it with `doc/datasheet.rst`.
 `make opamp-gds` writes its GDS, from which `characterise/layout_png.py`
 (`klayout -zz`) draws the picture in `doc/`.
 `make mc200` runs the yield bench at both slow 1.08 V corners and the offset
@@ -91,6 +96,8 @@ edited here.
 | KLayout and Netgen | DRC, LVS and extraction, run by `signoff` |
 | signoff | the project's sign-off |
 | GNU make, Tcl 8.6 with tcltest and tcllib | build, tests, and reading signoff's CSV and JSON |
+| xschem 3.4 | the op-amp's symbol and its testbench, netlisted in batch mode by a test |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 `PDK=ihp-sg13g2`. It copies the kit's `.spiceinit` beside the benches.
@@ -106,5 +113,6 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | rules/ | our own layout checks |
 | characterise/ | measurements of the drawn cells beside the benches, and the sweep of the op-amp's sizes with its grids |
 | signoff/ | configurations, the locked limits and the pending list |
+| views/ | the op-amp's hand-over views: the LEF generator and its committed copy (`views/lef/`), the xschem symbol and testbench (`views/xschem/`), and the datasheet generator |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
 | doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`) and the table of the design review's findings (`design_review.rst`) |
