@@ -115,4 +115,4 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | signoff/ | configurations, the locked limits and the pending list |
 | views/ | the op-amp's hand-over views: the LEF generator and its committed copy (`views/lef/`), the xschem symbol and testbench (`views/xschem/`), and the datasheet generator |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`), the generated datasheet (`datasheet.rst`, with its plots) and the table of the design review's findings (`design_review.rst`) |
