@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span datasheet sweep mc200 lef clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span datasheet sweep mc200 lef views check-model clean
 
 all: cells opamp lef spiceinit
 
@@ -50,6 +50,31 @@ lef: $(BUILD)/lef/miller_opamp.lef
 $(BUILD)/lef/miller_opamp.lef: $(BUILD)/mag/miller_opamp.mag views/lef.tcl $(LIBRARY)
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) views/lef.tcl > $(BUILD)/lef.log 2>&1 \
 		|| { cat $(BUILD)/lef.log; exit 1; }
+
+# The op-amp's Verilog-A model, compiled for ngspice's osdi command;
+# views/fit_model.tcl writes its parameters at each corner
+OPENVAF ?= openvaf
+OSDI = $(BUILD)/views/miller_opamp.osdi
+
+views: $(OSDI)
+
+$(OSDI): views/veriloga/miller_opamp.va
+	@command -v $(OPENVAF) > /dev/null \
+		|| { echo "openvaf is not installed, so $@ can't be compiled" >&2; exit 1; }
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# The model against the extracted netlist that the last signoff run judged,
+# at tt and at the corners of its least gain and least phase margin, with
+# mismatch sample 24, whose offset at tt is 1.49 mV there
+# (views/check_model.tcl)
+CHECK_MODEL_SAMPLE ?= 24
+OPAMP_NETLIST = build/signoff/miller_opamp/netlists/miller_opamp.spice
+
+check-model: $(OSDI) build/signoff/miller_opamp/report.json
+	PYTHON_EXE=$(PYTHON) tclsh views/check_model.tcl check -sample $(CHECK_MODEL_SAMPLE) \
+		-signoff build/signoff/miller_opamp -extracted $(OPAMP_NETLIST) \
+		-osdi $(OSDI) -out build/check_model
 
 # One Magic run draws a cell's layout and its netlist together
 $(BUILD)/mag/%.mag $(BUILD)/spice/%.spice: $(LIBRARY) $(HONWICK_SIZES)

@@ -54,7 +54,11 @@ and prints each point's worst figure of every row (`characterise/sweep.tcl`,
 `build/lef/`, and `make` runs it too; `views/lef/miller_opamp.lef` is the
 committed copy, which signoff's rebuilt check holds equal to it.
 `make datasheet` writes the op-amp's datasheet from signoff's report into
-`build/datasheet/` and compares it with `doc/datasheet.rst`.
+`build/datasheet/` and compares it with `doc/datasheet.rst`. `make views`
+compiles the op-amp's Verilog-A model (`views/veriloga/`) with OpenVAF,
+`views/fit_model.tcl` fits its parameters at a corner from signoff's run,
+and `make check-model` runs the ac, loop, offset and step benches on the
+model and on the extracted netlist and compares them (`doc/views.rst`).
 `make opamp-gds` writes its GDS, from which `characterise/layout_png.py`
 (`klayout -zz`) draws the picture in `doc/`.
 `make mc200` runs the yield bench at both slow 1.08 V corners and the offset
@@ -98,6 +102,7 @@ edited here.
 | GNU make, Tcl 8.6 with tcltest and tcllib | build, tests, and reading signoff's CSV and JSON |
 | xschem 3.4 | the op-amp's symbol and its testbench, netlisted in batch mode by a test |
 | gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
+| OpenVAF | compiling the op-amp's Verilog-A model for ngspice |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 `PDK=ihp-sg13g2`. It copies the kit's `.spiceinit` beside the benches.
@@ -113,6 +118,6 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | rules/ | our own layout checks |
 | characterise/ | measurements of the drawn cells beside the benches, and the sweep of the op-amp's sizes with its grids |
 | signoff/ | configurations, the locked limits and the pending list |
-| views/ | the op-amp's hand-over views: the LEF generator and its committed copy (`views/lef/`), the xschem symbol and testbench (`views/xschem/`), and the datasheet generator |
+| views/ | the op-amp's hand-over views: the LEF generator and its committed copy (`views/lef/`), the xschem symbol and testbench (`views/xschem/`), the datasheet generator, and the Verilog-A model with its fitted parameters, fit and check (`views/veriloga/`) |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`), the generated datasheet (`datasheet.rst`, with its plots) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`, `views.rst`), the generated datasheet (`datasheet.rst`, with its plots) and the table of the design review's findings (`design_review.rst`) |
