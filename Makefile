@@ -211,17 +211,29 @@ $(EXTRACTED): build/spice/miller_opamp.spice build/mag/miller_opamp.mag signoff/
 opamp-caps: $(EXTRACTED)
 	HONWICK_BUILD=build $(MAGIC_RUN) characterise/opamp_caps.tcl $(EXTRACTED)
 
-# Device tables at every MOS corner and temperature, one ngspice run each
+# Device tables at every MOS corner and temperature, one ngspice run each,
+# committed in sizing/tables. The kit is no prerequisite that make can see,
+# so make tables always runs all nine.
 SIZING_RUNS := $(foreach corner,tt ss ff,$(foreach temp,m40 27 125,$(corner)_$(temp)))
-SIZING_TABLES := $(SIZING_RUNS:%=build/sizing/nmos_%.tbl)
+SIZING_TABLES := $(SIZING_RUNS:%=sizing/tables/nmos_%.tbl.gz)
 
-build/sizing/nmos_%.tbl build/sizing/pmos_%.tbl: sizing/sweep.sp sizing/tables.tcl sizing/table.tcl
+sizing/tables/nmos_%.tbl.gz sizing/tables/pmos_%.tbl.gz: FORCE
 	tclsh sizing/tables.tcl $(subst _, ,$*)
+
+FORCE:
 
 tables: $(SIZING_TABLES)
 
-# The hand design with its budgets, and the gain study
-sizing: tables
+# The tt, 27 C tables made afresh in build/sizing against the committed ones
+.PHONY: tables-check
+tables-check:
+	tclsh sizing/tables.tcl tt 27 build/sizing
+	tclsh sizing/compare_tables.tcl sizing/tables/nmos_tt_27.tbl.gz build/sizing/nmos_tt_27.tbl.gz \
+		sizing/tables/pmos_tt_27.tbl.gz build/sizing/pmos_tt_27.tbl.gz
+
+# The hand design with its budgets, and the gain study, from the committed tables
+sizing:
+	mkdir -p build/sizing
 	tclsh sizing/opamp.tcl > build/sizing/report.txt
 	tclsh sizing/opamp.tcl study > build/sizing/study.txt
 	cat build/sizing/report.txt
@@ -240,7 +252,7 @@ mc200: opamp
 	PYTHON_EXE=$(PYTHON) tclsh sizing/yield.tcl runs $(MC200)/yield
 	tclsh sizing/offset.tcl $(MC200)/offset tt
 
-test: all tables $(EXTRACTED)
+test: all $(EXTRACTED)
 	$(MAGIC_RUN) tests/run.tcl
 
 clean:

@@ -310,7 +310,7 @@ the shared net.
      - Range
    * - unit
      - side of one square MiM unit, um
-     - 4 to 20
+     - 1.54 to 20 with the top shared, 3.74 to 20 with the bottom shared
    * - ratio
      - units of each group
      - 1 to 9 groups of 1 to 128 units
@@ -384,7 +384,7 @@ either side of the row's middle, which see their row alike. A core of three
 columns keeps one side with three stubs, a core of four columns splits two
 and two between a bus field on each side, and two bus fields are joined under
 the array, each group's buses and their foot forming a U inside the next.
-Cores of more than four columns, such as the binary array's 16, take more
+Cores of more than four columns, such as the binary array's 16 at 4 um, take more
 stubs a side, and their stubs are no longer alike. A bus field stands 8.1 um
 from the shared plate, beyond the extraction's 8 um side halo, wherever two or
 more groups must match. The coupling left there is below what the extraction
@@ -412,6 +412,129 @@ library and edge cell, and tests caparray-space-1 to 3 on arrays drawn at test
 time at 20, 8.805 and 8.8 um find no violation. Test caparray-space-4 draws
 the 8.805 um array at the narrow space and sees every pair of its plates
 flagged at 0.240 um.
+
+The smallest unit
+~~~~~~~~~~~~~~~~~
+
+Every unit holds its Vmim area: at least one cut of TopVia1's width, MIM.d
+from the area's edge, so TV1.a + 2 MIM.d = 1.14 um across (the kit's Magic
+deck asks the same of a Vmim area), with the kit's 0.2 um cap_cmim inset
+around it. With the top shared that sets the smallest unit, 1.54 um. MIM.a
+(1.14 um) and MIM.f (1.3 um2, so 1.145 um on the grid) ask for less. The
+spaces between units do not depend on the unit (MIM.b, and Mn.e between the
+Metal5 plates), and a 1.54 um unit's Metal5 plate, MIM.c wider than its MiM
+all round, still holds three Metal4 stubs. With the bottom shared a unit also
+holds its TopVia2 (TV2.a with TV2.c around it) 0.3 um beside the Vmim area,
+which sets 3.74 um; its row's TopMetal2 stub (TM2.a and TM2.b) would need only
+2.76 um. ``honwick::caparray::smallest`` works both limits out from the rules
+in ``lib/tech.tcl``, and a smaller unit is refused with the limit in the
+message before anything is drawn. We moved edge_caparray_min from 4 to
+3.74 um, the bottom-shared limit, and edge_caparray_binary from 4 to 1.54 um.
+The library's three sizes and the other edge cells are unchanged.
+
+At 1.54 um a row side holds three stubs, so a core takes at most six columns,
+and 256 units fit no better core than 128 x 2. The binary cell is
+27.5 x 390.2 um, and 11.5 % of its box is MiM (1,233.2 um2 for 520 units,
+dummies included). It passed signoff's drc and lvs and the structure check in
+``make edges`` on the working tree over commit 889f271. A 2.1 um binary array
+drawn aside from the same tree and run through signoff's drc and lvs has a
+32 x 8 core and takes 8,678 um2, less than the 1.54 um cell.
+
+We extracted the cell with ``signoff extract signoff/edges.toml
+edge_caparray_binary`` on the same tree and ran it in ngspice with TOP driven
+at 1 MHz and every group's plate at AC ground, as ``benches/caparray.sp``
+does, on the kit's cap_typ models. The model's part is 1.5 fF/um2 and
+40 aF/um of perimeter, 3.804 fF a unit; the wiring is what the extraction adds
+between the group and TOP. The error is the group's ratio to B1 against its
+drawn area's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - MiM, um2
+     - Model, fF
+     - Wiring, fF
+     - To TOP, fF
+     - Ratio to B1
+     - Error
+   * - B1, B2
+     - 1
+     - 2.37
+     - 3.804
+     - 1.124
+     - 4.927
+     - 1.000
+     - 0 %
+   * - B3
+     - 2
+     - 4.74
+     - 7.608
+     - 2.247
+     - 9.855
+     - 2.000
+     - 0.000 %
+   * - B4
+     - 4
+     - 9.49
+     - 15.215
+     - 5.785
+     - 21.000
+     - 4.262
+     - +6.548 %
+   * - B5
+     - 8
+     - 18.97
+     - 30.430
+     - 10.109
+     - 40.540
+     - 8.227
+     - +2.841 %
+   * - B6
+     - 16
+     - 37.95
+     - 60.861
+     - 17.979
+     - 78.839
+     - 16.000
+     - 0.000 %
+   * - B7
+     - 32
+     - 75.89
+     - 121.722
+     - 35.957
+     - 157.679
+     - 32.000
+     - 0.000 %
+   * - B8
+     - 64
+     - 151.78
+     - 243.443
+     - 71.915
+     - 315.358
+     - 64.000
+     - 0.000 %
+   * - B9
+     - 128
+     - 303.56
+     - 486.886
+     - 143.830
+     - 630.716
+     - 128.000
+     - 0.000 %
+
+The groups load TOP with 1,263.8 fF at cap_typ and 1,354.9 fF at cap_wcs, and
+TOP has 73.1 fF more to the substrate. The wiring is a large share at this
+size, 1.12 fF a unit against 3.80 fF of model, so it keeps the ratios only
+where every group's units see the same surroundings. In a two-column core
+every unit faces the ring on one side at least, and the pattern's fallback
+gave the four corner units, which face it on two, to B4 and B5 (1.5 and 1.25
+ring sides a unit against a mean of 1.016). Each extra side adds about
+0.65 fF, and that is the whole of their error; given to B9, the corners would
+move its ratio by about 0.4 %. The 1.54 um binary array is drawable and
+clean, but its ratios are not yet fit for an 8-bit DAC until the fallback
+weighs the ring sides by the groups' sizes.
 
 The bench
 ~~~~~~~~~
@@ -477,7 +600,9 @@ Areas
 
 The areas are signoff's, from ``signoff run signoff/primitives.toml`` and
 ``make edges`` on commit 4c7fe22, and the share is the active units' MiM area
-over the cell's.
+over the cell's. The rows of edge_caparray_min and edge_caparray_binary, which
+moved to the smallest units, come from ``make edges`` on the working tree over
+commit 889f271.
 
 .. list-table::
    :header-rows: 1
@@ -507,11 +632,11 @@ over the cell's.
      - 576
      - 14.8 %
    * - edge_caparray_min
-     - 1 at 4 um, bottom
+     - 1 at 3.74 um, bottom
      - 1 x 1, 1
-     - 417.5
-     - 16
-     - 3.8 %
+     - 386.1
+     - 14.0
+     - 3.6 %
    * - edge_caparray_max
      - 1:2 at 20 um, bottom
      - 3 x 3, 3
@@ -531,11 +656,11 @@ over the cell's.
      - 6400
      - 29.1 %
    * - edge_caparray_binary
-     - 1:1:2:4:8:16:32:64:128 at 4 um, top
-     - 16 x 16, 1
-     - 14344.6
-     - 4096
-     - 28.6 %
+     - 1:1:2:4:8:16:32:64:128 at 1.54 um, top
+     - 128 x 2, 1
+     - 10746.7
+     - 607.1
+     - 5.6 %
 
 caparray_large took 12,159.4 um2 for 288 um2 of capacitor in the column
 layout of commit 1dd7370. It now takes 3,885.4 um2 (under a third of that) for
@@ -548,6 +673,201 @@ later trimmed Cc to nine 8.9 um units, 3,481 um2 and 5.7 % less capacitance
 4,226 um2 (doc/recentre.rst). The small arrays spend
 most of their area on the bus fields that keep 8.1 um from the shared plate,
 so the share grows with the array.
+
+The switch
+----------
+
+``honwick::mos_switch`` draws the switches of the SAR ADC's DAC and
+comparator: an sg13_lv_nmos switch, an sg13_lv_pmos switch, or a transmission
+gate of one of each with the same W, L and fingers. The proc is not called
+``switch``, since a proc of that name in the namespace ``honwick`` would hide
+Tcl's own ``switch`` from every other proc there.
+
+Each device is one row of fingers on one gate net, whose strips alternate
+between A and B, starting with A. A row with an even count ends in A at both
+ends, and one with an odd count ends in A at the left and B at the right. As
+in the pair, the diffusion runs one gate pitch past each end finger and
+carries a dummy there, whose two strips are on the row's end net and whose
+gate sits on the device's ring. An nmos sits in a p+ ring, its bulk tie BN,
+and a pmos in an n-well ring, its bulk tie BP. A transmission gate draws the
+pmos ring upside down 0.6 um above the nmos ring (NW.f asks for 0.24 um), and
+its A and B straps run on across the gap between them.
+
+The gates are contacted below the row and both rails run above it, so the
+gate bus lies away from A and B. With the gate contacted above, its bus ran
+beside B's rail, and switch_n_small extracted 0.66 fF from G to B against
+0.23 fF to A. Below, it is 0.34 fF to B and 0.44 fF to A, and the bench's step
+on 100 fF at tt fell from -10.3 to -6.6 mV (both in runs of
+``signoff run signoff/primitives.toml`` on the working tree of commit
+889f271).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - type
+     - n (sg13_lv_nmos), p (sg13_lv_pmos) or tg (both)
+     -
+   * - w, l
+     - width and length of one finger, um
+     - w 0.3 to 20, l 0.13 to 10
+   * - fingers
+     - fingers of each device
+     - 1 to 16
+   * - tap
+     - width of the rings' tap, um
+     - 0.3 to 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Type
+     - Ports, in order
+     - Meaning
+   * - n
+     - A B G BN
+     - the two signal terminals, the gate and the p+ ring (substrate tie)
+   * - p
+     - A B G BP
+     - the two signal terminals, the gate and the n-well ring (well tie)
+   * - tg
+     - A B GN GP BN BP
+     - the signal terminals, the nmos and pmos gates, and both rings
+
+A, B and the gates are labelled on their Metal3 straps, and BN and BP on
+their rings' Metal1.
+
+Switch sizes
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Parameters
+     - Use
+     - Area (n, p, tg), um2
+   * - switch_n_small, switch_p_small, switch_tg_small
+     - W 0.4 um, L 0.13 um, 1 finger
+     - the DAC's LSB switch, a minimum device
+     - 17.7, 21.4, 43.5
+   * - switch_n_medium, switch_p_medium, switch_tg_medium
+     - W 1 um, L 0.13 um, 1 finger
+     - the comparator's reset devices
+     - 20.0, 24.0, 48.7
+   * - switch_n_large, switch_p_large, switch_tg_large
+     - W 1 um, L 0.13 um, 3 fingers
+     - the DAC's MSB switch, about 2.2 kOhm at 1.08 V
+     - 25.3, 29.7, 60.2
+
+``make edges`` adds the narrowest nmos, pmos and transmission gate
+(W 0.3 um, L 0.13 um, one finger, a 0.3 um tap), an nmos on odd 5 nm steps
+(W 1.005 um, L 0.135 um, two fingers, a 0.305 um tap) and the largest
+transmission gate (W 20 um, L 10 um, 16 fingers, a 2 um tap). All five passed
+signoff's drc and lvs, the structure check and both rule scripts on the
+working tree of commit 889f271.
+
+The switch bench
+~~~~~~~~~~~~~~~~
+
+``benches/switch.sp`` holds A 0.5 mV above the signal and B 0.5 mV below it,
+each through a zero-volt source, and sweeps the signal over 0.2, 0.3 and
+0.4 V. The on-resistance is 1 mV over the mean of the current into A and the
+current out of B, so leakage from A and B into the bulk ties drops out. The
+gates are on: an nmos gate at the corner's VDD and a pmos gate at 0, with BN
+at 0 and BP at VDD. The bench prints each level and the worst of the three, in
+kOhm. For the charge injection it holds A at 0.3 V, puts 100 fF on B, turns
+the gates off at 5 ns with 50 ps edges and prints the step on B from 4.9 to
+10 ns, in mV (1 mV on 100 fF is 0.1 fC).
+
+Our rows hold the worst on-resistance of the DAC's two ends. The MSB switch
+charges its 128-unit group, about 0.9 pF, and its step of 128 LSB must settle
+to 1/16 LSB, ln 2048 = 7.6 time constants, within the 40 ns bit cycle. That
+gives R <= 40 ns / (7.6 x 0.9 pF) = 5.8 kOhm for switch_n_large and
+switch_tg_large. The LSB switch settles one unit of about 7 fF from one LSB
+to 1/16 LSB, ln 16 = 2.8 time constants, so switch_n_small and
+switch_tg_small are held to 2.0 MOhm. The medium size waits for the
+comparator's load before it gets a row. The p switches serve levels near VDD,
+and at 0.2 to 0.4 V, with at most 0.4 V of gate drive, they are hardly on.
+Their figures are printed but not held.
+
+After extraction, in ``signoff run signoff/primitives.toml`` on the working
+tree of commit 889f271:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst R, kOhm (tt, ss_1v08_hot, ff_1v32_cold)
+     - R at 0.3 V and tt, kOhm
+     - Step at tt, mV
+   * - switch_n_small
+     - 6.18, 15.8, 3.26
+     - 3.99
+     - -6.6
+   * - switch_n_medium
+     - 2.20, 5.26, 1.23
+     - 1.46
+     - -11.5
+   * - switch_n_large
+     - 0.755, 1.77, 0.429
+     - 0.506
+     - -24.1
+   * - switch_p_small
+     - 1.69e6, 2.79e5, 4.29e6
+     - 8.64e4
+     - 5.6
+   * - switch_p_medium
+     - 7.22e5, 9.92e4, 2.48e6
+     - 3.33e4
+     - 9.0
+   * - switch_p_large
+     - 2.41e5, 3.33e4, 8.30e5
+     - 1.11e4
+     - 17.2
+   * - switch_tg_small
+     - 6.17, 15.7, 3.25
+     - 3.99
+     - -1.0
+   * - switch_tg_medium
+     - 2.20, 5.22, 1.22
+     - 1.46
+     - -2.5
+   * - switch_tg_large
+     - 0.754, 1.76, 0.429
+     - 0.506
+     - -7.0
+
+Every nmos and transmission gate is worst at 0.4 V, where its gate drive is
+least. The MSB switch reads 1.77 kOhm at ss_1v08_hot against its 5.8 kOhm, and
+the LSB switch 15.8 kOhm against 2.0 MOhm. In the transmission gate the pmos
+adds almost nothing at these levels, but its opposite charge cancels most of
+the nmos's step.
+
+The tests in ``tests/switch.test`` run the bench at tt on the schematic. A
+1 kOhm resistor planted in series with A adds 1.00 kOhm at every level. A
+planted resistance that falls with the level moves the worst to 0.2 V, one
+that peaks at 0.3 V moves it there, and the clean nmos is worst at 0.4 V. A
+1 fC current pulse drawn from B after turn-off moves the step by -9.5 mV,
+since B's own junction and overlap capacitance, about 5 fF, shares the
+charge. A missing cell and a garbled device line give no figure at all.
+
+The hand check
+~~~~~~~~~~~~~~
+
+In triode at Vds -> 0 a switch is the conductance gds = W gds_w. The nmos
+table at tt and 27 C (``make tables``, ``sizing/table.tcl``) gives
+gds_w = 0.775 mS a um at L = 0.13 um, Vds = 0, Vgs = 1.2 - 0.3 = 0.9 V and
+Vsb = 0.3 V, half-way between its 0.2 and 0.4 V sweeps. switch_n_medium is
+one finger of 1 um, so R = 1 / (1 um x 0.775 mS/um) = 1.29 kOhm. The bench
+reads 1.41 kOhm on the schematic at tt and 0.3 V (1.46 kOhm after
+extraction), 9.6 % above. The table's devices are 2 um fingers, whose current
+a um is a little higher than a 1 um finger's. Test switch-hand-1 requires the
+two to agree within 25 %, which catches a factor of two. Test switch-hand-2
+plants the hand figure's 1.29 kOhm in series with A, which doubles the
+resistance, and sees the check fail.
 
 The guard rings
 ---------------
@@ -630,7 +950,7 @@ other cells than its size table. A configured cell that the table lacks passes
 only while ``signoff/pending`` holds its drc and lvs rows, which is how the
 mirror and capacitor-array cells stand until they are drawn.
 
-Beside these sizes, ``make edges`` draws 25 cells at the edges of the
+Beside these sizes, ``make edges`` draws 30 cells at the edges of the
 parameter ranges (``lib/edge_sizes.tcl``). For the pair: the narrowest finger
 at L = 0.13 um with the narrowest tap, nmos and pmos; 32 fingers a side at
 L = 0.13 um, nmos and pmos; the widest finger with the longest gate and the
@@ -643,9 +963,11 @@ capacitor array: one unit at the smallest size, 1:2 at the largest unit and
 8:1:2:3 on an odd 5 nm step, all with the bottom shared; 1:1:2:4 at the
 largest unit with the top shared (edge_caparray_top, whose Metal5 plates are
 the widest); and the binary 8-bit ratio at the smallest unit with the top
-shared (edge_caparray_binary, 256 units). And the smallest, largest and
-narrowest rings. CI runs signoff's drc and lvs and the structure check on
-them. In the CI run on commit 7afe204 they found no DRC violation, matched
+shared (edge_caparray_binary, 256 units). For the switch: the narrowest
+nmos, pmos and transmission gate, an nmos on odd 5 nm steps and the widest
+and longest transmission gate (the section The switch). And the smallest,
+largest and narrowest rings. CI runs signoff's drc and lvs and the structure
+check on them. In the CI run on commit 7afe204 they found no DRC violation, matched
 every cell that holds a device, and passed the structure check, and so did
 the capacitor arrays' five cells in ``make edges`` on commit 4c7fe22.
 

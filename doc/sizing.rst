@@ -22,9 +22,23 @@ The tables
 gives M8's triode conductance) and four source-to-body voltages from 0 to
 0.6 V, for sg13_lv_nmos and sg13_lv_pmos together. ``sizing/tables.tcl`` runs
 it once for each of tt, ss and ff at -40, 27 and 125 C, one ngspice thread a
-run, and ``make -j2 sizing`` shares the nine runs between the cores. Each run
-writes ``build/sizing/nmos_CORNER_TEMP.tbl`` and ``pmos_...``, with Id/W,
+run, and ``make -j2 tables`` shares the nine runs between the cores. Each run
+writes ``sizing/tables/nmos_CORNER_TEMP.tbl.gz`` and ``pmos_...``, with Id/W,
 gm/Id, gm/gds, Cgg/W, gm/W and gds/W at every point.
+
+The eighteen tables are committed in ``sizing/tables``, gzipped (18 MB in all,
+against 54 MB as text), and ``make sizing`` and the tests read them there.
+``make tables`` regenerates all of them, which is needed only when the deck,
+the table format or the kit changes. The first line of each table names its
+generator and the kit it was made from: the kit on the build machine carries
+no release number, so the line gives the newest heading of its
+``CHANGELOG.md`` (``[Unreleased] - 2024-10-14``) and a CRC-32 of
+``cornerMOSlv.lib``, ``sg13g2_moslv_mod.lib`` and ``psp103.osdi``. ``make
+tables-check``, which CI runs, makes the tt, 27 C pair afresh in
+``build/sizing`` and fails unless every figure is within one unit of the last
+digit printed in the committed table (``sizing/compare_tables.tcl``). The bias
+point must match exactly, a zero must stay zero, and the first line must be
+there but may name another kit.
 
 Every swept device is one finger 2 um wide, and the op-amp's devices are to be
 drawn in 2 um fingers. The reason is that the kit's models carry a strong

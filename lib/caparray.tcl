@@ -12,7 +12,7 @@
 
 proc honwick::caparray_spec {} {
     return [list \
-        {unit length 6.0 4.0 20.0} \
+        [list unit length 6.0 [expr {[caparray::smallest top] / 1000.0}] 20.0] \
         [list ratio units {1 1} 1 [caparray_most] 9] \
         {shared choice bottom {bottom top}}]
 }
@@ -32,30 +32,35 @@ proc honwick::caparray_ports {groups shared} {
 }
 
 namespace eval honwick::caparray {
-    # Space between units' MiM. A shared bottom keeps the top plates 1.64 um
-    # apart (TM1.b); a shared top keeps the Metal5 plates 0.24 um apart (Mn.e),
-    # or 0.6 um once the plates, 1.2 um wider than their MiM, pass 10 um (Mn.f)
-    variable gap_bottom 1240
-    variable gap_top 1440
-    variable gap_top_wide 1800
-    variable wide_unit 8805
-    # Inset of the Vmim area and of a unit's TopMetal1 in its MiM
+    # Inset of the Vmim area and of a unit's TopMetal1 in its MiM, the kit's
+    # own cap_cmim surround. The Vmim area holds at least one cut of TopVia1's
+    # width at MIM.d from its edge.
     variable inset 200
-    # TopVia2 area, TV2.a with its enclosures, and its space to the Vmim area
-    variable via6 1900
-    variable via6_space 300
-    # TopVia1 area, its distance from a dummy's MiM edge (MiM contact to
-    # TopVia1 space, less the Vmim inset), its TopMetal1 landing (TM1.a), and
-    # the Metal5 beyond it
-    variable via5 620
-    variable via5_offset 1000
-    variable landing 1640
-    variable via5_margin 100
+    variable vmim [expr {[honwick::rule_nm TV1.a] + 2 * [honwick::rule_nm MIM.d]}]
     # Metal5 beyond every MiM (MIM.c)
-    variable plate_margin 600
+    variable plate_margin [honwick::rule_nm MIM.c]
+    # Space between units' MiM. A shared bottom keeps the top plates TM1.b
+    # apart; a shared top keeps the Metal5 plates Mn.e apart, or Mn.f once the
+    # plates, 2 MIM.c wider than their MiM, pass Mn.f.w
+    variable gap_bottom [expr {[honwick::rule_nm TM1.b] - 2 * $inset}]
+    variable gap_top [expr {2 * $plate_margin + [honwick::rule_nm Mn.e]}]
+    variable gap_top_wide [expr {2 * $plate_margin + [honwick::rule_nm Mn.f]}]
+    variable wide_unit [expr {[honwick::rule_nm Mn.f.w] - 2 * $plate_margin + [honwick::rule_nm grid]}]
+    # TopVia2 area, TV2.a with its enclosures, and its space to the Vmim area
+    variable via6 [expr {[honwick::rule_nm TV2.a] + 2 * [honwick::rule_nm TV2.c]}]
+    variable via6_space 300
+    # TopVia1 area (TV1.a and TV1.c), its distance from a dummy's MiM edge
+    # (MiM contact to TopVia1 space, less the Vmim inset), its TopMetal1
+    # landing (TM1.a), and the Metal5 beyond it
+    variable via5 [expr {[honwick::rule_nm TV1.a] + 2 * [honwick::rule_nm TV1.c]}]
+    variable via5_offset 1000
+    variable landing [honwick::rule_nm TM1.a]
+    variable via5_margin 100
     # Stubs and buses: TopMetal2 on TopMetal1 (TM2.a, TM2.b, TM1.b), and
     # Metal4 on Metal3
-    variable stub_bottom {width 2000 pitch 4000 bus 1900 bus_space 1640}
+    variable stub_bottom [dict create width [honwick::rule_nm TM2.a] \
+        pitch [expr {[honwick::rule_nm TM2.a] + [honwick::rule_nm TM2.b]}] \
+        bus $via6 bus_space [honwick::rule_nm TM1.b]]
     variable stub_top {width 300 pitch 600 bus 300 bus_space 250 band_margin 350}
     # A bus at least this long, for the area of a group's lone stub's bus (M3.d)
     variable bus_length 1000
@@ -63,6 +68,28 @@ namespace eval honwick::caparray {
     # plate, so that no group's bus adds to its capacitance
     variable field_offset 8100
     variable field_offset_single {bottom 1640 top 1000}
+}
+
+# The smallest unit for each shared plate, in nm. Every unit meets MIM.a and
+# MIM.f and holds its Vmim area with the inset around it. With the bottom
+# shared a unit also holds a TopVia2 beside its Vmim area, its top plate
+# meets TM1.a, and its row holds one TopMetal2 stub.
+proc honwick::caparray::smallest {shared} {
+    variable inset
+    variable vmim
+    variable via6
+    variable via6_space
+    variable gap_bottom
+    set area [honwick::ceil_nm [expr {sqrt([honwick::rule MIM.f])}]]
+    set smallest [expr {max([honwick::rule_nm MIM.a], $area, $vmim + 2 * $inset)}]
+    if {$shared eq "bottom"} {
+        set stub [stub bottom]
+        set smallest [expr {max($smallest,
+            $vmim + $via6 + $via6_space + 2 * $inset,
+            [honwick::rule_nm TM1.a] + 2 * $inset,
+            [dict get $stub pitch] - $gap_bottom)}]
+    }
+    return $smallest
 }
 
 # Core pattern
@@ -561,6 +588,10 @@ proc honwick::caparray::gap {shared size} {
 proc honwick::caparray {name params} {
     set p [check_params $name [caparray_spec] $params]
     dict with p {}
+    set smallest [caparray::smallest $shared]
+    if {$unit < $smallest} {
+        error "$name: parameter unit = [um $unit] um is below its limit of [expr {$smallest / 1000.0}] um with the $shared plate shared"
+    }
     set groups [llength $ratio]
     set ports [caparray_ports $groups $shared]
     set common [lindex $ports end]

@@ -23,5 +23,14 @@ namespace eval honwick {
         ring_nwell_small  {ring_nwell {inside_width 5.0 inside_height 5.0}}
         ring_nwell_medium {ring_nwell {inside_width 10.0 inside_height 20.0}}
         ring_nwell_large  {ring_nwell {inside_width 40.0 inside_height 40.0}}
+        switch_n_small    {mos_switch {type n w 0.4 l 0.13 fingers 1}}
+        switch_n_medium   {mos_switch {type n w 1.0 l 0.13 fingers 1}}
+        switch_n_large    {mos_switch {type n w 1.0 l 0.13 fingers 3}}
+        switch_p_small    {mos_switch {type p w 0.4 l 0.13 fingers 1}}
+        switch_p_medium   {mos_switch {type p w 1.0 l 0.13 fingers 1}}
+        switch_p_large    {mos_switch {type p w 1.0 l 0.13 fingers 3}}
+        switch_tg_small   {mos_switch {type tg w 0.4 l 0.13 fingers 1}}
+        switch_tg_medium  {mos_switch {type tg w 1.0 l 0.13 fingers 1}}
+        switch_tg_large   {mos_switch {type tg w 1.0 l 0.13 fingers 3}}
     }
 }

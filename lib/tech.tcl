@@ -27,6 +27,23 @@ namespace eval honwick {
         M3.c1   0.05
         Vn.a    0.19
         Vn.c1   0.05
+        Mn.e    0.24
+        Mn.f    0.6
+        Mn.f.w  10.0
+        TV1.a   0.42
+        TV1.c   0.1
+        TV1.d   0.42
+        TM1.a   1.64
+        TM1.b   1.64
+        TV2.a   0.9
+        TV2.c   0.5
+        TM2.a   2.0
+        TM2.b   2.0
+        MIM.a   1.14
+        MIM.b   0.6
+        MIM.c   0.6
+        MIM.d   0.36
+        MIM.f   1.3
     } {
         dict set rules $name $value
     }
@@ -51,6 +68,24 @@ namespace eval honwick {
     # M3.c1  Metal3 endcap enclosure of Via2
     # Vn.a   Via3 and Via4 width
     # Vn.c1  Metal endcap enclosure of Via2 to Via4
+    # Mn.e   Metal2 to Metal5 space beside a line wider than 0.39 um
+    # Mn.f   Metal2 to Metal5 space beside a line wider than Mn.f.w over a
+    #        run above Mn.f.w
+    # Mn.f.w the width and run from which Mn.f applies
+    # TV1.a  TopVia1 width
+    # TV1.c  Metal5 enclosure of TopVia1
+    # TV1.d  TopMetal1 enclosure of TopVia1
+    # TM1.a  TopMetal1 width
+    # TM1.b  TopMetal1 space
+    # TV2.a  TopVia2 width
+    # TV2.c  TopMetal1 and TopMetal2 enclosure of TopVia2 (TV2.d is the same)
+    # TM2.a  TopMetal2 width
+    # TM2.b  TopMetal2 space
+    # MIM.a  MIM width
+    # MIM.b  MIM space
+    # MIM.c  Metal5 enclosure of MIM
+    # MIM.d  MIM enclosure of TopVia1, and so of a Vmim cut
+    # MIM.f  MIM area of one device, in um2
 }
 
 proc honwick::rule {name} {

@@ -101,9 +101,11 @@ def check_mos(nets):
         if not any((db.Region(gate) - ring).is_empty() for ring in rings):
             problems.append(f"the device at {nets.where(gate.bbox())} is not enclosed by a closed guard ring")
 
+    # Probe a convex part: a bent tap's own box centre can lie off the tap
     substrate = None
     for polygon in flat(nets.ptap).each():
-        substrate = nets.net_at(nets.ptap, polygon.bbox().center())
+        part = polygon.decompose_convex()[0]
+        substrate = nets.net_at(nets.ptap, part.bbox().center())
         break
     rows = 0
     for island in (flat(nets.ndiff) + flat(nets.pdiff)).merged().each():

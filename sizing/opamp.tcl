@@ -5,13 +5,13 @@
 # The procedure sizes each device at its own worst corner, then evaluates the
 # whole design at every corner of the specification from the tables, with the
 # currents that the bias mirrors set. Run as tclsh sizing/opamp.tcl [study],
-# from the project's root, once sizing/tables.tcl has written the tables.
+# from the project's root, with the committed tables in sizing/tables.
 
 set sizing_dir [file dirname [file normalize [info script]]]
 source [file join $sizing_dir table.tcl]
 
 namespace eval sizing {
-    variable tables_dir [file join [file dirname $sizing_dir] build sizing]
+    variable tables_dir [file join $sizing_dir tables]
     variable loaded [dict create]
     variable pi 3.141592653589793
 
@@ -51,7 +51,7 @@ proc sizing::table {type corner temp} {
     variable loaded
     set key ${type}_${corner}_$temp
     if {![dict exists $loaded $key]} {
-        dict set loaded $key [load_table [file join $tables_dir $key.tbl]]
+        dict set loaded $key [load_table [file join $tables_dir $key.tbl.gz]]
     }
     return [dict get $loaded $key]
 }

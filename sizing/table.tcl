@@ -70,11 +70,56 @@ proc sizing::read_sweep {path prefix lengths} {
     return $points
 }
 
-proc sizing::write_table {path rows title} {
+# The text of a table, plain or gzipped by its name
+proc sizing::read_text {path} {
+    if {[file extension $path] ne ".gz"} {
+        return [honwick::read_file $path]
+    }
+    if {![file isfile $path]} {
+        error "there is no file $path"
+    }
+    set in [open $path rb]
+    set data [read $in]
+    close $in
+
+    # Whole, so that a cut or damaged file fails its length and CRC checks
+    if {[catch {zlib gunzip $data} text]} {
+        error "$path is no readable gzip file: $text"
+    }
+    return [encoding convertfrom utf-8 $text]
+}
+
+# The kit as its CHANGELOG.md names it, and a CRC of the lv MOS models, since
+# the kit carries no release number of its own
+proc sizing::kit_version {kit} {
+    set log [file join $kit CHANGELOG.md]
+    if {![regexp -line {^## (\[.+)$} [honwick::read_file $log] -> release]} {
+        error "$log names no release"
+    }
+    set crc 0
+    foreach part {models/cornerMOSlv.lib models/sg13g2_moslv_mod.lib osdi/psp103.osdi} {
+        set path [file join $kit libs.tech ngspice $part]
+        if {![file isfile $path]} {
+            error "there is no file $path"
+        }
+        set in [open $path rb]
+        set crc [zlib crc32 [read $in] $crc]
+        close $in
+    }
+    return [format "%s %s, lv MOS models crc32 %08x" [file tail $kit] [string trim $release] $crc]
+}
+
+# Gzipped when the name ends in .gz, with the header's lines first
+proc sizing::write_table {path rows header} {
     variable columns
     file mkdir [file dirname $path]
-    set out [open $path.tmp w]
-    puts $out "# $title"
+    set out [open $path.tmp wb]
+    if {[file extension $path] eq ".gz"} {
+        zlib push gzip $out -level 9
+    }
+    foreach line $header {
+        puts $out "# $line"
+    }
     puts $out "# per um of width: [join $columns]"
     foreach row $rows {
         lassign $row l vds vsb vgs id gm gds cgg
@@ -91,12 +136,17 @@ proc sizing::write_table {path rows title} {
 # the columns
 proc sizing::load_table {path} {
     variable columns
-    set lines [split [string trim [honwick::read_file $path]] \n]
-    if {[lindex $lines 1] ne "# per um of width: [join $columns]"} {
-        error "$path is not a device table: its header is '[lindex $lines 1]'"
+    set lines [split [string trim [read_text $path]] \n]
+    set first 0
+    while {[string match "#*" [lindex $lines $first]]} {
+        incr first
+    }
+    set header [lindex $lines [expr {$first - 1}]]
+    if {$header ne "# per um of width: [join $columns]"} {
+        error "$path is not a device table: its header is '$header'"
     }
     set table [dict create]
-    foreach line [lrange $lines 2 end] {
+    foreach line [lrange $lines $first end] {
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] != [llength $columns]} {
             error "$path: unreadable line '$line'"

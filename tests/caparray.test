@@ -292,7 +292,7 @@ test caparray-netlist-1 "1:1:2:4 with the top shared: units of each group, a rin
 } -result {{B1 2 B2 2 B3 4 B4 8 TOP 20} 0 {B1 B2 B3 B4 TOP}}
 
 test caparray-netlist-2 "1:2 at the smallest unit with the bottom shared stands in one column" -body {
-    caparray_summary caparray_net2 {unit 4.0 ratio {1 2}}
+    caparray_summary caparray_net2 {unit 3.74 ratio {1 2}}
 } -result {{BOT 12 T1 1 T2 2} 0 {T1 T2 BOT}}
 
 test caparray-netlist-3 "the top plate comes first on every unit, whichever plate is shared" -body {
@@ -309,6 +309,30 @@ test caparray-netlist-3 "the top plate comes first on every unit, whichever plat
 test caparray-netlist-4 "the binary 8-bit array: 256 units in nine groups and a ring of 68 dummies" -body {
     caparray_summary caparray_net5 [list unit 4.0 ratio $binary shared top]
 } -result {{B1 1 B2 1 B3 2 B4 4 B5 8 B6 16 B7 32 B8 64 B9 128 TOP 68} 0 {B1 B2 B3 B4 B5 B6 B7 B8 B9 TOP}}
+
+# Smallest units. With the top shared a unit holds its Vmim area, TV1.a and
+# MIM.d on each side, and the 0.2 um inset around it; with the bottom shared
+# it also holds a TopVia2 beside the Vmim area.
+
+test caparray-limit-1 "the smallest units come from the rules in lib/tech.tcl" -body {
+    list [honwick::caparray::smallest top] [honwick::caparray::smallest bottom]
+} -result {1540 3740}
+
+test caparray-limit-2 "a unit of 1.535 um is refused and nothing is written" -body {
+    set message [build_error caparray caparray_limit2 [list unit 1.535 ratio $binary shared top]]
+    list $message [written caparray_limit2]
+} -result {{caparray_limit2: parameter unit = 1.535 um is below its limit of 1.54 um} 0}
+
+test caparray-limit-3 "with the bottom shared a unit of 3.735 um is refused and nothing is written" -body {
+    set message [build_error caparray caparray_limit3 {unit 3.735 ratio {1 2}}]
+    list $message [written caparray_limit3]
+} -result {{caparray_limit3: parameter unit = 3.735 um is below its limit of 3.74 um with the bottom plate shared} 0}
+
+test caparray-limit-4 "the binary 8-bit array draws at 1.54 um in a 128 x 2 core, 264 dummies around it" -body {
+    set summary [caparray_summary caparray_limit4 [list unit 1.54 ratio $binary shared top]]
+    set pattern [honwick::caparray_pattern $binary 6]
+    list {*}$summary [dict get $pattern rows] [dict get $pattern columns]
+} -result {{B1 1 B2 1 B3 2 B4 4 B5 8 B6 16 B7 32 B8 64 B9 128 TOP 264} 0 {B1 B2 B3 B4 B5 B6 B7 B8 B9 TOP} 128 2}
 
 # Space between separate Metal5 plates wider than 10 um over a run above
 # 10 um, which the kit's deck does not flag, measured by rules/wide_metal.py

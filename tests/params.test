@@ -38,7 +38,8 @@ set cases {
         tap     {{0.295 "tap = 0.295 um is below its limit of 0.3 um"}  {2.0 ok}}
     }
     caparray {
-        unit    {{3.995 "unit = 3.995 um is below its limit of 4.0 um"}  {4.0 ok}
+        unit    {{1.535 "unit = 1.535 um is below its limit of 1.54 um"}  {1.54 ok {shared top}}
+                 {3.735 "unit = 3.735 um is below its limit of 3.74 um with the bottom plate shared"}  {3.74 ok}
                  {20.005 "unit = 20.005 um is above its limit of 20.0 um"}  {20.0 ok}
                  {6.002 "unit = 6.002 um is off the 0.005 um grid"}}
         ratio   {{{1 0} "ratio = 0 is below its limit of 1"}  {{1 129} "ratio = 129 is above its limit of 128"}

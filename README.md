@@ -7,8 +7,9 @@ matching SPICE subcircuit. The first block is a two-stage Miller op-amp, the
 input driver of an 8-bit SAR ADC that follows.
 
 The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
-mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`) and the two
-guard rings (`ring_psub`, `ring_nwell`), each at three sizes. The op-amp is
+mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`), the two
+guard rings (`ring_psub`, `ring_nwell`) and the switch (`switch_n`,
+`switch_p`, `switch_tg`), each at three sizes. The op-amp is
 drawn whole from them and judged by signoff on its extracted layout. In the
 spec check of `signoff run signoff/miller_opamp.toml` on commit a6a4877, the
 re-centred op-amp's worst figures over its fourteen corners were 60.37 dB of
@@ -25,6 +26,7 @@ with its reason, in `signoff/pending`.
     make signoff    # build every layout and netlist from source, then sign them off
     make test       # run the tests; prints "N passed, N failed"
     make mc200      # 200 mismatch samples of the extracted op-amp, not run by CI
+    make tables     # regenerate the device tables in sizing/tables from the kit
 
 `make` alone builds the cells of the size table `lib/sizes.tcl` into `build/`
 (`build/mag/*.mag` and `build/spice/*.spice`). `make check-rings` runs our own
@@ -37,9 +39,10 @@ parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc and lvs and the
 structure check on those cells. `make check-lists` checks that each signoff
 configuration lists the cells of its size table, and `make pair-caps` prints
 the wiring capacitance of each pair's gates and drains. `make opamp-caps` prints
-that of the op-amp's signal nets, from the netlist that `signoff extract` writes. `make sizing` sweeps
-the kit's lv devices into tables and runs the op-amp's sizing procedure
-(`doc/sizing.rst`), and `make opamp` draws the op-amp's layout and writes its
+that of the op-amp's signal nets, from the netlist that `signoff extract` writes. `make sizing` runs
+the op-amp's sizing procedure (`doc/sizing.rst`) on the device tables
+committed in `sizing/tables`, which `make tables` regenerates from the kit
+and `make tables-check` holds to a fresh tt, 27 C run, and `make opamp` draws the op-amp's layout and writes its
 netlist from its primitives (`doc/opamp_layout.rst`, `doc/opamp_schematic.rst`).
 `make crossings` runs the op-amp's ac, loop and range benches and the
 primitives' benches at the corner crossings and the skewed MOS corners,
