@@ -75,12 +75,15 @@ the open items.
 ## CI
 
 `.ci/run` must end within 60 minutes on two cores. On a clean clone of commit
-f5d16d3 with an empty HOME, held to two cores by `taskset -c 0,1` on an
-otherwise idle machine, it passed in 2006 s (33 minutes). The sizing tables
-took 656 s of that, the op-amp's spec check 618 s over its ten benches and
-our own rows at VREFN, and its faults check 606 s, most of it the 520 offset
-runs of the shortened input device. On the first layout (commit d012488) the
-same run took 2397 s.
+39a67d5 with an empty HOME, held to two cores by `taskset -c 0,1` on an
+otherwise idle machine, it passed in 1300 s (22 minutes). The op-amp's
+signoff took 1000 s of that, its spec check over eleven benches and its
+faults check, most of it the 520 offset runs of the shortened input device.
+The sizing step took 79 s, with `make tables-check` making the tt, 27 C
+tables afresh beside the sizing report on the committed tables (making all
+nine tables had taken 656 s on commit f5d16d3), the tests 76 s and the
+model check 52 s. On the first layout (commit d012488) the same run took
+2397 s.
 
 ## Sign-off
 
