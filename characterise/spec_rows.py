@@ -4,20 +4,36 @@ import sys
 import tomllib
 
 
-def load(path, seen):
+def read(path, seen):
+    """A configuration and the paths that it includes"""
     if path in seen:
         raise ValueError(f"{path} is included twice")
     seen.add(path)
     with open(path, "rb") as source:
         config = tomllib.load(source)
-    parts = [config]
     included = config.get("include", [])
     if isinstance(included, str):
         included = [included]
     if not isinstance(included, list) or not all(isinstance(item, str) for item in included):
         raise ValueError(f"{path}: 'include' is neither a path nor a list of paths")
+    return config, included
+
+
+def load(path, seen):
+    config, included = read(path, seen)
+    parts = [config]
     for item in included:
         parts.extend(load(item, seen))
+    return parts
+
+
+# signoff merges each file's includes before the file's own entries
+def merged(path, seen):
+    config, included = read(path, seen)
+    parts = []
+    for item in included:
+        parts.extend(merged(item, seen))
+    parts.append(config)
     return parts
 
 

@@ -53,14 +53,8 @@ namespace eval check_model {
 # dict of process, vdd, temp, res, cap, hbt and params
 proc check_model::config_corners {config} {
     variable here
-    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
-        error "PYTHON_EXE is not set, so the corners of $config can't be read"
-    }
-    if {[catch {exec $::env(PYTHON_EXE) [file join $here model_corners.py] $config 2>@1} text]} {
-        error "no corners: $text"
-    }
     set corners [dict create]
-    foreach corner [json::json2dict $text] {
+    foreach corner [yield::python_json "corners of $config" [file join $here model_corners.py] $config] {
         dict set corners [dict get $corner name] $corner
     }
     return $corners

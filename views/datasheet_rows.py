@@ -12,11 +12,11 @@ TEXT_KEYS = ("about", "statistic")
 
 def datasheet_rows(path):
     checked = spec_rows.spec_rows(path)
-    parts = spec_rows.load(path, set())
+    parts = spec_rows.merged(path, set())
 
     # The included parts hold the specification's corners and rows, the
     # configuration its own, which follow them
-    ordered = [("specification", part) for part in parts[1:]] + [("own", parts[0])]
+    ordered = [("specification", part) for part in parts[:-1]] + [("own", parts[-1])]
 
     corners = []
     for source, part in ordered:

@@ -19,6 +19,9 @@ if {[info commands honwick::read_file] eq ""} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] lib common.tcl]
 }
 source [file join [file dirname [file dirname [file normalize [info script]]]] views datasheet.tcl]
+if {[info commands check_model::deck] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] views check_model.tcl]
+}
 
 namespace eval fit_model {
     variable options {
@@ -45,28 +48,7 @@ namespace eval fit_model {
     }
 }
 
-# Corner and commit
-
-proc fit_model::corner {config name} {
-    foreach corner [dict get $config corners] {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "[dict get $config path] has no corner $name"
-}
-
-# The kit's model libraries at a corner, as signoff sets them for the op-amp's devices
-proc fit_model::kit_header {corner} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set, so the kit's models can't be found"
-    }
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
-    list ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
-        ".lib $models/cornerCAP.lib cap_$cap" \
-        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-}
+# Commit
 
 proc fit_model::head_commit {} {
     set commit [exec git rev-parse --short HEAD]
@@ -315,46 +297,28 @@ proc fit_model::slew_limit {measured gbw tau2 tzero kick swing first last} {
 
 # Runs
 
-# Run a deck in a fresh folder beside the kit's .spiceinit and return the
-# figures that it prints, each of the given names required
-proc fit_model::run_deck {dir deck names} {
-    file delete -force $dir
-    file mkdir $dir
-    set out [open [file join $dir run.sp] w]
-    puts $out $deck
-    close $out
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $here
-    set log [honwick::read_file [file join $dir run.log]]
-    if {$status} {
-        error "ngspice failed on [file join $dir run.sp]: $message"
+# Run a deck on the netlist as the model check runs its benches, and return
+# the figures that it prints, each of the given names required
+proc fit_model::run {dir deck netlist names} {
+    check_model::prepare $dir $deck $netlist ""
+    lassign [check_model::simulate $dir 10] status text
+    if {$status ne ""} {
+        error "[file join $dir run.sp]: $status"
     }
-    set found [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![yield::number $value]} {
-            error "[file join $dir run.log] holds no number $name"
-        }
-        dict set found $name $value
+    lassign [check_model::read_log $text $names] found problems
+    if {[llength $problems]} {
+        error "[file join $dir run.log]: [join $problems {; }]"
     }
     return $found
-}
-
-# A bench deck with the corner's models and the netlist after its title
-proc fit_model::bench_deck {path header netlist} {
-    set lines [split [honwick::read_file $path] \n]
-    join [concat [lrange $lines 0 0] $header [list ".include [file normalize $netlist]"] [lrange $lines 1 end]] \n
 }
 
 # V(VDD) - V(IBIAS) at the bench's bias current and at a tenth more, and
 # INN's capacitance with INP held, taken at the UGF in the loop bench's
 # probe. The probe carries INN's current alone, and with INP held the
 # pair's gate-to-gate capacitance counts whole, as in the loop bench.
-proc fit_model::probe_deck {header netlist level ibias load frequency} {
-    set lines [list "Bias level and open-loop capacitance at INN, for views/fit_model.tcl" {*}$header \
-        ".include [file normalize $netlist]" \
+proc fit_model::probe_deck {corner level ibias load frequency} {
+    set lines [list "Bias level and open-loop capacitance at INN, for views/fit_model.tcl" \
+        {*}[check_model::header $corner] ".include cells.spice" \
         "vsup vdd 0 {vdd}" "vin inp 0 [number $level]" "ibias ibias 0 [number $ibias]" \
         "xdut vdd 0 inp inn out ibias miller_opamp" "vprobe inn out dc 0 ac 1" "cload out 0 [number $load]" \
         ".control" "op" "let vsg_v = v(vdd) - v(ibias)" {echo "vsg_v = $&vsg_v"} \
@@ -375,8 +339,11 @@ proc fit_model::fit {opts} {
     set signoff [dict get $opts signoff]
     set config [datasheet::configuration [dict get $opts config]]
     dict set config path [dict get $opts config]
-    set corner [corner $config $name]
-    set header [kit_header $corner]
+    set corners [check_model::config_corners [dict get $opts config]]
+    if {![dict exists $corners $name]} {
+        error "[dict get $opts config] has no corner $name"
+    }
+    set corner [dict get $corners $name]
 
     # Figures of the run
     set values [values [file join $signoff spec values.csv] $config $name]
@@ -405,12 +372,12 @@ proc fit_model::fit {opts} {
         set work [file join build views fit $name]
     }
     if {$offset eq ""} {
-        set offset [dict get [run_deck [file join $work offset] \
-            [bench_deck benches/offset.sp $header $netlist] vos_mv] vos_mv]
+        set offset [dict get [run [file join $work offset] \
+            [check_model::deck benches/offset.sp offset $corner] $netlist vos_mv] vos_mv]
     }
-    set probe [run_deck [file join $work probe] \
-        [probe_deck $header $netlist $vout_ref $ibias $load [expr {[dict get $values ugf] * 1e6}]] \
-        {vsg_v cinn_ff vsg_more_v}]
+    set probe [run [file join $work probe] \
+        [probe_deck $corner $vout_ref $ibias $load [expr {[dict get $values ugf] * 1e6}]] \
+        $netlist {vsg_v cinn_ff vsg_more_v}]
 
     # Small signal
     set pi [expr {acos(-1)}]

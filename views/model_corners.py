@@ -1,48 +1,35 @@
 """Corners of a signoff configuration and its includes, in signoff's order, as JSON"""
 import json
+import pathlib
 import sys
 import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "characterise"))
+import spec_rows  # noqa: E402
 
 # Parts of a corner that the deck's header takes, with their defaults
 DEFAULTS = {"res": "typ", "cap": "typ", "hbt": "typ"}
 KNOWN = {"name", "process", "vdd", "temp", "params", *DEFAULTS}
 
 
-def number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
-# signoff merges an included file's corners before the including file's own,
-# and the order settles ties between corners
-def corners(path, seen):
-    if path in seen:
-        raise ValueError(f"{path} is included twice")
-    seen.add(path)
-    with open(path, "rb") as source:
-        config = tomllib.load(source)
-    included = config.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    if not isinstance(included, list) or not all(isinstance(item, str) for item in included):
-        raise ValueError(f"{path}: 'include' is neither a path nor a list of paths")
+def corners(path):
     found = []
-    for item in included:
-        found.extend(corners(item, seen))
-    for entry in config.get("corner", []):
-        unknown = set(entry) - KNOWN
-        if unknown:
-            raise ValueError(f"{path}: corner {entry.get('name')!r} sets {', '.join(sorted(unknown))}, "
-                             "which the model check does not put in its decks")
-        name = entry.get("name")
-        if not isinstance(name, str) or name == "":
-            raise ValueError(f"{path}: a corner has no name")
-        if not isinstance(entry.get("process"), str) or not number(entry.get("vdd")) \
-                or not number(entry.get("temp")):
-            raise ValueError(f"{path}: corner {name} needs a process, vdd and temp")
-        params = entry.get("params", {})
-        if not all(number(value) for value in params.values()):
-            raise ValueError(f"{path}: corner {name} has a parameter that is no number")
-        found.append(dict(DEFAULTS, **entry, params=params))
+    for part in spec_rows.merged(path, set()):
+        for entry in part.get("corner", []):
+            unknown = set(entry) - KNOWN
+            if unknown:
+                raise ValueError(f"{path}: corner {entry.get('name')!r} sets {', '.join(sorted(unknown))}, "
+                                 "which the model check does not put in its decks")
+            name = entry.get("name")
+            if not isinstance(name, str) or name == "":
+                raise ValueError(f"{path}: a corner has no name")
+            if not isinstance(entry.get("process"), str) or not spec_rows.number(entry.get("vdd")) \
+                    or not spec_rows.number(entry.get("temp")):
+                raise ValueError(f"{path}: corner {name} needs a process, vdd and temp")
+            params = entry.get("params", {})
+            if not all(spec_rows.number(value) for value in params.values()):
+                raise ValueError(f"{path}: corner {name} has a parameter that is no number")
+            found.append(dict(DEFAULTS, **entry, params=params))
     return found
 
 
@@ -51,7 +38,7 @@ def main(arguments):
         print("usage: model_corners.py CONFIGURATION", file=sys.stderr)
         return 2
     try:
-        found = corners(arguments[0], set())
+        found = corners(arguments[0])
         names = [entry["name"] for entry in found]
         twice = sorted({name for name in names if names.count(name) > 1})
         if twice:
