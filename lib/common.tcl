@@ -137,6 +137,18 @@ proc honwick::nm {um} {
     return [expr {int(round($um * 1000.0))}]
 }
 
+# A printed number's value and one unit of its last printed digit, or an error
+proc honwick::printed_number {text} {
+    if {![regexp {^[-+]?[0-9]+(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text -> decimals exponent]} {
+        error "garbled number '$text'"
+    }
+    if {$exponent eq ""} {
+        set exponent 0
+    }
+    scan $exponent %d exponent
+    return [list [expr {double($text)}] [expr {10.0 ** ($exponent - [string length $decimals])}]]
+}
+
 proc honwick::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }

@@ -10,18 +10,6 @@ namespace eval sizing {
     variable shown 20
 }
 
-# Value and size of one unit in its last printed decimal place, or an error
-proc sizing::printed_number {text} {
-    if {![regexp {^[-+]?[0-9]+(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text -> decimals exponent]} {
-        error "garbled number '$text'"
-    }
-    if {$exponent eq ""} {
-        set exponent 0
-    }
-    scan $exponent %d exponent
-    return [list [expr {double($text)}] [expr {10.0 ** ($exponent - [string length $decimals])}]]
-}
-
 # The problems of one pair of tables, each as "PATH:LINE: what"
 proc sizing::compare_tables {committed fresh} {
     variable columns
@@ -73,11 +61,11 @@ proc sizing::compare_tables {committed fresh} {
         set column 0
         foreach value $values fresh_value $others name $columns {
             incr column
-            if {[catch {printed_number $value} parsed]} {
+            if {[catch {honwick::printed_number $value} parsed]} {
                 lappend problems "$where: $name committed: $parsed"
                 continue
             }
-            if {[catch {printed_number $fresh_value} fresh_parsed]} {
+            if {[catch {honwick::printed_number $fresh_value} fresh_parsed]} {
                 lappend problems "$where: $name regenerated: $fresh_parsed"
                 continue
             }

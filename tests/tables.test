@@ -112,3 +112,17 @@ test tables-load-2 "a comment among the rows is an unreadable line" -body {
     catch {sizing::load_table $tables_cases/mid_comment.tbl} message
     set message
 } -result {tests/cases/tables/mid_comment.tbl: unreadable line '# a comment among the rows'}
+
+# The printed-number reader that the tables' and the datasheet's comparisons share
+test tables-number-1 "a number's last printed digit, with a zero-led exponent read as decimal" -body {
+    list [honwick::printed_number 1.50e-08] [honwick::printed_number -12.5] [honwick::printed_number 7]
+} -result {{1.5e-8 1e-10} {-12.5 0.1} {7.0 1.0}}
+
+test tables-number-2 "a garbled number and one without a digit before its point fail" -body {
+    list [catch {honwick::printed_number 6O.1} message] $message [catch {honwick::printed_number .5}]
+} -result {1 {garbled number '6O.1'} 1}
+
+test tables-number-3 "the datasheet's comparison takes a zero-led exponent within its last digit" -body {
+    source views/check_datasheet.tcl
+    list [check_datasheet::cells_match "2.0e-08 fF" "2.1e-08 fF"] [check_datasheet::cells_match "2.0e-08 fF" "2.2e-08 fF"]
+} -result {1 0}
