@@ -26,7 +26,7 @@ LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
 .PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span datasheet sweep mc200 lef views check-model clean
+        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span datasheet sweep mc200 lef views check-model tables-check clean
 
 all: cells opamp lef spiceinit
 
@@ -69,11 +69,12 @@ $(OSDI): views/veriloga/miller_opamp.va
 # mismatch sample 24, whose offset at tt is 1.49 mV there
 # (views/check_model.tcl)
 CHECK_MODEL_SAMPLE ?= 24
-OPAMP_NETLIST = build/signoff/miller_opamp/netlists/miller_opamp.spice
+OPAMP_SIGNOFF = build/signoff/miller_opamp
+OPAMP_NETLIST = $(OPAMP_SIGNOFF)/netlists/miller_opamp.spice
 
-check-model: $(OSDI) build/signoff/miller_opamp/report.json
+check-model: $(OSDI) $(OPAMP_SIGNOFF)/report.json
 	PYTHON_EXE=$(PYTHON) tclsh views/check_model.tcl check -sample $(CHECK_MODEL_SAMPLE) \
-		-signoff build/signoff/miller_opamp -extracted $(OPAMP_NETLIST) \
+		-signoff $(OPAMP_SIGNOFF) -extracted $(OPAMP_NETLIST) \
 		-osdi $(OSDI) -out build/check_model
 
 # One Magic run draws a cell's layout and its netlist together
@@ -132,7 +133,6 @@ span: all
 # then compared with the committed doc/datasheet.rst to the last digit that
 # it prints. The first line names the commit, with -dirty for a changed tree.
 DATASHEET = build/datasheet
-OPAMP_SIGNOFF = build/signoff/miller_opamp
 DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no),-dirty)
 
 datasheet: $(OPAMP_SIGNOFF)/report.json
@@ -225,7 +225,6 @@ FORCE:
 tables: $(SIZING_TABLES)
 
 # The tt, 27 C tables made afresh in build/sizing against the committed ones
-.PHONY: tables-check
 tables-check:
 	tclsh sizing/tables.tcl tt 27 build/sizing
 	tclsh sizing/compare_tables.tcl sizing/tables/nmos_tt_27.tbl.gz build/sizing/nmos_tt_27.tbl.gz \
