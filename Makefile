@@ -25,10 +25,10 @@ endif
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells opamp spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds edges tables sizing crossings span datasheet sweep mc200 lef views check-model tables-check clean
+.PHONY: all cells opamp dac spiceinit signoff test check-rings check-structure check-rules rules-cells \
+        check-lists pair-caps opamp-caps gds opamp-gds dac-gds edges tables sizing crossings span datasheet sweep mc200 lef views check-model tables-check clean
 
-all: cells opamp lef spiceinit
+all: cells opamp dac lef spiceinit
 
 cells: $(LAYOUTS) $(NETLISTS)
 
@@ -38,6 +38,17 @@ OPAMP = $(BUILD)/spice/miller_opamp.spice $(BUILD)/mag/miller_opamp.mag
 OPAMP_SOURCES = $(wildcard blocks/miller_opamp/*.tcl)
 
 opamp: $(OPAMP)
+
+# The SAR ADC's DAC, from blocks/sar8/dac_sizes.tcl; dac_layout.tcl runs
+# dac_netlist.tcl first
+DAC = $(BUILD)/spice/sar8_dac.spice $(BUILD)/mag/sar8_dac.mag
+DAC_SOURCES = $(wildcard blocks/sar8/dac_*.tcl)
+
+dac: $(DAC)
+
+$(BUILD)/spice/sar8_dac.spice $(BUILD)/mag/sar8_dac.mag &: $(DAC_SOURCES) $(LIBRARY) | $(BUILD)
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/sar8/dac_layout.tcl > $(BUILD)/sar8_dac.log 2>&1 \
+		|| { cat $(BUILD)/sar8_dac.log; exit 1; }
 
 $(BUILD)/spice/miller_opamp.spice $(BUILD)/mag/miller_opamp.mag &: $(OPAMP_SOURCES) $(LIBRARY) | $(BUILD)
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/miller_opamp/layout.tcl > $(BUILD)/miller_opamp.log 2>&1 \
@@ -99,6 +110,7 @@ check-rings: cells
 signoff: all check-rings check-structure check-rules
 	signoff run signoff/primitives.toml
 	signoff run signoff/miller_opamp.toml
+	signoff run signoff/sar8.toml
 
 # The shortest benches at the corner crossings, outside CI (doc/crossings.rst).
 # Each configuration keeps its included one's name, so its reports go elsewhere.
@@ -169,13 +181,18 @@ check-structure: gds
 
 # Rule LU.b and the wide-metal spacing rules, measured by our own scripts,
 # on the library's cells, the edge cells and the op-amp
-check-rules: rules-cells opamp-gds
+check-rules: rules-cells opamp-gds dac-gds
 	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl rules-cells
 	$(call rule_checks,$(BUILD)/gds/miller_opamp.gds miller_opamp)
+	$(call rule_checks,$(BUILD)/gds/sar8_dac.gds sar8_dac)
 
 opamp-gds: opamp
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl miller_opamp > $(BUILD)/write_gds_opamp.log 2>&1 \
 		|| { cat $(BUILD)/write_gds_opamp.log; exit 1; }
+
+dac-gds: dac
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl sar8_dac > $(BUILD)/write_gds_dac.log 2>&1 \
+		|| { cat $(BUILD)/write_gds_dac.log; exit 1; }
 
 # Both scripts on pairs of GDS file and cell
 rule_checks = $(PYTHON) rules/lu_b.py $(1) && $(PYTHON) rules/wide_metal.py $(1)

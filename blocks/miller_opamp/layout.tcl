@@ -80,12 +80,7 @@ proc miller_opamp::layout::bbox {cell} {
 # Place a cell with its bounding box's lower left at (x, y); returns the shift
 # from its own coordinates
 proc miller_opamp::layout::place {cell x y instance} {
-    lassign [bbox $cell] x0 y0
-    box values [honwick::um $x] [honwick::um $y] [honwick::um $x] [honwick::um $y]
-    getcell $cell
-    identify $instance
-    select clear
-    list [expr {$x - $x0}] [expr {$y - $y0}]
+    honwick::place_cell $cell [bbox $cell] $x $y $instance
 }
 
 # How far Metal4 or Metal5 reaches past the centre of a Via3 or Via4 on its

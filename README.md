@@ -4,7 +4,8 @@ Honwick is a Tcl library of parameterised layout primitives for the 1.2 V
 devices of the IHP SG13G2 process, and the analog blocks built from them.
 Each primitive is one Tcl proc that draws its cell in Magic and writes the
 matching SPICE subcircuit. The first block is a two-stage Miller op-amp, the
-input driver of an 8-bit SAR ADC that follows.
+input driver of an 8-bit SAR ADC, whose capacitor DAC (`sar8_dac`) is the
+ADC's first block.
 
 The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
 mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`), the two
@@ -88,13 +89,14 @@ model check 52 s. On the first layout (commit d012488) the same run took
 ## Sign-off
 
 Sign-off is the `signoff` command on the build machine, run as
-`signoff run signoff/primitives.toml` and `signoff run signoff/miller_opamp.toml`. Its last line is the verdict, and only a
+`signoff run signoff/primitives.toml`, `signoff run signoff/miller_opamp.toml`
+and `signoff run signoff/sar8.toml`. Its last line is the verdict, and only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 miss is on the pending list, which is not a sign-off.
 
-The specification is locked. `signoff/primitives.limits.toml` and
-`signoff/miller_opamp.limits.toml` are copies of the locked files and are never
-edited here.
+The specification is locked. `signoff/primitives.limits.toml`,
+`signoff/miller_opamp.limits.toml` and `signoff/sar8.limits.toml` are copies
+of the locked files and are never edited here.
 
 ## Tools
 
@@ -118,12 +120,13 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | Folder | Contents |
 |---|---|
 | lib/ | the primitive procs, `tech.tcl` (the kit's rules), `sizes.tcl` (the sizes) and the package index |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and the DAC bench's post script with the ADC's behavioural conversion loop (`sar8_dac_post.py`, `sar8_loop.py`) |
 | sizing/ | device sweeps, their tables and the op-amp's sizing procedure |
 | blocks/miller_opamp/ | the op-amp's sizes, its netlist script and its layout script |
+| blocks/sar8/ | the SAR ADC's blocks: the DAC's sizes, netlist script and layout script (`dac_*.tcl`) |
 | rules/ | our own layout checks |
 | characterise/ | measurements of the drawn cells beside the benches, and the sweep of the op-amp's sizes with its grids |
 | signoff/ | configurations, the locked limits and the pending list |
 | views/ | the op-amp's hand-over views: the LEF generator and its committed copy (`views/lef/`), the xschem symbol and testbench (`views/xschem/`), the datasheet generator, and the Verilog-A model with its fitted parameters, fit and check (`views/veriloga/`) |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`, `views.rst`), the generated datasheet (`datasheet.rst`, with its plots) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`, `views.rst`, `sar8_dac.rst`), the generated datasheet (`datasheet.rst`, with its plots) and the table of the design review's findings (`design_review.rst`) |
