@@ -65,25 +65,36 @@ xdut vdd 0 vin vrefp vrefn vcm top ts tsb smp p1 p2 p3 p4 p5 p6 p7 p8 p9
 * before any run, so that these stay in the constants' plot where every
 * later run can see them.
 let ff = 1e15 / (2 * pi * 1e6)
+let ns = 1e9 / (2 * pi * 1e6)
 let pf = 1e12 / (2 * pi * 10e6)
 let base = 0
+let base_re = 0
+let base_im = 0
 let ctop_ff = 0
 let sum_ff = 0
 let load_pf = 0
 set weights = ( c_b1_ff c_b2_ff c_b3_ff c_b4_ff c_b5_ff c_b6_ff c_b7_ff c_b8_ff c_b9_ff )
+set taus = ( tau_b1_ns tau_b2_ns tau_b3_ns tau_b4_ns tau_b5_ns tau_b6_ns tau_b7_ns tau_b8_ns tau_b9_ns )
 
 * Weights, TOP driven with the top switch open and every plate on VREFN
 ac lin 1 1meg 1meg
 let base = abs(imag(i(vrefp)))
+let base_re = real(i(vrefp))
+let base_im = imag(i(vrefp))
 let ctop_ff = -imag(i(vtop)) * ff
 
-* One group at a time on VREFP, less what VREFP takes with none there
+* One group at a time on VREFP, less what VREFP takes with none there.
+* The group's plate lags TOP through its switch by the time constant of the
+* switch and everything on the plate, the other groups' plates included, so
+* that the current's real part over its imaginary part is omega tau.
 foreach k 1 2 3 4 5 6 7 8 9
   alter vn$k dc = 0
   alter vp$k dc = vdd_level
   ac lin 1 1meg 1meg
   let weight = (abs(imag(i(vrefp))) - base) * ff
   echo "$weights[$k] = $&weight"
+  let tau = (real(i(vrefp)) - base_re) / (imag(i(vrefp)) - base_im) * ns
+  echo "$taus[$k] = $&tau"
   let sum_ff = sum_ff + weight
   alter vp$k dc = 0
   alter vn$k dc = vdd_level

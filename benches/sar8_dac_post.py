@@ -16,7 +16,8 @@ BAND_PER_LSB = 1 / 16
 FINAL_WINDOW = 5e-9
 
 WEIGHTS = [f"c_b{n}_ff" for n in range(1, BITS + 2)]
-LOG_FIGURES = WEIGHTS + ["ctop_ff", "cp_ff", "settle_start_ns"]
+TAUS = [f"tau_b{n}_ns" for n in range(1, BITS + 2)]
+LOG_FIGURES = WEIGHTS + TAUS + ["ctop_ff", "cp_ff", "settle_start_ns"]
 LOOP_FIGURES = ("dnl_lsb", "dnl_signed_lsb", "dnl_code", "inl_lsb", "inl_signed_lsb",
                 "inl_code", "dnl_127_lsb", "inl_128_lsb", "resolution_lsb")
 
@@ -101,6 +102,22 @@ def settling(samples, start, band, window=FINAL_WINDOW):
     return after[0][0] - start, final
 
 
+def bit_settling(taus):
+    """The longest estimate of any bit's settling, in its plate's time constants, and its bit
+
+    Bit b's plate (group B(b + 2)) moves 2^b LSB and must settle to 1/16 LSB,
+    ln(16 2^b) time constants. The termination, B1, never moves in a
+    conversion. A time constant under zero is left as it is, so that a
+    figure made only of such ones comes out negative and fails its row.
+    """
+    worst = None
+    for bit in range(BITS):
+        time = math.log(2 ** bit / BAND_PER_LSB) * taus[bit + 1]
+        if worst is None or time > worst[0]:
+            worst = (time, bit)
+    return worst
+
+
 def write_weights(path, figures):
     try:
         with open(path, "w", newline="", encoding="utf-8") as handle:
@@ -150,8 +167,12 @@ def post(folder):
     samples = read_waveform(os.path.join(folder, "settle.txt"))
     settle, _ = settling(samples, log["settle_start_ns"] * 1e-9, band)
 
+    bit_settle, bit = bit_settling([log[name] for name in TAUS])
+
     lines = [printed(name, loop[name]) for name in LOOP_FIGURES]
     lines.append(f"settle_ns = {settle * 1e9:.4f}")
+    lines.append(f"bit_settle_ns = {bit_settle:.4f}")
+    lines.append(f"bit_settle_bit = {bit}")
     lines.append(f"settle_tol_uv = {band * 1e6:.2f}")
     return lines
 

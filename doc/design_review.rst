@@ -3,16 +3,17 @@ Findings of the design review
 
 This is our table of the findings in the review of the plan, of the cases
 from the second review of the plan, of the review of the dense capacitor
-array (rows C1 to C4), so far the one finding of the review of the SAR
-ADC's plan that the op-amp carries (row S1), and the four findings of the
-review after the re-centring (rows R1 to R4). Each row gives the failing case in short,
+array (rows C1 to C4), the five findings of the review of the SAR ADC's
+plan (rows S1 to S5), and the four findings of the review after the
+re-centring (rows R1 to R4). Each row gives the failing case in short,
 its severity, what we did about it and the test or run that covers it. A
 finding whose part is not built yet names the part of the work that will
 carry it.
 
 The tests named below run in ``make test``. The runs named below are
 ``signoff run signoff/primitives.toml``, ``signoff run
-signoff/miller_opamp.toml``, ``make check-rings``, ``make check-structure``,
+signoff/miller_opamp.toml``, ``signoff run signoff/sar8.toml``, ``make
+check-rings``, ``make check-structure``,
 ``make check-rules``, ``make edges`` and ``make sizing``, all of which CI runs
 on every build. ``make crossings`` and ``make span`` are run outside CI, and each row
 that names them gives the commit of the run.
@@ -299,6 +300,53 @@ that names them gives the commit of the run.
        57.92 deg on commit a6a4877); ``make crossings`` for the crossings and
        skewed corners; the end codes converted through the op-amp come with
        the ADC's core (sar8:spec:end_codes in ``signoff/pending``)
+   * - S2
+     - A quarter-LSB window at the carries is filled by the plan's own
+       settling allowance
+     - With TOP settled to a quarter LSB, the 63|64 transition moves by
+       +0.125 LSB against the mid-scale offset's -0.25 LSB
+     - medium
+     - Each group's VREFP switch is sized for TOP to settle to 1/16 LSB
+       within the bit cycle less the comparator's and the logic's share,
+       held by the row settle (at most 30 ns) after the MSB's plate moves.
+       The carries' widths, in which the common offset cancels, come with
+       the ADC's core
+     - The row settle in ``signoff run signoff/sar8.toml`` (SETTLE_FIGURE);
+       the carry runs come with the core, step 4 of the ADC's order of work
+       (sar8:spec:carry_dnl in ``signoff/pending``)
+   * - S3
+     - The planted tail fault cannot fail comp_delay
+     - A StrongARM latch at ss, 1.08 V, -40 C decides in 1.1 to 3.8 ns
+       whatever its tail, against the old 10 ns
+     - medium
+     - The locked comp_delay row is 5 ns, and the comparator's fault puts
+       one input device at a quarter of its width, which must fail
+       comp_offset
+     - Not yet: the comparator, step 3 of the ADC's order of work
+       (sar8:spec:comp_offset and sar8:spec:comp_delay in
+       ``signoff/pending``)
+   * - S4
+     - A swap of two lower bits passes the carry runs
+     - 15 of the 28 possible swaps of two bits leave the codes 63, 127 and
+       191 right
+     - medium
+     - The logic's fault swaps the controls of bits 7 and 6
+     - Not yet: the core and its logic, step 4 of the ADC's order of work
+       (sar8:spec:carry_dnl in ``signoff/pending``)
+   * - S5
+     - The mid-scale bisection cannot be the second simulation of the
+       loop's DNL
+     - It differs from the loop's transition only by the chain's offset, so
+       a loop that doubled every DNL would still agree
+     - medium
+     - The loop's DNL at code 127 and its INL at mid-scale are computed from
+       the extracted capacitances by the formulas (C128 less the groups of
+       bits 0 to 6, over Ctot/256, less 1, and (C128/Ctot - 1/2) x 256) and
+       held to the loop's within 0.02 LSB. The carries' transistor-level
+       widths against the loop's come with the core
+     - Test sar8-loop-hand on the weights that the dac bench wrote at tt
+       (FIXTURE_RUN), with tests sar8-loop-1 to 12; the carry comparison
+       comes with the core (sar8:spec:carry_match in ``signoff/pending``)
    * - R1
      - The span's low end was set by the input range's criteria, but in unity
        gain the gain falls first

@@ -140,7 +140,7 @@ test sar8-dac-post-14 "a garbled or nan figure fails, the last one printed too" 
     list [dac_post [dac_run garbled_b2 --figure c_b2_ff=4.O96]] [dac_post [dac_run nan_b5 --figure c_b5_ff=nan]] \
         [dac_post [dac_run garbled_last --earlier c_b9_ff=512 --figure c_b9_ff=5l2]] \
         [dac_post [dac_run garbled_start --figure settle_start_ns=20.5ns]]
-} -match glob -result {{1 {sar8_dac_post: */garbled_b2/run.log line 3: '4.O96' is not a number}} {1 {sar8_dac_post: */nan_b5/run.log line 6: 'nan' is not a finite number}} {1 {sar8_dac_post: */garbled_last/run.log line 11: '5l2' is not a number}} {1 {sar8_dac_post: */garbled_start/run.log line 13: '20.5ns' is not a number}}}
+} -match glob -result {{1 {sar8_dac_post: */garbled_b2/run.log line 3: '4.O96' is not a number}} {1 {sar8_dac_post: */nan_b5/run.log line 6: 'nan' is not a finite number}} {1 {sar8_dac_post: */garbled_last/run.log line 11: '5l2' is not a number}} {1 {sar8_dac_post: */garbled_start/run.log line 22: '20.5ns' is not a number}}}
 
 # A B1 of 1e-9 fF passes and shrinks the band to 1020 / 1040 of 61.035 uV
 test sar8-dac-post-15 "a weight of zero or below fails, and so does a negative parasitic" -body {
@@ -152,6 +152,35 @@ test sar8-dac-post-16 "a run without SIGNOFF_DIR fails" -body {
     lassign [run_command $::env(PYTHON_EXE) benches/sar8_dac_post.py] status output
     list $status [lindex [split $output \n] 0]
 } -result {1 {sar8_dac_post: SIGNOFF_DIR is not set}}
+
+# Each bit's settling from its plate's time constant: bit b (group B(b + 2))
+# takes ln(16 x 2^b) of them, ln 2048 = 7.624619 for the MSB and
+# ln 64 = 4.158883 for bit 2 (B4). 3.9333 and 3.9359 ns on B9 give 29.98991
+# and 30.00974 ns, and 7.2 ns on B4 gives 29.94396 ns.
+test sar8-dac-post-20 "a bit's settling just inside and just past 30 ns" -body {
+    list [dac_post [dac_run bit_inside --figure tau_b9_ns=3.9333] {bit_settle_ns bit_settle_bit}] \
+        [dac_post [dac_run bit_past --figure tau_b9_ns=3.9359] {bit_settle_ns bit_settle_bit}]
+} -result {{bit_settle_ns 29.9899 bit_settle_bit 7} {bit_settle_ns 30.0097 bit_settle_bit 7}}
+
+test sar8-dac-post-21 "the slowest bit is found whichever of two bits it is" -body {
+    list [dac_post [dac_run bit_b4 --figure tau_b4_ns=7.2 --figure tau_b9_ns=3.0] {bit_settle_ns bit_settle_bit}] \
+        [dac_post [dac_run bit_b9 --figure tau_b4_ns=3.0 --figure tau_b9_ns=3.9] {bit_settle_ns bit_settle_bit}]
+} -result {{bit_settle_ns 29.9440 bit_settle_bit 2} {bit_settle_ns 29.7360 bit_settle_bit 7}}
+
+# The termination unit never moves in a conversion, so B1's time constant
+# counts for nothing; time constants under zero stay under zero
+test sar8-dac-post-22 "B1 is left out, and negative time constants give a negative figure" -body {
+    set negative {}
+    foreach n {1 2 3 4 5 6 7 8 9} {
+        lappend negative --figure tau_b${n}_ns=-0.5
+    }
+    list [dac_post [dac_run bit_b1 --figure tau_b1_ns=100] bit_settle_ns] \
+        [dac_post [dac_run bit_negative {*}$negative] bit_settle_ns]
+} -result {{bit_settle_ns 7.6246} {bit_settle_ns -1.3863}}
+
+test sar8-dac-post-23 "a missing or garbled time constant fails" -body {
+    list [dac_post [dac_run no_tau --drop tau_b6_ns]] [dac_post [dac_run garbled_tau --figure tau_b7_ns=2.1ns]]
+} -match glob -result {{1 {sar8_dac_post: */no_tau/run.log: no tau_b6_ns}} {1 {sar8_dac_post: */garbled_tau/run.log line * '2.1ns' is not a number}}}
 
 # The deck on ideal parts: the weights leave out the 2 fF from TOP to VREFP,
 # which cp_ff takes with the 10 fF to VSS. VIN drives the array's 1.024 pF

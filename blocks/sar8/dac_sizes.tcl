@@ -10,27 +10,29 @@
 # at 0 has 0.53 V: a transmission gate there is no better per um of width than
 # the nmos alone. The nmos is then some 70 kOhm um at 4 um a finger, and
 # worse the narrower it is (170 kOhm um at 1 um, 300 at 0.3 um), so the
-# switches that must settle a bit cycle take fingers of 2 to 4 um. The VREFP
-# switch of a group gives it a time constant near 1.5 ns at that corner, the
-# VIN switch, with the 150 ns of sampling, half that width, and the VREFN
-# switch, at 0.28 V where an nmos is some forty times stronger, less again.
-# The top switch is a transmission gate, which holds TOP at any VCM that the
-# comparator picks.
+# VREFP switches take fingers of 2 to 4 um. Each is sized for a time
+# constant near 2.5 ns at that corner on everything that its plate carries:
+# its units, and the wiring to the other groups' plates, which is several
+# times the units' capacitance for the middle groups. The VIN switch has the
+# 150 ns of sampling, while which every plate moves alike, and takes less;
+# the VREFN switch, at 0.28 V where an nmos is some forty times stronger,
+# less again. The top switch is a transmission gate, which holds TOP at any
+# VCM that the comparator picks.
 
 namespace eval sar8::dac {
     variable array {caparray {unit 1.6 ratio {1 1 2 4 8 16 32 64 128} shared top}}
     # Each group: its units, and its VIN, VREFP and VREFN switches as
     # {w fingers}
     variable groups {
-        B1 {1   {1.0 1} {2.0 1} {0.3 1}}
-        B2 {1   {1.0 1} {2.0 1} {0.3 1}}
-        B3 {2   {1.0 1} {2.0 1} {0.3 1}}
-        B4 {4   {1.0 1} {2.0 1} {0.3 1}}
-        B5 {8   {2.0 1} {4.0 1} {0.5 1}}
-        B6 {16  {2.0 1} {4.0 1} {1.0 1}}
-        B7 {32  {4.0 1} {4.0 2} {2.0 1}}
-        B8 {64  {4.0 2} {4.0 4} {2.0 2}}
-        B9 {128 {4.0 4} {4.0 8} {2.0 4}}
+        B1 {1   {1.0 1} {2.0 1}  {0.3 1}}
+        B2 {1   {1.0 1} {2.0 1}  {0.3 1}}
+        B3 {2   {1.0 1} {4.0 1}  {0.3 1}}
+        B4 {4   {1.0 1} {4.0 1}  {0.3 1}}
+        B5 {8   {2.0 1} {4.0 2}  {0.5 1}}
+        B6 {16  {2.0 1} {4.0 3}  {1.0 1}}
+        B7 {32  {4.0 1} {4.0 4}  {2.0 1}}
+        B8 {64  {4.0 2} {4.0 8}  {2.0 2}}
+        B9 {128 {4.0 4} {4.0 12} {2.0 4}}
     }
     variable top_switch {mos_switch {type tg w 1.0 l 0.13 fingers 4}}
 }

@@ -1,6 +1,7 @@
 """A run folder of benches/sar8_dac.sp for the post script's test.
 
-The weights are binary in 4 fF units with ctop_ff 1040 and cp_ff 16, so that
+Every plate's time constant is 1 ns unless given. The weights are binary in
+4 fF units with ctop_ff 1040 and cp_ff 16, so that
 the band at TOP is 0.25 V / 4096 x 1024 / 1040 = 60.096154 uV. P9 rises at
 20.5 ns, and v(top) then moves from --from, 0.1775 V unless given, to 0.3 V
 as an exponential that enters the band --cross ns later, in samples every
@@ -16,6 +17,7 @@ START_NS = 20.5
 FINAL = 0.3
 WEIGHTS_FF = [4, 4, 8, 16, 32, 64, 128, 256, 512]
 FIGURES = [(f"c_b{n}_ff", f"{weight}") for n, weight in enumerate(WEIGHTS_FF, start=1)]
+FIGURES += [(f"tau_b{n}_ns", "1.0") for n in range(1, 10)]
 FIGURES += [("ctop_ff", "1040"), ("cp_ff", "16"), ("settle_start_ns", f"{START_NS}")]
 
 parser = argparse.ArgumentParser()
