@@ -306,14 +306,16 @@ that names them gives the commit of the run.
      - With TOP settled to a quarter LSB, the 63|64 transition moves by
        +0.125 LSB against the mid-scale offset's -0.25 LSB
      - medium
-     - Each group's VREFP switch is sized for TOP to settle to 1/16 LSB
-       within the bit cycle less the comparator's and the logic's share,
-       held by the row settle (at most 30 ns) after the MSB's plate moves.
-       The carries' widths, in which the common offset cancels, come with
-       the ADC's core
-     - The row settle in ``signoff run signoff/sar8.toml`` (SETTLE_FIGURE);
-       the carry runs come with the core, step 4 of the ADC's order of work
-       (sar8:spec:carry_dnl in ``signoff/pending``)
+     - Each group's VREFP switch is sized for its plate, with all the
+       wiring on it, to settle to 1/16 LSB within the bit cycle less the
+       comparator's and the logic's share. Rows of our own hold the MSB's
+       transient (settle) and every bit's estimate from its plate's time
+       constant (bit_settle) within 30 ns. The carries' widths, in which the
+       common offset cancels, come with the ADC's core
+     - The rows settle and bit_settle in ``signoff run signoff/sar8.toml``
+       (at most 12.71 and 15.53 ns, at ss_1v08_cold, on commit 0cc6ea2,
+       doc/sar8_dac.rst); the carry runs come with the core, step 4 of the
+       ADC's order of work (sar8:spec:carry_dnl in ``signoff/pending``)
    * - S3
      - The planted tail fault cannot fail comp_delay
      - A StrongARM latch at ss, 1.08 V, -40 C decides in 1.1 to 3.8 ns
@@ -345,8 +347,9 @@ that names them gives the commit of the run.
        held to the loop's within 0.02 LSB. The carries' transistor-level
        widths against the loop's come with the core
      - Test sar8-loop-hand on the weights that the dac bench wrote at tt
-       (FIXTURE_RUN), with tests sar8-loop-1 to 12; the carry comparison
-       comes with the core (sar8:spec:carry_match in ``signoff/pending``)
+       in ``signoff run signoff/sar8.toml`` on commit 0cc6ea2, with tests
+       sar8-loop-1 to 12; the carry comparison comes with the core
+       (sar8:spec:carry_match in ``signoff/pending``)
    * - R1
      - The span's low end was set by the input range's criteria, but in unity
        gain the gain falls first

@@ -534,7 +534,8 @@ ring sides a unit against a mean of 1.016). Each extra side adds about
 0.65 fF, and that is the whole of their error; given to B9, the corners would
 move its ratio by about 0.4 %. The 1.54 um binary array is drawable and
 clean, but its ratios are not yet fit for an 8-bit DAC until the fallback
-weighs the ring sides by the groups' sizes.
+weighs the ring sides by the groups' sizes. The ADC's DAC takes 1.6 um
+units instead, whose 32 x 8 core gives no group a corner (doc/sar8_dac.rst).
 
 The bench
 ~~~~~~~~~

@@ -129,8 +129,8 @@ test sar8-loop-6 "the mid-scale figures follow the formulas with B3, B8 and B9 o
     sar8_mid_scale [sar8_file mid_scale [sar8_text B3 2.2 B8 63.6 B9 128.7]]
 } -result {1 1}
 
-# The fixture is the weights.csv that the dac bench wrote at tt in the run of
-# signoff run signoff/sar8.toml that doc/sar8_dac.rst gives, copied from
+# The fixture is the weights.csv that the dac bench wrote at tt in signoff run
+# signoff/sar8.toml on commit 0cc6ea2, copied from
 # build/signoff/sar8/spec/dac/tt
 test sar8-loop-hand "the fixture's mid-scale figures follow the formulas" -body {
     sar8_mid_scale tests/fixtures/sar8_dac/weights_tt.csv
@@ -183,4 +183,4 @@ print(sar8_loop.read_weights("tests/fixtures/sar8_dac/weights_tt.csv")["TOP"])
     run_command $::env(PYTHON_EXE) -B -c $script
 } -result {0 {256 None None 256 None 0.0 0.0
 127 128 0 255
-39.3852}}
+39.3835}}

@@ -19,8 +19,14 @@ gain, 22.39 MHz of UGF (20.50 MHz in the loop), 57.17 deg of phase margin,
 an input range of 0.183 to 0.541 V, on 13,625 um2 (`doc/recentre.rst`). The
 span that it allows the SAR ADC, over the corners, the cap_cmim crossings
 and the skewed MOS corners, is 0.28 to 0.53 V, an LSB of 0.9766 mV
-(`doc/recentre.rst`, The span with the skewed corners). What is still open is listed,
-with its reason, in `signoff/pending`.
+(`doc/recentre.rst`, The span with the skewed corners). The ADC's DAC, a
+binary array of 256 cap_cmim units of 1.6 um with nmos bottom-plate
+switches, met its rows after extraction at every corner in `signoff run
+signoff/sar8.toml` on commit 0cc6ea2: at most 0.322 LSB of DNL and
+0.388 LSB of INL from the behavioural loop on its weights, 0.351 LSB of DNL
+in the worst of 40 mismatch samples, and 1.904 pF of load on VIN
+(`doc/sar8_dac.rst`). What is still open is listed, with its reason, in
+`signoff/pending`.
 
 ## Commands
 
@@ -76,15 +82,17 @@ the open items.
 ## CI
 
 `.ci/run` must end within 60 minutes on two cores. On a clean clone of commit
-39a67d5 with an empty HOME, held to two cores by `taskset -c 0,1` on an
-otherwise idle machine, it passed in 1300 s (22 minutes). The op-amp's
-signoff took 1000 s of that, its spec check over eleven benches and its
-faults check, most of it the 520 offset runs of the shortened input device.
-The sizing step took 79 s, with `make tables-check` making the tt, 27 C
-tables afresh beside the sizing report on the committed tables (making all
-nine tables had taken 656 s on commit f5d16d3), the tests 76 s and the
-model check 52 s. On the first layout (commit d012488) the same run took
-2397 s.
+0cc6ea2 with an empty HOME, held to two cores by `taskset -c 0,1` on a
+machine that ran other jobs on its other cores, it passed in 2256 s
+(38 minutes). The op-amp's signoff took 1279 s of that, its spec check over
+eleven benches and its faults check, most of it the 520 offset runs of the
+shortened input device, and the ADC's signoff 576 s, the DAC's bench at 13
+corners and 40 mismatch samples and its cut-unit fault. The sizing step took
+125 s, with `make tables-check` making the tt, 27 C tables afresh beside the
+sizing report on the committed tables (making all nine tables had taken
+656 s on commit f5d16d3), the tests 110 s and the model check 64 s. On
+commit 39a67d5, before the ADC, the same run took 1300 s on an otherwise
+idle machine, and on the first layout (commit d012488) 2397 s.
 
 ## Sign-off
 
