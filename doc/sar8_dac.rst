@@ -202,8 +202,8 @@ lower at 1 MHz than at 100 kHz (9.23 against 9.91 fF). B3's plate has 10 fF
 to TOP but 81 fF of wiring in all, and its 0.5 um switch, about 0.5 MOhm
 there, gave that node a time constant near 45 ns. Fingers of 2 um and more
 cured the weights, but the plates' time constants that the bench now prints
-(see below) were still 4 to 8 ns for B4 to B8 at that corner, which puts
-bits 2 to 6 past the bit cycle. The VREFP switches were widened again for
+(see below) were still 3.6 to 7.9 ns for B4 to B8 at that corner, which by
+that estimate put bits 2, 4, 5 and 6 past the 30 ns. The VREFP switches were widened again for
 the plates' whole capacitance, to the sizes above.
 
 The dac bench
@@ -253,18 +253,18 @@ drop out, and the INL of each transition is the sum of the DNL below it. A
 code's width is counted in ramp points, so the figures resolve about
 0.001 LSB. Tests sar8-loop-1 to 12 hold it to ideal weights (zero
 everywhere), to a DNL of 0.49 and 0.51 LSB at code 127 set by B9, to the
-largest |DNL| and |INL| in both orders and both signs, and to failing on a
-missing, empty or garbled weight file. Tests sar8-dac-post-1 to 19 hold the
+largest \|DNL\| and \|INL\| in both orders and both signs, and to failing on a
+missing, empty or garbled weight file. Tests sar8-dac-post-1 to 23 hold the
 post script to its figures and its settling time on written waveforms.
 
 The run
 -------
 
 The figures below come from ``signoff run signoff/sar8.toml`` on a clean
-worktree of commit 0cc6ea2. It ended SIGNOFF OPEN. Drc, lvs (ports and
-sizes) and pex passed on sar8_dac, every row of the DAC was met and the
-cut-unit fault was caught twice, while the comparator's and the core's rows
-stay in ``signoff/pending`` until their parts are built.
+worktree of commit 0cc6ea2. It ended SIGNOFF OPEN. The drc, lvs (ports
+and sizes) and pex checks passed on sar8_dac, every row of the DAC was met
+and the cut-unit fault was caught twice, while the comparator's and the
+core's rows stay in ``signoff/pending`` until their parts are built.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +532,7 @@ The figures at every corner
 
 The cap corner scales the cap_cmim and not the wiring, so Ctot moves by
 -8 % at cap_bcs and +8 % at cap_wcs and the errors with it, from 0.274 LSB
-of DNL at ss to 0.322 at ff. The code of the largest |DNL| hops between 15,
+of DNL at ss to 0.322 at ff. The code of the largest \|DNL\| hops between 15,
 47, 79 and the like, because every code with the same run of trailing ones
 is equally wide in a binary DAC and one ramp point decides among them. Cp,
 TOP's capacitance to everything but the groups, is 39 to 40 fF, so that
@@ -562,7 +562,7 @@ does not vary. The DNL at code 127 sets B9's 128 units against the 127 of
 B2 to B8, so its sigma is sqrt(255) x 0.0256 fF over the LSB of 4.788 fF,
 0.085 LSB. The 40 samples at tt give a sigma of 0.082 LSB about a mean of
 -0.109 LSB (the systematic -0.112), within the 11 % that 40 samples allow.
-The largest |DNL| of a sample lies between 0.236 and 0.351 LSB, so the
+The largest \|DNL\| of a sample lies between 0.236 and 0.351 LSB, so the
 systematic 0.296 at code 15, where the spread is only sqrt(31) x 0.0256 fF,
 0.030 LSB, still dominates. The MOS mismatch of the switches varies too and
 does not reach the weights.
@@ -578,7 +578,7 @@ within 25 % of the transient's 12.71 ns for the same plate. The transient
 settles faster than the estimate because its gate drive is larger while the
 plate is still low.
 
-The plates' wiring is what makes the switches work. On the first sizes the
+The plates' wiring is what slows the switches down. On the first sizes the
 schematic netlist, which has no wiring, settled in 5.4 ns at
 ss_1v08_cold and the extracted netlist in 17.3 ns, with B9's plate carrying
 666 fF of wiring to other nets beside its 612.6 fF to TOP. We did not run
@@ -605,11 +605,11 @@ The fault
 ---------
 
 ``tests/faults/cut_msb_unit.patch`` leaves the first B9 unit that the array
-draws without its Via4, in the layout only. In this run lvs failed on it
-(ten kinds of cap_cmim in the layout against nine in the schematic once
-parallel units are merged, and the loose bottom plate's net, which matches
-nothing), and the dnl row failed at all 13
-corners. Code 127 went missing, a DNL of -1, against the hand estimate of
+draws without its Via4, in the layout only. In this run lvs failed on it,
+with 10 cap_cmim in the layout against 9 in the schematic once the units of
+a group, which are in parallel, count as one, and with the loose bottom
+plate's net, which matches nothing. The dnl row failed at all 13 corners.
+Code 127 went missing, a DNL of -1, against the hand estimate of
 -0.97 LSB that the patch's head works out. At tt B9 lost 3.90 fF, and the
 loose plate, which still couples to B8 and B6, added 0.48 fF to them, which
 takes the code over the edge.
