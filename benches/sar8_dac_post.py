@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sar8_loop  # noqa: E402
+from readings import finite_number  # noqa: E402
 
 VREFP = 0.53
 VREFN = 0.28
@@ -29,7 +30,7 @@ class Bad(Exception):
 
 
 def number(text, where):
-    return sar8_loop.finite_number(text, where, Bad)
+    return finite_number(text, where, Bad)
 
 
 def read_text(path):

@@ -8,8 +8,11 @@ A ramp of points per code gives the code density, and from it DNL over codes
 
 import argparse
 import csv
-import math
+import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "characterise"))
+from readings import finite_number  # noqa: E402
 
 BITS = 8
 CODES = 2 ** BITS
@@ -18,18 +21,6 @@ GROUPS = [f"B{n}" for n in range(1, BITS + 2)]
 
 class WeightError(Exception):
     pass
-
-
-def finite_number(text, where, error=None):
-    """The text as a finite float, or the error (WeightError by default) naming where"""
-    error = error or WeightError
-    try:
-        value = float(text)
-    except ValueError:
-        raise error(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise error(f"{where}: {text!r} is not a finite number")
-    return value
 
 
 def read_weights(path):
@@ -57,7 +48,7 @@ def read_weights(path):
             raise WeightError(f"{where}: unknown group {group!r}")
         if group in weights:
             raise WeightError(f"{where}: group {group} is given twice")
-        value = finite_number(text, where)
+        value = finite_number(text, where, WeightError)
         if group == "TOP" and value < 0:
             raise WeightError(f"{where}: TOP of {text} fF is negative")
         if group != "TOP" and value <= 0:

@@ -13,6 +13,8 @@ import csv
 import math
 import sys
 
+from readings import finite_number
+
 UNITS = {"gain": "dB", "ugf": "MHz", "pm": "deg", "cmr_hi": "V", "swing_hi": "V"}
 
 
@@ -21,13 +23,7 @@ class Bad(Exception):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Bad(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Bad(f"{where}: {text!r} is not a finite number")
-    return value
+    return finite_number(text, where, Bad)
 
 
 def read_values(path, rows, with_vcm):

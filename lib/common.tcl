@@ -323,10 +323,32 @@ proc honwick::block_netlist {name generator ports cells instances} {
     return $drawn
 }
 
+# A drawn cell's bounding box, from a primitive's result, in its own nm
+proc honwick::drawn_bbox {result} {
+    lmap value [dict get $result bbox] {nm $value}
+}
+
+# A drawn cell's pin box, placed with the given shift, in the top cell's nm
+proc honwick::placed_pin {result port shift} {
+    lassign $shift dx dy
+    lassign [dict get $result pins $port box] x0 y0 x1 y1
+    list [expr {[nm $x0] + $dx}] [expr {[nm $y0] + $dy}] [expr {[nm $x1] + $dx}] [expr {[nm $y1] + $dy}]
+}
+
+proc honwick::centre_x {box} {
+    expr {([lindex $box 0] + [lindex $box 2]) / 2}
+}
+
+# How far Metal4 or Metal5 reaches past the centre of a Via3 or Via4 on its
+# line: the cut's painted half and the endcap enclosure (Vn.c1)
+proc honwick::via_reach {} {
+    expr {[rule_nm Vn.a] / 2 + 5 + [rule_nm Vn.c1]}
+}
+
 # Places a drawn cell with its bounding box's lower left at (x, y), in nm;
 # returns the shift from the cell's own coordinates
-proc honwick::place_cell {cell bbox x y instance} {
-    lassign $bbox x0 y0
+proc honwick::place_cell {cell result x y instance} {
+    lassign [drawn_bbox $result] x0 y0
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell
     identify $instance

@@ -62,31 +62,18 @@ namespace eval miller_opamp::layout {
 # The box of a placed cell's pin, in the top cell's nm
 proc miller_opamp::layout::pin_box {cell port} {
     variable offsets
-    lassign [dict get $offsets $cell] dx dy
-    lassign [dict get [set ::drawn($cell)] pins $port box] x0 y0 x1 y1
-    list [expr {[honwick::nm $x0] + $dx}] [expr {[honwick::nm $y0] + $dy}] \
-         [expr {[honwick::nm $x1] + $dx}] [expr {[honwick::nm $y1] + $dy}]
-}
-
-proc miller_opamp::layout::centre_x {box} {
-    expr {([lindex $box 0] + [lindex $box 2]) / 2}
+    honwick::placed_pin $::drawn($cell) $port [dict get $offsets $cell]
 }
 
 # A cell's bounding box in its own nm
 proc miller_opamp::layout::bbox {cell} {
-    lmap value [dict get [set ::drawn($cell)] bbox] {honwick::nm $value}
+    honwick::drawn_bbox $::drawn($cell)
 }
 
 # Place a cell with its bounding box's lower left at (x, y); returns the shift
 # from its own coordinates
 proc miller_opamp::layout::place {cell x y instance} {
-    honwick::place_cell $cell [bbox $cell] $x $y $instance
-}
-
-# How far Metal4 or Metal5 reaches past the centre of a Via3 or Via4 on its
-# line: the cut's painted half and the endcap enclosure (Vn.c1)
-proc miller_opamp::layout::reach {} {
-    expr {[honwick::rule_nm Vn.a] / 2 + 5 + [honwick::rule_nm Vn.c1]}
+    honwick::place_cell $cell $::drawn($cell) $x $y $instance
 }
 
 # Via1 to Via3 with their pads on a ring's side, at (x, y)
@@ -166,7 +153,7 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
     variable stub_width
     variable stub_length
     variable crossing
-    set reach [reach]
+    set reach [honwick::via_reach]
     set half [expr {$stub_width / 2}]
 
     set y0s {}
@@ -185,7 +172,7 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
         lassign $spec net ports target
         if {$target eq "left"} {
             foreach port $ports {
-                dict set far $port [centre_x [pin_box $cell $port]]
+                dict set far $port [honwick::centre_x [pin_box $cell $port]]
             }
         }
     }
@@ -201,7 +188,7 @@ proc miller_opamp::layout::stubs {cell left cc_bus} {
     foreach spec [dict get $stubs $cell] offset [dict get $tracks $cell] {
         lassign $spec net ports target
         set y [expr {$middle + $offset * $track}]
-        set xs [lmap port $ports {centre_x [pin_box $cell $port]}]
+        set xs [lmap port $ports {honwick::centre_x [pin_box $cell $port]}]
         switch -- $target {
             left {
                 set x0 $left
@@ -243,7 +230,7 @@ proc miller_opamp::layout::trunk {net ys {low ""}} {
     variable trunks
     variable trunk_width
     set x [dict get $trunks $net]
-    set reach [reach]
+    set reach [honwick::via_reach]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - $reach}]
     if {$low ne ""} {
         set y0 [expr {min($y0, $low)}]

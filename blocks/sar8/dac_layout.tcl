@@ -18,7 +18,6 @@ namespace eval sar8::dac::layout {
     # field; their columns stand under those buses.
     variable order {B1 B9 B8 B7 B6 B5 B4 B3 B2}
     variable wire 300
-    variable track 600
     variable wide 600
     variable space 600
     # From the feet down to the first band, and between a band and a row
@@ -31,31 +30,18 @@ namespace eval sar8::dac::layout {
 }
 
 proc sar8::dac::layout::bbox {cell} {
-    lmap value [dict get [set ::drawn($cell)] bbox] {honwick::nm $value}
+    honwick::drawn_bbox $::drawn($cell)
 }
 
 # Place a cell with its bounding box's lower left at (x, y); returns the
 # shift from its own coordinates
 proc sar8::dac::layout::place {cell x y instance} {
-    honwick::place_cell $cell [bbox $cell] $x $y $instance
+    honwick::place_cell $cell $::drawn($cell) $x $y $instance
 }
 
 # A pin's box of a cell placed with the given shift, in the top cell's nm
 proc sar8::dac::layout::pin_box {cell port shift} {
-    lassign $shift dx dy
-    lassign [dict get [set ::drawn($cell)] pins $port box] x0 y0 x1 y1
-    list [expr {[honwick::nm $x0] + $dx}] [expr {[honwick::nm $y0] + $dy}] \
-         [expr {[honwick::nm $x1] + $dx}] [expr {[honwick::nm $y1] + $dy}]
-}
-
-proc sar8::dac::layout::centre_x {box} {
-    expr {([lindex $box 0] + [lindex $box 2]) / 2}
-}
-
-# How far Metal4 or Metal5 reaches past the centre of a Via3 or Via4 on its
-# line: the cut's painted half and the endcap enclosure
-proc sar8::dac::layout::reach {} {
-    expr {[honwick::rule_nm Vn.a] / 2 + 5 + [honwick::rule_nm Vn.c1]}
+    honwick::placed_pin $::drawn($cell) $port $shift
 }
 
 # A vertical Metal4 line from y0 to y1 centred on x
@@ -69,8 +55,8 @@ proc sar8::dac::layout::metal4 {x y0 y1} {
 # Via3 near the top end of a strap; returns its centre
 proc sar8::dac::layout::strap_via {box} {
     lassign $box x0 y0 x1 y1
-    set x [centre_x $box]
-    set y [expr {$y1 - [reach]}]
+    set x [honwick::centre_x $box]
+    set y [expr {$y1 - [honwick::via_reach]}]
     honwick::paint_via via3 $x $y
     list $x $y
 }
@@ -86,7 +72,7 @@ proc sar8::dac::layout::group_cells {group} {
 # The x of a cell's A strap from its bounding box's left edge
 proc sar8::dac::layout::a_offset {cell} {
     lassign [bbox $cell] x0
-    expr {[centre_x [pin_box $cell A {0 0}]] - $x0}
+    expr {[honwick::centre_x [pin_box $cell A {0 0}]] - $x0}
 }
 
 proc sar8::dac::layout::width {cell} {
@@ -124,7 +110,7 @@ proc sar8::dac::layout::draw {} {
     variable vss_x
     variable vss_width
     variable track_left
-    set reach [reach]
+    set reach [honwick::via_reach]
 
     honwick::new_cell sar8_dac
 
@@ -140,8 +126,8 @@ proc sar8::dac::layout::draw {} {
     # Columns: B1 under its bus in the left field, B2 under its bus in the
     # right field, the others spread evenly between them
     set columns [dict create]
-    set left_a [centre_x [dict get $buses B1]]
-    set right_a [centre_x [dict get $buses B2]]
+    set left_a [honwick::centre_x [dict get $buses B1]]
+    set right_a [honwick::centre_x [dict get $buses B2]]
     set first [lindex [group_cells B1] 1]
     set last [lindex [group_cells B2] 1]
     set start [expr {$left_a - [a_offset $first] + [width $first]}]
@@ -277,7 +263,7 @@ proc sar8::dac::layout::draw {} {
 
     # TOP: a TopMetal1 tab from the sheet to a stack on A
     set a_box [pin_box $top_cell A $shift]
-    set ax [centre_x $a_box]
+    set ax [honwick::centre_x $a_box]
     set ay [expr {[lindex $a_box 1] + 500}]
     honwick::paint_via via3 $ax $ay
     honwick::paint_box metal4 {*}[honwick::square $ax $ay 400]
@@ -289,7 +275,7 @@ proc sar8::dac::layout::draw {} {
 
     # TS leaves GN sideways on Metal4 below A's stack, and climbs beside the cell
     set gn [pin_box $top_cell GN $shift]
-    set gx [centre_x $gn]
+    set gx [honwick::centre_x $gn]
     set gy [expr {[lindex $gn 1] + $reach + 20}]
     honwick::paint_via via3 $gx $gy
     set ts_x [expr {$tx1 + $tdx + 900}]
@@ -299,7 +285,7 @@ proc sar8::dac::layout::draw {} {
 
     # VCM from B between the rings, TSB from the top of GP
     set b_box [pin_box $top_cell B $shift]
-    set bx [centre_x $b_box]
+    set bx [honwick::centre_x $b_box]
     set by [expr {[lindex $b_box 3] + 1500}]
     honwick::paint_via via3 $bx $by
     metal4 $bx [expr {$by - $reach}] $edge
