@@ -6,6 +6,17 @@ xschem symbol, and into a system simulation by its Verilog-A model. The
 datasheet (doc/datasheet.rst) gives its figures. Every view is generated or
 checked from the layout and the extracted netlist that signoff judges.
 
+The datasheet is written by ``views/datasheet.tcl`` from the report and
+values of one ``signoff run signoff/miller_opamp.toml``, and ``make
+datasheet`` compares a fresh copy with the committed one, each number within
+one unit of its last printed digit. It prints three significant digits and
+names as the worst corners every corner whose margin prints the same as the
+least. Magic's RC extraction is not repeatable past that: two extractions of
+one layout split nodes and place coupling capacitors differently, and CI's
+run of commit 03359ab read the greatest ugf as 45.08 MHz where the run of
+commit e6f4b12, whose figures the datasheet then held at four digits, read
+45.06 MHz, so the comparison failed.
+
 LEF
 ---
 

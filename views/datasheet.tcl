@@ -273,10 +273,14 @@ proc datasheet::margin {row value} {
     tcl::mathfunc::min {*}$margins
 }
 
-# {value corners} of the least margin, with every corner that ties it in the
-# order of the configuration's corners, so that the order of the values
-# does not matter
-proc datasheet::worst {row entries corners} {
+# {value corners} of the least margin, with every corner whose margin prints
+# the same as the least one at the row's decimals, in the order of the
+# configuration's corners, so that the order of the values does not matter.
+# The value is the exact least, which signoff reports; the ties are taken at
+# the printed precision because the extracted figures move in the digit past
+# it from one extraction to the next (datasheet::decimals), and a corner
+# chosen by that digit would change between runs of the same commit.
+proc datasheet::worst {row entries corners places} {
     set least ""
     foreach entry $entries {
         set margin [margin $row [lindex $entry 2]]
@@ -284,12 +288,16 @@ proc datasheet::worst {row entries corners} {
             set least $margin
         }
     }
+    set printed [shown_margin $least $places]
     set value ""
     set tied {}
     foreach entry $entries {
         lassign $entry corner where number
-        if {[margin $row $number] == $least} {
+        set margin [margin $row $number]
+        if {$margin == $least} {
             set value $number
+        }
+        if {[shown_margin $margin $places] eq $printed} {
             lappend tied [expr {$corner eq "" ? $where : $corner}]
         }
     }
@@ -303,8 +311,9 @@ proc datasheet::worst {row entries corners} {
     list $value $ordered
 }
 
-# {minimum typical maximum worst corners margin met} of a row, typical being
-# the values at tt, none where the row is not run there
+# {minimum typical maximum worst corners margin met places} of a row,
+# typical being the values at tt, none where the row is not run there, and
+# places the decimals that the row is printed with
 proc datasheet::summary {row entries corners} {
     set numbers [lmap entry $entries {lindex $entry 2}]
     set typical {}
@@ -313,16 +322,25 @@ proc datasheet::summary {row entries corners} {
             lappend typical [lindex $entry 2]
         }
     }
-    lassign [worst $row $entries $corners] value places
+    set minimum [tcl::mathfunc::min {*}$numbers]
+    set maximum [tcl::mathfunc::max {*}$numbers]
+    set places [decimals $row [concat $minimum $maximum $typical]]
+    lassign [worst $row $entries $corners $places] value worst_corners
     set margin [margin $row $value]
-    dict create minimum [tcl::mathfunc::min {*}$numbers] typical [lsort -real $typical] \
-        maximum [tcl::mathfunc::max {*}$numbers] worst $value corners $places \
-        margin $margin met [expr {$margin >= 0}]
+    dict create minimum $minimum typical [lsort -real $typical] maximum $maximum \
+        worst $value corners $worst_corners margin $margin met [expr {$margin >= 0}] \
+        places $places
 }
 
 # Printing
 
-# Decimals that give a row four significant digits in its largest value or limit
+# Decimals that give a row three significant digits in its largest value or
+# limit. Magic's RC extraction is not repeatable: two extractions of one
+# layout split nodes and place coupling capacitors differently, and the
+# extracted figures move in their fourth significant digit (the greatest ugf
+# read 45.06 MHz in the run of commit e6f4b12 and 45.08 MHz in CI's run of
+# commit 03359ab). Three digits keep a fresh datasheet within one unit of the
+# committed copy's last digit.
 proc datasheet::decimals {row numbers} {
     foreach key {min max} {
         if {[dict exists $row $key]} {
@@ -333,7 +351,7 @@ proc datasheet::decimals {row numbers} {
     if {$largest == 0} {
         return 3
     }
-    set places [expr {3 - int(floor(log10($largest)))}]
+    set places [expr {2 - int(floor(log10($largest)))}]
     expr {min(max($places, 0), 6)}
 }
 
@@ -374,8 +392,7 @@ proc datasheet::limit_text {row} {
 
 # The cells of a row in the figure tables
 proc datasheet::row_cells {row summary} {
-    set numbers [concat [dict get $summary minimum] [dict get $summary maximum] [dict get $summary typical]]
-    set places [decimals $row $numbers]
+    set places [dict get $summary places]
     set typical [lmap value [dict get $summary typical] {shown $row $value $places}]
     if {[llength $typical] == 0} {
         set typical "n/a"
