@@ -25,10 +25,10 @@ endif
 LAYOUTS = $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS = $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells opamp dac spiceinit signoff test check-rings check-structure check-rules rules-cells \
-        check-lists pair-caps opamp-caps gds opamp-gds dac-gds edges tables sizing crossings span datasheet sweep mc200 lef views check-model tables-check clean
+.PHONY: all cells opamp dac comp spiceinit signoff test check-rings check-structure check-rules rules-cells \
+        check-lists pair-caps opamp-caps gds opamp-gds dac-gds comp-gds edges tables sizing crossings span datasheet sweep mc200 lef views check-model tables-check clean
 
-all: cells opamp dac lef spiceinit
+all: cells opamp dac comp lef spiceinit
 
 cells: $(LAYOUTS) $(NETLISTS)
 
@@ -49,6 +49,17 @@ dac: $(DAC)
 $(BUILD)/spice/sar8_dac.spice $(BUILD)/mag/sar8_dac.mag &: $(DAC_SOURCES) $(LIBRARY) | $(BUILD)
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/sar8/dac_layout.tcl > $(BUILD)/sar8_dac.log 2>&1 \
 		|| { cat $(BUILD)/sar8_dac.log; exit 1; }
+
+# The SAR ADC's comparator, from blocks/sar8/comp_sizes.tcl; comp_layout.tcl
+# runs comp_netlist.tcl first
+COMP = $(BUILD)/spice/sar8_comp.spice $(BUILD)/mag/sar8_comp.mag
+COMP_SOURCES = $(wildcard blocks/sar8/comp_*.tcl)
+
+comp: $(COMP)
+
+$(BUILD)/spice/sar8_comp.spice $(BUILD)/mag/sar8_comp.mag &: $(COMP_SOURCES) $(LIBRARY) | $(BUILD)
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/sar8/comp_layout.tcl > $(BUILD)/sar8_comp.log 2>&1 \
+		|| { cat $(BUILD)/sar8_comp.log; exit 1; }
 
 $(BUILD)/spice/miller_opamp.spice $(BUILD)/mag/miller_opamp.mag &: $(OPAMP_SOURCES) $(LIBRARY) | $(BUILD)
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) blocks/miller_opamp/layout.tcl > $(BUILD)/miller_opamp.log 2>&1 \
@@ -180,11 +191,12 @@ check-structure: gds
 	$(PYTHON) rules/structure.py $(GDS_CELLS)
 
 # Rule LU.b and the wide-metal spacing rules, measured by our own scripts,
-# on the library's cells, the edge cells and the op-amp
-check-rules: rules-cells opamp-gds dac-gds
+# on the library's cells, the edge cells and the blocks
+check-rules: rules-cells opamp-gds dac-gds comp-gds
 	$(MAKE) BUILD=build/edges HONWICK_SIZES=lib/edge_sizes.tcl rules-cells
 	$(call rule_checks,$(BUILD)/gds/miller_opamp.gds miller_opamp)
 	$(call rule_checks,$(BUILD)/gds/sar8_dac.gds sar8_dac)
+	$(call rule_checks,$(BUILD)/gds/sar8_comp.gds sar8_comp)
 
 opamp-gds: opamp
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl miller_opamp > $(BUILD)/write_gds_opamp.log 2>&1 \
@@ -193,6 +205,10 @@ opamp-gds: opamp
 dac-gds: dac
 	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl sar8_dac > $(BUILD)/write_gds_dac.log 2>&1 \
 		|| { cat $(BUILD)/write_gds_dac.log; exit 1; }
+
+comp-gds: comp
+	HONWICK_BUILD=$(BUILD) $(MAGIC_RUN) lib/write_gds.tcl sar8_comp > $(BUILD)/write_gds_comp.log 2>&1 \
+		|| { cat $(BUILD)/write_gds_comp.log; exit 1; }
 
 # Both scripts on pairs of GDS file and cell
 rule_checks = $(PYTHON) rules/lu_b.py $(1) && $(PYTHON) rules/wide_metal.py $(1)
