@@ -49,6 +49,16 @@ coutn outn 0 10f
 
 xdut vdd 0 inp inn clk outp outn sar8_comp
 
+* The operating point leaves the SR latch with OUTN high, as a decision that
+* TOP is below VCM does, and every run of the trip point's search starts
+* from it, as the second decision starts after the first. Left to itself
+* the operating point can put the latch between its states: at tt_1v08_hot
+* the search then found the trip point at -0.58 mV, and the decision at
+* half an LSB above it answered low, where with OUTN high it found 0.14 mV
+* and every decision was right. The same search on the second decision,
+* after a first one at -5 mV, gave 0.125 mV.
+.nodeset v(outp)=0 v(outn)={vdd}
+
 * TOP's residual is bound at 122 uV, and at the default reltol of 1e-3 a
 * floating input drifts by up to 55 uV over a cycle in the comparator's
 * schematic. At 1e-4 it drifts by under 15 uV.
