@@ -11,7 +11,10 @@ Input-referred offset of the SAR ADC's comparator, by bisection
 * and 10, to an interval of 0.2 mV, and prints its centre as vos_mv, which
 * is within 0.1 mV of the threshold: the resolution is 0.2 mV, under a tenth
 * of the row's 3 mV. The range holds twice the 42 mV that one input device
-* at a quarter of its width gave at tt on the schematic. Where one end of
+* at a quarter of its width gave at tt on the schematic of a first choice of
+* sizes; on the extracted cell that fault gives 84.5 mV at tt and more than
+* the range at ff_1v32_hot, where its runs then print no value and the row
+* fails for want of them. Where one end of
 * the interval never moved, one more step decides at that end, and a
 * decision there against vd's sign means that the offset lies past the
 * range. The deck then prints no vos_mv, so the run has no value and the

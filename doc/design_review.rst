@@ -324,9 +324,15 @@ that names them gives the commit of the run.
      - The locked comp_delay row is 5 ns, and the comparator's fault puts
        one input device at a quarter of its width, which must fail
        comp_offset
-     - Not yet: the comparator, step 3 of the ADC's order of work
-       (sar8:spec:comp_offset and sar8:spec:comp_delay in
-       ``signoff/pending``)
+     - The fault quarter_input_offset in ``signoff run
+       signoff/sar8.toml`` on commit 0d51e24 (doc/sar8_comp.rst, The
+       fault): a mean offset of 84.5 mV at tt and 57.3 mV at ss_1v08_cold
+       under it, against 3 mV. comp_delay is met at every corner (at most
+       3.76 ns at ss_1v08_cold). Not covered yet: comp_offset is missed on
+       the unfaulted comparator at tt and ff_1v32_hot, so signoff's faults
+       check finds that the fault can catch nothing, and both stand in
+       ``signoff/pending`` (sar8:spec:comp_offset,
+       sar8:faults:quarter_input_offset)
    * - S4
      - A swap of two lower bits passes the carry runs
      - 15 of the 28 possible swaps of two bits leave the codes 63, 127 and

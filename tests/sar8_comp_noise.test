@@ -203,11 +203,14 @@ proc noise_deck {name cell_params deck_params} {
 
 # The stand-in takes a new value of its noise in each clock period, so each
 # decision sees an independent one. 1400 decisions give standard errors of
-# about 8 uV.
+# about 8 uV. The stand-in decides through a tanh 0.1 uV wide, so an input
+# within a few tenths of a microvolt of its offset leaves it unresolved:
+# about one decision in a thousand at 150 uV of noise, which the fit leaves
+# out up to its 1% (a run of commit 0d51e24 had 2 of 1400).
 test sar8-comp-noise-11 "the deck on a stand-in with 150 uV of noise at its input" -body {
     set figures [noise_deck known [dict create noise 150u offset 30u] [dict create decisions 1400]]
-    list [noise_within $figures 150 30] [dict get $figures noise_decisions]
-} -result {{noise_uv within noise_mu_uv within} 1400}
+    list [noise_within $figures 150 30] [expr {[dict get $figures noise_decisions] >= 1386}]
+} -result {{noise_uv within noise_mu_uv within} 1}
 
 # The noise deck injects its currents at xdut.tail, xdut.x1 and xdut.x2.
 # With CLK high the reset holds X1 and X2 near VSS through its switches, so

@@ -4,8 +4,8 @@ Honwick is a Tcl library of parameterised layout primitives for the 1.2 V
 devices of the IHP SG13G2 process, and the analog blocks built from them.
 Each primitive is one Tcl proc that draws its cell in Magic and writes the
 matching SPICE subcircuit. The first block is a two-stage Miller op-amp, the
-input driver of an 8-bit SAR ADC, whose capacitor DAC (`sar8_dac`) is the
-ADC's first block.
+input driver of an 8-bit SAR ADC, whose capacitor DAC (`sar8_dac`) and
+StrongARM comparator (`sar8_comp`) are the ADC's first blocks.
 
 The library holds the common-centroid pair (`pair_n`, `pair_p`), the ratioed
 mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`), the two
@@ -128,13 +128,13 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, and `make` sets
 | Folder | Contents |
 |---|---|
 | lib/ | the primitive procs, `tech.tcl` (the kit's rules), `sizes.tcl` (the sizes) and the package index |
-| benches/ | ngspice decks, and the DAC bench's post script with the ADC's behavioural conversion loop (`sar8_dac_post.py`, `sar8_loop.py`) |
+| benches/ | ngspice decks, the DAC bench's post script with the ADC's behavioural conversion loop (`sar8_dac_post.py`, `sar8_loop.py`), and the comparator's benches: the comp bench's command, deck and post script (`sar8_comp.py`, `sar8_comp.sp`, `sar8_comp_post.py`), its noise deck and fit (`sar8_comp_noise.sp`, `sar8_comp_noise_fit.py`) and the offset deck (`sar8_comp_offset.sp`) |
 | sizing/ | device sweeps, their tables and the op-amp's sizing procedure |
 | blocks/miller_opamp/ | the op-amp's sizes, its netlist script and its layout script |
-| blocks/sar8/ | the SAR ADC's blocks: the DAC's sizes, netlist script and layout script (`dac_*.tcl`) |
+| blocks/sar8/ | the SAR ADC's blocks: the DAC's and the comparator's sizes, netlist scripts and layout scripts (`dac_*.tcl`, `comp_*.tcl`) |
 | rules/ | our own layout checks |
 | characterise/ | measurements of the drawn cells beside the benches, and the sweep of the op-amp's sizes with its grids |
 | signoff/ | configurations, the locked limits and the pending list |
 | views/ | the op-amp's hand-over views: the LEF generator and its committed copy (`views/lef/`), the xschem symbol and testbench (`views/xschem/`), the datasheet generator, and the Verilog-A model with its fitted parameters, fit and check (`views/veriloga/`) |
 | tests/ | tcltest suites, `tests/cases` for inputs that we write |
-| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`, `views.rst`, `sar8_dac.rst`), the generated datasheet (`datasheet.rst`, with its plots) and the table of the design review's findings (`design_review.rst`) |
+| doc/ | design notes (`primitives.rst`, `sizing.rst`, `opamp_schematic.rst`, `opamp_layout.rst`, `opamp_wiring.rst`, `opamp_faults.rst`, `opamp_benches.rst`, `crossings.rst`, `recentre.rst`, `attempts.rst`, `mc200.rst`, `views.rst`, `sar8_dac.rst`, `sar8_comp.rst`), the generated datasheet (`datasheet.rst`, with its plots) and the table of the design review's findings (`design_review.rst`) |
