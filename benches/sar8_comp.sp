@@ -61,8 +61,13 @@ xdut vdd 0 inp inn clk outp outn sar8_comp
 
 * TOP's residual is bound at 122 uV, and at the default reltol of 1e-3 a
 * floating input drifts by up to 55 uV over a cycle in the comparator's
-* schematic. At 1e-4 it drifts by under 15 uV.
-.options reltol=1e-4
+* schematic. At 1e-4 it drifts by under 15 uV. The KLU solver and the trip
+* point's search at 1e-3 and steps of up to 100 ps keep the run short for
+* CI: on the extracted comparator at tt (commit 0d51e24's extraction) the
+* run took 24.5 s against 40.6 s on the sparse solver with the search at
+* 1e-4 and 50 ps, and every figure came out the same to the digits printed
+* (each run alone on one core).
+.options reltol=1e-4 klu
 
 .control
 set wr_singlescale
@@ -72,6 +77,7 @@ set numdgt=10
 * The trip point: eight halvings of -5.12 to 5.12 mV, to 40 uV, each a
 * transient of the first decision alone, read 9.9 ns after its edge. A trip
 * point past the range ends the run without the figures.
+option reltol=1e-3
 let lo = -5.12m
 let hi = 5.12m
 let k = 0
@@ -80,7 +86,7 @@ while k lt 8
   let level = vcm_level + vd
   alterparam first = $&level
   reset
-  tran 10p 14.9n 0 50p
+  tran 10p 14.9n 0 100p
   meas tran outp_v find v(outp) at=14.9n
   meas tran outn_v find v(outn) at=14.9n
   if outp_v gt outn_v
@@ -100,6 +106,7 @@ else
   let level = vcm_level + trip_found - lsb_level / 2
   alterparam trip = $&trip_found
   alterparam first = $&level
+  option reltol=1e-4
   reset
 
   * The run ends before CLK's seventh fall, which starts at 124.975 ns

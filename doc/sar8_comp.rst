@@ -389,7 +389,11 @@ The figures
 
 These are the figures of ``signoff run signoff/sar8.toml`` on commit
 0d51e24, on the extracted cell (Magic's RC extraction), whose spec check
-took 613 s on eight cores with the DAC's bench beside it. Delays are in ns,
+took 613 s on eight cores with the DAC's bench beside it. After that run
+the comp bench took the KLU solver, and its trip point's search a reltol of
+1e-3 and steps of up to 100 ps, to fit CI's time; on that run's extraction
+at tt it then gave every figure the same to the digits printed, in 24.5 s
+against 40.6 s (``benches/sar8_comp.sp``). Delays are in ns,
 the trip point in mV, the kicks and the residual in LSB, the energy in pJ.
 
 .. list-table::
