@@ -12,6 +12,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "characterise"))
+import readings  # noqa: E402
 from readings import finite_number  # noqa: E402
 
 COLUMNS = ("time", "v(vdd)", "v(clk)", "v(load)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vsup)")
@@ -33,13 +34,7 @@ def number(text, where):
 
 
 def read_text(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except OSError as problem:
-        raise Bad(f"{path}: {problem.strerror or problem}") from None
-    except UnicodeDecodeError as problem:
-        raise Bad(f"{path}: {problem}") from None
+    return readings.read_text(path, Bad)
 
 
 def read_logged(path, name):

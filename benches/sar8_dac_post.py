@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sar8_loop  # noqa: E402
+import readings  # noqa: E402
 from readings import finite_number  # noqa: E402
 
 VREFP = 0.53
@@ -34,13 +35,7 @@ def number(text, where):
 
 
 def read_text(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except OSError as problem:
-        raise Bad(f"{path}: {problem.strerror or problem}") from None
-    except UnicodeDecodeError as problem:
-        raise Bad(f"{path}: {problem}") from None
+    return readings.read_text(path, Bad)
 
 
 def read_log(path, names):
