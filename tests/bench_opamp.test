@@ -97,6 +97,114 @@ test bench_opamp-2 "the loop bench reads the same figures in the buffer" -body {
     rounded [stand_in_run loop benches/loop.sp [stand_in 62 25 65]] {gain_db ugf_mhz pm_deg} %.1f
 } -result {62.0 25.0 65.0}
 
+# The loop bench on a stand-in whose OUT is driven through rout and whose INN
+# carries cinn (tests/cases/loaded_model.sp), where a voltage probe alone
+# misreads the loop
+proc loaded_stand_in {gain_db fu_mhz pm rout cinn} {
+    set core [stand_in $gain_db $fu_mhz $pm]
+    if {[regsub -all -line {^(\.subckt|\.ends) miller_opamp\M} $core {\1 miller_opamp_core} core] != 2} {
+        error "the stand-in holds no subcircuit miller_opamp to rename"
+    }
+    set line ".param rout=$rout cinn=$cinn"
+    return "$core\n$line\n[honwick::read_file tests/cases/loaded_model.sp]"
+}
+
+# The loaded stand-in's own loop gain in the buffer with 2 pF on OUT, by hand:
+# the two poles and a third at 1 / (2 pi rout (2 pF + cinn)). {gain_db
+# ugf_mhz pm_deg}, the crossover found by bisection on log f.
+proc loaded_loop {gain_db fu_mhz pm rout cinn} {
+    set pi 3.141592653589793
+    lassign [two_poles $gain_db $fu_mhz $pm] a0 f1 f2
+    set f3 [expr {1 / (2 * $pi * $rout * (2e-12 + $cinn))}]
+    set low 1.0
+    set high 1e9
+    for {set i 0} {$i < 100} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$a0 / sqrt((1 + ($f / $f1) ** 2) * (1 + ($f / $f2) ** 2) * (1 + ($f / $f3) ** 2))}]
+        if {$magnitude > 1} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    set lag [expr {atan($f / $f1) + atan($f / $f2) + atan($f / $f3)}]
+    list $gain_db [expr {$f / 1e6}] [expr {180 - $lag * 180 / $pi}]
+}
+
+# The output resistance that leaves the loaded stand-in a loop phase margin of
+# pm_loop, by bisection: a larger rout lowers it
+proc rout_for {gain_db fu_mhz pm cinn pm_loop} {
+    set low 1.0
+    set high 5000.0
+    for {set i 0} {$i < 60} {incr i} {
+        set rout [expr {($low + $high) / 2}]
+        if {[lindex [loaded_loop $gain_db $fu_mhz $pm $rout $cinn] 2] > $pm_loop} {
+            set low $rout
+        } else {
+            set high $rout
+        }
+    }
+    return $rout
+}
+
+# How far each figure read lies from the hand's, in the given format
+proc loaded_errors {figures expected format} {
+    lmap key {gain_db ugf_mhz pm_deg} value $expected {
+        format $format [expr {abs([dict get $figures $key] - $value)}]
+    }
+}
+
+# Through 500 Ohm into 2.5 pF the third pole sits at 127 MHz; the loop's
+# phase margin is 54.40 deg, which a voltage probe alone reads as 56.35
+test bench_loop-1 "the loop bench reads a loaded stand-in's own loop gain to a tenth" -body {
+    set figures [stand_in_run loop_loaded benches/loop.sp [loaded_stand_in 62 25 65 500 0.5e-12]]
+    set errors [loaded_errors $figures [loaded_loop 62 25 65 500 0.5e-12] %.3f]
+    list [expr {[lindex $errors 0] < 0.1}] [expr {[lindex $errors 1] < 0.1}] [expr {[lindex $errors 2] < 0.1}]
+} -result {1 1 1}
+
+test bench_loop-2 "the loop bench reads loop phase margins of 54.9 and 55.1 deg on their sides of 55" -body {
+    lmap pm_loop {54.9 55.1} {
+        set rout [rout_for 62 25 65 0.5e-12 $pm_loop]
+        set figures [stand_in_run loop_pm_$pm_loop benches/loop.sp [loaded_stand_in 62 25 65 $rout 0.5e-12]]
+        expr {[dict get $figures pm_deg] >= 55}
+    }
+} -result {0 1}
+
+# The same two stand-ins in the other order, with the larger output
+# resistance ahead
+test bench_loop-3 "the loop bench reads 55.1 and 54.9 deg on their sides of 55 in the other order" -body {
+    lmap pm_loop {55.1 54.9} {
+        set rout [rout_for 62 25 65 0.5e-12 $pm_loop]
+        set figures [stand_in_run loop_pm_$pm_loop benches/loop.sp [loaded_stand_in 62 25 65 $rout 0.5e-12]]
+        expr {[dict get $figures pm_deg] >= 55}
+    }
+} -result {1 0}
+
+# tests/cases/loop_voltage_probe.patch, a deliberate test bug, keeps only the
+# voltage injection; on the loaded stand-in it reads the margin high
+test bench_loop-4 "a loop bench with the voltage probe alone misreads the loaded stand-in" -body {
+    set dir [file join $::test_build loop_voltage_probe]
+    file delete -force $dir
+    file mkdir [file join $dir benches]
+    file copy benches/loop.sp [file join $dir benches loop.sp]
+    lassign [run_command patch -p1 --batch --forward -d $dir \
+        -i [file normalize tests/cases/loop_voltage_probe.patch]] status output
+    if {$status} {
+        error "the patch does not apply to benches/loop.sp: $output"
+    }
+    set figures [stand_in_run loop_voltage_probe [file join $dir benches loop.sp] \
+        [loaded_stand_in 62 25 65 500 0.5e-12]]
+    set pm [lindex [loaded_loop 62 25 65 500 0.5e-12] 2]
+    list [expr {[dict get $figures pm_deg] - $pm > 1}] [expr {[dict get $figures pm_deg] >= 55}]
+} -result {1 1}
+
+test bench_loop-5 "a loop that never crosses 0 dB prints no crossover and no margin" -body {
+    set model [loaded_stand_in 62 25 65 500 0.5e-12]
+    regsub -line {^\.param a0=\S+} $model {.param a0=0.1} model
+    set figures [stand_in_run loop_no_crossing benches/loop.sp $model]
+    list [dict exists $figures ugf_mhz] [dict exists $figures pm_deg]
+} -result {0 0}
+
 # The loop's gain of 62 dB (1259) leaves the reading short by 1/1260
 test bench_opamp-3 "the offset bench reads +1.5 mV and -0.7 mV with their signs" -body {
     list [rounded [stand_in_run offset_plus benches/offset.sp [stand_in 62 25 65 {vos 1.5e-3}]] vos_mv %.3f] \
