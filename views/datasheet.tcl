@@ -720,6 +720,9 @@ proc datasheet::document {opts} {
     lappend lines "What each row measures:" ""
     foreach row [dict get $config rows] {
         lappend lines [dict get $row name] "   [dict get $row about]"
+        if {[dict exists $row deck]} {
+            lappend lines "   ([dict get $row deck]: [dict get $row method])"
+        }
     }
     lappend lines ""
 

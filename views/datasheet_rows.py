@@ -10,9 +10,29 @@ import spec_rows  # noqa: E402
 TEXT_KEYS = ("about", "statistic")
 
 
+def bench_decks(parts):
+    """Each bench's deck and the deck's title line, by bench name; a bench run
+    by a command has none"""
+    decks = {}
+    for part in parts:
+        for bench in part.get("bench", []):
+            if "deck" not in bench:
+                continue
+            deck = bench["deck"]
+            if not isinstance(deck, str) or not isinstance(bench.get("name"), str):
+                raise ValueError(f"a bench's name or deck is no text: {bench!r}")
+            with open(deck, encoding="utf-8") as source:
+                title = source.readline().strip()
+            if not title or title.startswith("*"):
+                raise ValueError(f"{deck} has no title line")
+            decks[bench["name"]] = {"deck": deck, "title": title}
+    return decks
+
+
 def datasheet_rows(path):
     checked = spec_rows.spec_rows(path)
     parts = spec_rows.merged(path, set())
+    decks = bench_decks(parts)
 
     # The included parts hold the specification's corners and rows, the
     # configuration its own, which follow them
@@ -43,6 +63,10 @@ def datasheet_rows(path):
             if not isinstance(at, dict):
                 raise ValueError(f"{path}: at of row {row['name']} is no table")
             entry["at"] = at
+            bench = entry["figure"].split(".")[0]
+            if bench in decks:
+                entry["deck"] = decks[bench]["deck"]
+                entry["method"] = decks[bench]["title"]
             rows.append(entry)
 
     return {"corners": corners, "cells": cells, "rows": rows}
