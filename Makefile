@@ -88,9 +88,9 @@ $(OSDI): views/veriloga/miller_opamp.va
 
 # The model against the extracted netlist that the last signoff run judged,
 # at tt and at the corners of its least gain and least phase margin, with
-# mismatch sample 24, whose offset at tt is 1.49 mV there
+# mismatch sample 16, whose offset at tt is 1.33 mV there
 # (views/check_model.tcl)
-CHECK_MODEL_SAMPLE ?= 24
+CHECK_MODEL_SAMPLE ?= 16
 OPAMP_SIGNOFF = build/signoff/miller_opamp
 OPAMP_NETLIST = $(OPAMP_SIGNOFF)/netlists/miller_opamp.spice
 

@@ -497,3 +497,364 @@ We keep the design and list cmr_lo at the skewed corners in
 extraction, 0.2254 V at sf_1v32_hot. The span's low end is set by rows of
 our own that the design meets there (doc/recentre.rst), so the ADC's span
 is not narrowed by this miss.
+
+The loop's phase margin in the buffer
+-------------------------------------
+
+Once the loop bench measured by double injection (commit 11480da), ``signoff
+sim signoff/miller_opamp.toml loop`` on the extracted op-amp of commit
+3710342 missed loop_pm at the four ff corners: 53.27 deg at ff_1v32_cold,
+53.66 deg at ff_1v08_cold, 54.20 deg at ff_1v32_hot and 54.37 deg at
+ff_1v08_hot, against at least 55 deg and our goal of 57 deg. The open-loop
+phase margin was still 57.17 deg and the loop UGF at least 21.24 MHz
+(ff_wcs_1v08_hot).
+
+Analysis: in the buffer OUT drives INN, the gate of M1's 24 fingers, and
+with the loop broken there INN presents M1's gate to the tail node, about
+0.46 pF at tt (cin and cdiff of the model card that ``views/fit_model.tcl``
+fitted at tt to the signoff run of commit e6f4b12). The ac bench holds INN
+at AC ground through 1000 uF, so the response that Rz and Cc were set
+against never carried it. In the loop it adds to the 2 pF load, the second
+pole falls by about a fifth, and the zero that Rz = (1 + CL/Cc)/gm6 places
+on the second pole sits too high. With 2.46 pF in place of 2 pF and Cc at
+1.39 pF that rule asks for an Rz about 13 % larger. A larger Cc instead
+moves the crossover down, away from the lowered pole, at the cost of UGF,
+whose least is at ff_wcs_1v08_hot. The ff corners, where the UGF is
+highest, lose the most.
+
+Each attempt below is a point of ``tclsh characterise/sweep.tcl -extracted
+-benches "ac loop psrr" -j 2`` on commit 11480da, with the sizes of commit
+3710342 changed as its grid file sets. The first grid
+(``characterise/grids/loop_cc.tcl``) ran on ``signoff/miller_opamp.toml``,
+its fourteen corners, and the second (``characterise/grids/loop_cc_fine.tcl``)
+on ``signoff/crossings_opamp.toml``, all 29 corners of the crossings study.
+Each figure is the worst over the corners of its run; pm_vrefn is the
+open-loop phase margin at VREFN (0.28 V), where M8's gate sits lowest above
+its threshold at ss, -40 C. The zero is given as M8:M10 and their length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zero
+     - Cc unit, um
+     - Loop PM, deg
+     - Loop UGF, MHz
+     - PM, deg
+     - UGF, MHz
+     - pm_vrefn, deg
+     - psrr_n_800k, dB
+   * - 3:2, L 1 um
+     - 10.1
+     - 53.27
+     - 21.24
+     - 57.17
+     - 22.39
+     - 57.92
+     - 29.66
+   * - 3:2, L 1 um
+     - 10.4
+     - 55.68
+     - 20.67
+     - 59.56
+     - 21.75
+     - 60.31
+     - 29.17
+   * - 3:2, L 1 um
+     - 10.7
+     - 58.02
+     - 20.11
+     - 61.88
+     - 21.11
+     - 62.62
+     - 28.70
+   * - 5:4, L 1 um
+     - 10.1
+     - 50.96
+     - 20.09
+     - 54.25
+     - 21.05
+     - 55.80
+     - 29.66
+   * - 5:4, L 1 um
+     - 10.4
+     - 53.19
+     - 19.50
+     - 56.44
+     - 20.38
+     - 58.01
+     - 29.18
+   * - 5:4, L 1 um
+     - 10.7
+     - 55.34
+     - 18.91
+     - 58.57
+     - 19.73
+     - 60.16
+     - 28.71
+   * - 3:3, L 1 um
+     - 10.1
+     - 54.92
+     - 23.85
+     - 57.84
+     - 25.68
+     - 52.62
+     - 29.67
+   * - 3:3, L 1 um
+     - 10.4
+     - 57.18
+     - 23.37
+     - 59.17
+     - 25.12
+     - 53.61
+     - 29.19
+   * - 3:3, L 1 um
+     - 10.7
+     - 59.33
+     - 22.93
+     - 60.32
+     - 24.62
+     - 54.43
+     - 28.72
+   * - 4:4, L 1 um
+     - 10.1
+     - 54.23
+     - 22.00
+     - 57.95
+     - 23.34
+     - 58.22
+     - 29.67
+   * - 4:4, L 1 um
+     - 10.4
+     - 56.61
+     - 21.45
+     - 60.30
+     - 22.72
+     - 60.52
+     - 29.19
+   * - 4:4, L 1 um
+     - 10.7
+     - 58.89
+     - 20.93
+     - 62.56
+     - 22.13
+     - 62.74
+     - 28.72
+   * - 3:2, L 1.2 um
+     - 10.1
+     - 54.03
+     - 22.06
+     - 57.84
+     - 23.41
+     - 58.32
+     - 29.63
+   * - 3:2, L 1.2 um
+     - 10.4
+     - 56.41
+     - 21.52
+     - 60.22
+     - 22.79
+     - 60.67
+     - 29.15
+   * - 3:2, L 1.2 um
+     - 10.7
+     - 58.73
+     - 21.00
+     - 62.51
+     - 22.19
+     - 62.96
+     - 28.68
+
+The first point is the design of commit 3710342. A wider M8 (5:4) lowers Rz
+and loses margin everywhere. A wider M10 (3:3) runs at a lower current
+density, so M8's gate sits lower and Rz grows the most of these levers, as
+the UGF shows (25.68 MHz at Cc 10.1 um). It meets the loop's phase margin
+with Cc at 10.4 um, but at ss_1v08_cold M8 is then barely on and the phase
+margin at VREFN falls to 52.6 to 54.4 deg. M8 and M10 at 4:4, or both at
+L 1.2 um, raise Rz by less and leave the least pm_vrefn at ff_1v32_cold.
+Each 0.3 um of Cc's unit gives 2.1 to 2.4 deg of loop phase margin for 0.4
+to 0.6 MHz of loop UGF and costs 0.47 to 0.49 dB of psrr_n_800k. The second
+grid, at all 29 corners, sets the zero's length and M10's width against Cc
+between 10.5 and 10.7 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zero
+     - Cc unit, um
+     - Loop PM, deg
+     - Loop UGF, MHz
+     - PM, deg
+     - UGF, MHz
+     - pm_vrefn, deg
+     - psrr_n_800k, dB
+   * - 3:2, L 1.2 um
+     - 10.5
+     - 57.19
+     - 21.34
+     - 60.60
+     - 22.59
+     - 58.87
+     - 28.99
+   * - 3:2, L 1.2 um
+     - 10.6
+     - 57.96
+     - 21.17
+     - 61.25
+     - 22.38
+     - 59.47
+     - 28.84
+   * - 3:2, L 1.2 um
+     - 10.7
+     - 58.73
+     - 21.00
+     - 61.90
+     - 22.19
+     - 60.05
+     - 28.68
+   * - 3:2, L 1.3 um
+     - 10.5
+     - 57.31
+     - 21.81
+     - 59.76
+     - 23.17
+     - 57.73
+     - 28.98
+   * - 3:2, L 1.3 um
+     - 10.6
+     - 57.96
+     - 21.64
+     - 60.38
+     - 22.98
+     - 58.29
+     - 28.83
+   * - 3:2, L 1.3 um
+     - 10.7
+     - 58.61
+     - 21.47
+     - 61.00
+     - 22.78
+     - 58.84
+     - 28.67
+   * - 4:4, L 1 um
+     - 10.5
+     - 57.34
+     - 21.27
+     - 59.88
+     - 22.52
+     - 57.01
+     - 29.03
+   * - 4:4, L 1 um
+     - 10.6
+     - 58.00
+     - 21.10
+     - 60.51
+     - 22.32
+     - 57.55
+     - 28.87
+   * - 4:4, L 1 um
+     - 10.7
+     - 58.66
+     - 20.93
+     - 61.13
+     - 22.12
+     - 58.08
+     - 28.72
+   * - 4:4, L 1.1 um
+     - 10.5
+     - 56.81
+     - 21.78
+     - 59.01
+     - 23.15
+     - 55.87
+     - 29.02
+   * - 4:4, L 1.1 um
+     - 10.6
+     - 57.44
+     - 21.61
+     - 59.59
+     - 22.96
+     - 56.35
+     - 28.87
+   * - 4:4, L 1.1 um
+     - 10.7
+     - 58.09
+     - 21.44
+     - 60.21
+     - 22.76
+     - 56.88
+     - 28.71
+
+We took M8 and M10 at L 1.3 um with Cc in 10.6 um units (commit 20950a1).
+Against its neighbours it keeps the most loop UGF for its loop phase margin,
+and with Cc at 10.6 um in place of 10.7 um it gives up 0.76 deg of the
+loop's phase margin for 0.17 MHz of loop UGF and 0.16 dB of psrr_n_800k.
+Its least loop phase margin over the 29 corners is at the crossing
+ss_bcs_1v08_cold, where M8 is weakest and Cc smallest, 0.24 deg under its
+least at the configuration's corners.
+
+A change to the circuit that worsens a listed miss by more than a tenth of
+its shortfall is left out. That bound is 1.03 dB for psrr_n_800k (29.66 dB
+against at least 40 dB), 0.29 dB for cmrr_dc (67.09 dB against 70 dB) and
+2.5 mV for cmr_lo at sf, 125 C (0.2254 V against 0.2 V). The chosen point
+takes psrr_n_800k from 29.66 to 28.83 dB at ss_1v08_hot, 0.83 dB. cmrr_dc
+and cmr_lo are DC figures and moved little: cmrr_dc reads 67.09 dB at
+ss_1v32_cold as before, and cmr_lo at sf_1v32_hot 0.2248 V, 0.6 mV lower
+(``make crossings`` on commit 20950a1).
+
+In ``signoff run signoff/miller_opamp.toml`` on commit 20950a1 every
+binding row was met after extraction, with SIGNOFF PASS. The worst figures
+were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Commit 3710342
+     - Commit 20950a1
+     - At
+   * - loop_pm, deg
+     - 53.27
+     - 58.20
+     - ff_1v32_cold
+   * - loop_ugf, MHz
+     - 21.24
+     - 21.64
+     - ff_wcs_1v08_hot
+   * - pm, deg
+     - 57.17
+     - 61.91
+     - ff_1v32_cold
+   * - ugf, MHz
+     - 22.39
+     - 22.98
+     - ff_wcs_1v08_hot
+   * - pm_vrefp, deg
+     - 56.47
+     - 61.59
+     - ff_1v32_cold
+   * - settle_rise, ns
+     - 77.22
+     - 56.72
+     - ff_1v08_hot
+   * - slew_fall, V/us
+     - 12.38
+     - 11.68
+     - ff_wcs_1v08_hot
+   * - psrr_n_800k, dB
+     - 29.66
+     - 28.83
+     - ss_1v08_hot
+
+The figures of commit 3710342 are from ``signoff sim
+signoff/miller_opamp.toml ac loop op range cmrr psrr step noise cin`` on the
+extracted netlist of that design with the double-injection loop bench
+(commit 11480da). The gain and the supply current are unchanged to the
+printed digits, and the ends of the input range and the swing move by under
+1 mV. The offset's 40 samples read -1.33 to
+2.01 mV against -1.21 to 1.90 mV, because the mismatch is drawn afresh for
+the new extracted netlist: at tt sample 8 read 1.27 mV before and -0.56 mV
+after (``signoff sim signoff/miller_opamp.toml offset --corner tt --samples
+40`` on the earlier design), while the model cards' systematic offset at tt
+is 0.371 mV in both. The larger Cc slows the edges: the slew rates fall by
+6 to 7 % and stay over 10 V/us. The rising step settles 20 ns sooner at
+ff_1v08_hot, with the larger phase margin.

@@ -11,7 +11,7 @@ benches on theirs.
 
 The kit's ``cornerCAP.lib`` scales cap_cmim's area capacitance by 0.9 at bcs
 and by 1.1 at wcs. In the op-amp the cap_cmim units are Cc (oa_cc, nine
-10.1 um units, about 1.39 pF at typical) and its dummies, whose plates are both
+10.6 um units, about 1.53 pF at typical) and its dummies, whose plates are both
 on OUT, so the crossings move Cc against the speed of the devices around it.
 In the primitives only the capacitor arrays hold cap_cmim.
 
@@ -72,15 +72,16 @@ at ff_wcs_1v08_hot, 19.84 MHz against at least 20 MHz. Trimming Cc only moved
 the miss onto the phase margin at ff_1v32_cold, so the op-amp was re-centred
 (doc/recentre.rst) and ff_wcs_1v08_hot became a corner of
 ``signoff/miller_opamp.toml``, where every binding row is judged on every
-landing. Every figure below is from one run of ``make crossings`` on the
-re-centred commit ff5ddcc, on the extracted netlists, which took 68 s on four
-cores.
+landing. Every figure below is from one run of ``make crossings`` on commit
+20950a1, whose Rz and Cc allow for INN's gate on OUT in the buffer (Attempts
+on missed rows, The loop's phase margin in the buffer), on the extracted
+netlists, with three runs at a time beside a signoff run (263 s).
 
 The op-amp
 ----------
 
 The table gives the ac and loop benches' figures at every corner of the run,
-with our own rows at VREFN (0.24 V, the ac bench with the input common mode
+with our own rows at VREFN (0.28 V, the ac bench with the input common mode
 there). Crossings 1 and 2 and ff_wcs_1v08_hot are corners of the op-amp's
 configuration, and each other row of crossings 3 and 4 follows the corner
 that it differs from only in cap_cmim.
@@ -88,38 +89,38 @@ that it differs from only in cap_cmim.
 ================  ========  =======  =======  ======  ============  ============  ===========  ==========  =========  ========
 Corner            Crossing  gain dB  ugf MHz  pm deg  loop_gain dB  loop_ugf MHz  loop_pm deg  gain_vrefn  ugf_vrefn  pm_vrefn
 ================  ========  =======  =======  ======  ============  ============  ===========  ==========  =========  ========
-tt                          63.21    32.12    62.99   63.24         28.93         64.81        59.43       32.83      64.16
-tt_1v08_cold                64.33    41.06    62.69   64.36         36.31         65.04        60.95       42.98      63.13
-tt_1v08_hot                 61.02    23.79    62.83   61.06         21.68         64.30        53.02       23.42      64.75
-tt_1v32_cold                64.53    41.02    62.05   64.56         36.44         64.37        61.04       42.38      62.83
-tt_1v32_hot                 61.22    23.92    62.47   61.26         21.82         64.00        53.05       23.43      64.44
-ss_1v08_cold      1         64.54    45.06    66.31   64.56         38.61         70.63        61.03       49.00      64.29
-ss_bcs_1v08_cold  3         64.54    47.29    58.86   64.56         40.72         62.45        61.03       50.60      57.56
-ss_1v08_hot                 61.30    23.47    67.80   61.32         21.28         69.58        52.90       23.27      69.50
-ss_bcs_1v08_hot   3         61.30    25.53    59.93   61.32         23.09         61.46        52.90       25.25      61.66
-ss_1v32_cold      1         64.74    40.93    66.30   64.75         36.12         69.22        61.12       42.85      66.59
-ss_bcs_1v32_cold  3         64.74    43.85    58.31   64.75         38.72         60.79        61.12       45.46      58.80
-ss_1v32_hot                 61.50    23.27    66.98   61.52         21.19         68.76        52.93       22.88      68.84
-ss_bcs_1v32_hot   3         61.50    25.39    59.13   61.52         23.06         60.67        52.93       24.92      61.00
-ff_1v08_cold                64.12    41.55    57.63   64.16         36.99         59.42        60.79       42.84      58.52
-ff_wcs_1v08_cold  4         64.12    38.25    65.73   64.16         34.12         67.83        60.79       39.74      66.62
-ff_1v08_hot       2         60.37    24.62    57.88   60.43         22.45         59.12        52.20       24.04      60.05
-ff_wcs_1v08_hot   4         60.37    22.39    65.61   60.43         20.50         67.02        52.20       21.88      67.77
-ff_1v32_cold                64.32    41.86    57.17   64.37         37.34         59.02        60.89       42.83      58.19
-ff_wcs_1v32_cold  4         64.32    38.53    65.28   64.37         34.42         67.43        60.89       39.67      66.31
-ff_1v32_hot                 60.57    24.79    57.65   60.63         22.62         58.96        52.21       24.12      59.86
-ff_wcs_1v32_hot   4         60.57    22.56    65.38   60.63         20.66         66.86        52.21       21.94      67.58
+tt                          63.21    33.11    67.86   63.24         30.72         64.32        60.82       33.91      68.22
+tt_1v08_cold                64.33    42.66    66.56   64.36         38.92         63.04        62.05       44.49      66.14
+tt_1v08_hot                 61.02    24.46    68.42   61.05         22.90         64.98        57.31       24.64      69.20
+tt_1v32_cold                64.53    42.41    66.20   64.56         38.90         62.68        62.16       43.75      66.16
+tt_1v32_hot                 61.22    24.54    68.10   61.26         23.01         64.73        57.40       24.61      68.95
+ss_1v08_cold      1         64.54    49.05    66.71   64.55         43.21         64.68        62.17       52.48      63.86
+ss_bcs_1v08_cold  3         64.54    50.41    60.38   64.55         44.49         57.96        62.17       53.33      58.29
+ss_1v08_hot                 61.30    24.73    72.71   61.32         23.03         69.37        57.39       25.10      73.18
+ss_bcs_1v08_hot   3         61.30    26.47    65.03   61.32         24.53         61.57        57.39       26.76      65.59
+ss_1v32_cold      1         64.74    43.00    69.52   64.75         39.20         66.32        62.29       44.78      68.96
+ss_bcs_1v32_cold  3         64.74    45.36    62.01   64.75         41.23         58.66        62.29       46.85      61.74
+ss_1v32_hot                 61.50    24.19    72.20   61.52         22.66         68.93        57.48       24.35      72.92
+ss_bcs_1v32_hot   3         61.50    26.04    64.44   61.52         24.27         61.05        57.48       26.13      65.21
+ff_1v08_cold                64.12    42.46    62.30   64.16         38.97         58.53        61.87       43.75      62.44
+ff_wcs_1v08_cold  4         64.12    39.60    70.22   64.16         36.53         66.55        61.87       41.11      70.22
+ff_1v08_hot       2         60.37    24.98    63.75   60.43         23.38         60.25        56.72       25.03      64.68
+ff_wcs_1v08_hot   4         60.37    22.98    71.55   60.43         21.64         68.15        56.72       23.08      72.46
+ff_1v32_cold                64.32    42.73    61.91   64.37         39.28         58.20        61.99       43.73      62.21
+ff_wcs_1v32_cold  4         64.32    39.80    69.87   64.37         36.80         66.24        61.99       41.00      70.04
+ff_1v32_hot                 60.56    25.15    63.53   60.63         23.55         60.08        56.80       25.11      64.49
+ff_wcs_1v32_hot   4         60.56    23.13    71.33   60.63         21.79         67.99        56.80       23.15      72.28
 ================  ========  =======  =======  ======  ============  ============  ===========  ==========  =========  ========
 
 Every figure meets its row at every corner and crossing, so no other
 crossing joins the configuration. The least loop UGF is still at
-ff_wcs_1v08_hot, 20.50 MHz, where cap_cmim at wcs makes Cc largest, and the
-least phase margin at VREFN is at ss_bcs_1v08_cold, 57.56 deg, where Cc is
-smallest and the slow devices' second pole lowest. Moving cap_cmim from bcs
-to wcs at ff, 125 C, 1.08 V lowers the loop UGF by 8.7 % (22.45 to
-20.50 MHz), and from wcs to bcs at ss, -40 C, 1.08 V it takes 7.4 deg of the
-phase margin (66.31 to 58.86 deg). The gains do not depend on cap_cmim and
-are the same as at the matching corners.
+ff_wcs_1v08_hot, 21.64 MHz, where cap_cmim at wcs makes Cc largest, and the
+least phase margins at VREFN and in the loop are at ss_bcs_1v08_cold, 58.29
+and 57.96 deg, where Cc is smallest and the crossover highest. Moving
+cap_cmim from bcs to wcs at ff, 125 C, 1.08 V lowers the loop UGF by 7.4 %
+(23.38 to 21.64 MHz), and from wcs to bcs at ss, -40 C, 1.08 V it takes
+6.3 deg of the phase margin (66.71 to 60.38 deg). The gains do not depend
+on cap_cmim and are the same as at the matching corners.
 
 The primitives
 --------------
@@ -185,9 +186,9 @@ ff_wcs_1v32_cold  4         0               0.0746           0.0417
 ff_wcs_1v32_hot   4         0               0.0746           0.0417
 ================  ========  ==============  ===============  ==============
 
-The primitives are unchanged by the re-centring, and the run on commit
-ff5ddcc gave the figures of the tables below, from the run on commit
-3c2c2ba, at every printed digit.
+The primitives are unchanged by the re-centring and by the change of Rz and
+Cc, and the runs on commits ff5ddcc and 20950a1 gave the figures of the
+tables below, from the run on commit 3c2c2ba, at every printed digit.
 
 The pair and mirror benches give the same figures, to four digits, at both
 supplies and both cap_cmim corners, so for them the crossings add only the MOS
@@ -210,11 +211,10 @@ row at 0.4 V was met there. ``signoff/crossings.corners.toml`` therefore
 holds sf and fs at 1.08 and 1.32 V, at -40 and 125 C, with cap_cmim typical,
 and both configurations of the study run them.
 
-The figures below are from one run of ``make crossings`` on commit a6a4877,
-after extraction, which took 3 minutes with three runs at a time. At
-the 21 other corners it repeats every figure of the op-amp's table above at
-0.4 V, and its rows at VREFN and VREFP are those of the span that doc/recentre.rst
-chooses (0.28 and 0.53 V). The target fails, because cmr_lo is missed at
+The figures below are from the run of ``make crossings`` on commit 20950a1
+that gave the op-amp's table above, after extraction, and its rows at VREFN
+and VREFP are those of the span that doc/recentre.rst chooses (0.28 and
+0.53 V). The target fails, because cmr_lo is missed at
 sf, 125 C, and prints every figure before it does.
 
 The op-amp, at 0.4 V:
@@ -222,14 +222,14 @@ The op-amp, at 0.4 V:
 ============  =======  =======  ======  ============  ============  ===========  ==========  ==========
 Corner        gain dB  ugf MHz  pm deg  loop_gain dB  loop_ugf MHz  loop_pm deg  cmr_lo V    cmr_hi V
 ============  =======  =======  ======  ============  ============  ===========  ==========  ==========
-sf_1v08_cold  64.10    42.77    62.72   64.14         37.40         65.68        0.136       0.612
-sf_1v08_hot   60.79    24.25    63.25   60.84         21.99         64.92        0.225       0.696
-sf_1v32_cold  64.30    41.90    62.10   64.34         36.98         64.74        0.136       0.852
-sf_1v32_hot   60.98    24.28    62.79   61.04         22.05         64.48        0.225       0.936
-fs_1v08_cold  64.49    39.94    62.58   64.50         35.58         64.54        0.039       0.563
-fs_1v08_hot   61.03    23.41    62.48   61.05         21.40         63.78        0.133       0.640
-fs_1v32_cold  64.69    40.26    61.96   64.70         35.97         64.01        0.042       0.803
-fs_1v32_hot   61.23    23.59    62.16   61.25         21.59         63.56        0.134       0.879
+sf_1v08_cold  64.10    44.95    65.79   64.14         40.52         62.64        0.135       0.612
+sf_1v08_hot   60.79    25.08    68.58   60.84         23.37         65.19        0.224       0.696
+sf_1v32_cold  64.30    43.55    65.85   64.34         39.65         62.50        0.136       0.852
+sf_1v32_hot   60.98    25.00    68.22   61.04         23.34         64.87        0.225       0.936
+fs_1v08_cold  64.49    41.24    66.91   64.50         37.90         63.21        0.039       0.563
+fs_1v08_hot   61.03    23.94    68.28   61.05         22.49         64.81        0.132       0.640
+fs_1v32_cold  64.69    41.46    66.42   64.70         38.24         62.80        0.041       0.802
+fs_1v32_hot   61.23    24.11    67.98   61.25         22.68         64.59        0.133       0.879
 ============  =======  =======  ======  ============  ============  ===========  ==========  ==========
 
 The op-amp at the span's ends, VREFN 0.28 V and VREFP 0.53 V:
@@ -237,33 +237,34 @@ The op-amp at the span's ends, VREFN 0.28 V and VREFP 0.53 V:
 ============  ==========  =========  ========  ==========  =========  ========
 Corner        gain_vrefn  ugf_vrefn  pm_vrefn  gain_vrefp  ugf_vrefp  pm_vrefp
 ============  ==========  =========  ========  ==========  =========  ========
-sf_1v08_cold  61.37       44.42      62.78     65.88       40.71      62.91
-sf_1v08_hot   54.26       24.11      64.56     62.68       23.81      62.49
-sf_1v32_cold  61.48       42.99      62.58     66.23       40.77      61.57
-sf_1v32_hot   54.32       24.04      64.15     63.04       24.01      61.89
-fs_1v08_cold  62.48       41.31      63.03     65.97       37.50      63.51
-fs_1v08_hot   58.22       23.54      63.50     62.42       22.93      61.96
-fs_1v32_cold  62.60       41.24      62.61     66.31       39.26      61.31
-fs_1v32_hot   58.32       23.63      63.22     62.78       23.34      61.30
+sf_1v08_cold  61.37       47.01      64.94     65.88       42.38      66.87
+sf_1v08_hot   54.26       25.02      69.54     62.68       24.49      68.18
+sf_1v32_cold  61.48       44.92      65.69     66.23       42.08      65.92
+sf_1v32_hot   54.32       24.81      69.27     63.04       24.62      67.61
+fs_1v08_cold  62.48       42.96      66.72     65.97       38.26      68.57
+fs_1v08_hot   58.22       24.18      69.00     62.42       23.30      68.05
+fs_1v32_cold  62.60       42.73      66.52     66.31       40.17      66.24
+fs_1v32_hot   58.32       24.24      68.77     62.78       23.74      67.36
 ============  ==========  =========  ========  ==========  =========  ========
 
 Every locked row of the ac and loop benches is met at the skewed corners,
 each with more margin than at the locked corners: the least gain there is
 60.79 dB (sf_1v08_hot) against 60.37 dB at ff_1v08_hot, the least loop UGF
-21.40 MHz (fs_1v08_hot) against 20.50 MHz, and the least phase margin
-61.96 deg against 57.17 deg. The rows at the span's ends are met too; the
+22.49 MHz (fs_1v08_hot) against 21.64 MHz, the least phase margin
+65.79 deg against 61.91 deg and the least loop phase margin 62.50 deg
+against 58.20 deg. The rows at the span's ends are met too; the
 gain at VREFN is least at sf, 125 C (54.26 dB against 51.8 dB), which is
 why that corner sets VREFN (doc/recentre.rst). The op, offset and yield
 benches are not run at the crossings.
 
-Our own cmr_lo is missed at sf, 125 C: 0.2247 V at 1.08 V and 0.2254 V at
+Our own cmr_lo is missed at sf, 125 C: 0.2240 V at 1.08 V and 0.2248 V at
 1.32 V, against at most 0.2 V. At sf the pair's |Vgs| is least and M6's
 Vgs, at which the first-stage output rests, is greatest, so M2 runs out of
 source-drain voltage first. Three recorded attempts (doc/attempts.rst, The
 input range's low end at the skewed corners) found no design that meets it
 and keeps the locked gain row, so it stays open in ``signoff/pending`` as
 honwick:crossings:cmr_lo with that figure. cmr_hi's least at the skewed
-corners is 0.5631 V (fs_1v08_cold), over the 0.5412 V of ss_1v08_cold that
+corners is 0.5631 V (fs_1v08_cold), over the 0.5411 V of ss_1v08_cold that
 sets VREFP.
 
 The primitives' rows hold at every skewed corner. The pair and mirror

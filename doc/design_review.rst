@@ -4,8 +4,9 @@ Findings of the design review
 This is our table of the findings in the review of the plan, of the cases
 from the second review of the plan, of the review of the dense capacitor
 array (rows C1 to C4), the five findings of the review of the SAR ADC's
-plan (rows S1 to S5), and the four findings of the review after the
-re-centring (rows R1 to R4). Each row gives the failing case in short,
+plan (rows S1 to S5), the four findings of the review after the
+re-centring (rows R1 to R4) and the finding on the loop bench (row L1).
+Each row gives the failing case in short,
 its severity, what we did about it and the test or run that covers it. A
 finding whose part is not built yet names the part of the work that will
 carry it.
@@ -410,3 +411,9 @@ that names them gives the commit of the run.
        pm_vrefp and cmr_hi in ``signoff run signoff/miller_opamp.toml``
        (at least 61.82 dB, 22.05 MHz, 56.47 deg and 0.5412 V on commit
        a6a4877)
+   * - L1
+     - The loop bench read its phase margin from a voltage probe alone
+     - 53.27 deg by double injection at ff_1v32_cold
+     - medium
+     - Double injection; Rz and Cc set for INN's gate
+     - Tests bench_loop-1 to 5; signoff's loop_pm, 58.20 deg

@@ -109,10 +109,9 @@ this comparison.
 The figures of 200 samples
 --------------------------
 
-``taskset -c 0-3 make mc200 MC200_JOBS=4`` ran on a clean worktree of commit
-ff5ddcc, the re-centred op-amp (doc/recentre.rst), in 225 s, with four runs
-at a time while another job held the other four cores. Every sample passed
-at both corners, and signoff's yield_lv agreed with the count at both.
+``make mc200 MC200_JOBS=6`` ran on the op-amp of commit 20950a1 in 212 s,
+with six runs at a time on the build machine's eight cores. Every sample passed at both corners, and signoff's yield_lv agreed
+with the count at both.
 
 .. list-table::
    :header-rows: 1
@@ -124,25 +123,32 @@ at both corners, and signoff's yield_lv agreed with the count at both.
      - Worst phase margin
    * - ss_1v08_cold
      - 200 of 200
-     - 64.5219 dB, sample 155
-     - 41.4318 MHz, sample 171
-     - 63.3081 deg, sample 138
+     - 64.5214 dB, sample 175
+     - 44.5810 MHz, sample 101
+     - 59.6234 deg, sample 45
    * - ss_1v08_hot
      - 200 of 200
-     - 61.2924 dB, sample 158
-     - 22.6060 MHz, sample 171
-     - 66.8672 deg, sample 171
+     - 61.2901 dB, sample 183
+     - 23.6155 MHz, sample 101
+     - 72.4153 deg, sample 96
 
-Sample 171 gives the least UGF at both corners. The gain at ss_1v08_hot is
+Sample 101 gives the least UGF at both corners. The gain at ss_1v08_hot is
 the figure nearest its limit, 1.29 dB above it at the worst sample, against
 a sigma over the samples of 0.004 dB. The UGF at ss_1v08_hot has a sigma of
-0.35 MHz and its worst sample is 2.6 MHz above the row.
+0.47 MHz and its worst sample is 3.6 MHz above the row. The phase margin at
+ss_1v08_cold spreads most, with a sigma of 1.36 deg, since there M8's gate
+sits least above its threshold and mismatch between M6 and M11 moves Rz;
+its worst sample is 4.6 deg above the row, where the re-centred op-amp of
+commit ff5ddcc, with its smaller Rz, gave 63.31 deg.
 
-The offset at tt over the 200 samples has a mean of 0.400 mV and 3 sigma of
-1.286 mV, so the mean less and plus 3 sigma are -0.887 and 1.686 mV.
-signoff printed the same two values and a sigma of 0.429 mV for the run.
-The 3 sigma is half the first layout's 2.578 mV, since the mirror load's
-mismatch, the largest share, fell with its area (doc/opamp_faults.rst).
+The offset at tt over the 200 samples has a mean of 0.332 mV and 3 sigma of
+1.407 mV, so the mean less and plus 3 sigma are -1.075 and 1.739 mV.
+signoff printed the same two values and a sigma of 0.469 mV for the run.
+The mismatch is drawn afresh for each extracted netlist, and on commit
+ff5ddcc the same target gave -0.887 and 1.686 mV, 3 sigma being 1.286 mV.
+The 3 sigma is about half the first layout's 2.578 mV, since the mirror
+load's mismatch, the largest share, fell with its area
+(doc/opamp_faults.rst).
 
 On the first layout (commit 4aa1fb2, 378 s on six shared cores) every
 sample passed as well. Its worst gain was 60.97 dB and its worst UGF

@@ -17,15 +17,15 @@ must catch has an entry for each row.
    * - cc_cut
      - ``cc_cut.patch``
      - Cc as four 4 um units in ``sizes.tcl``, 98.6 fF at typical (108.2 fF
-       at wcs, 89.0 fF at bcs) against 1.39 pF
+       at wcs, 89.0 fF at bcs) against 1.53 pF
      - spec:pm
-     - -17.17 deg at ff_1v32_cold, under 55 deg at all fourteen corners
+     - -16.12 deg at ff_1v32_cold, under 55 deg at all fourteen corners
    * - half_m7_pm
      - ``half_m7.patch``
      - M7, the third output of oa_sources, at 4 units instead of 9, so the
        second stage runs on about 40 uA
      - spec:pm
-     - 32.78 deg at ff_1v32_cold, under 55 deg at all fourteen corners
+     - 39.24 deg at ff_1v32_cold, under 55 deg at all fourteen corners
    * - half_m7_gain
      - ``half_m7.patch``
      - as half_m7_pm
@@ -43,14 +43,14 @@ must catch has an entry for each row.
      - ``short_input.patch``
      - as short_input_lvs
      - spec:offset
-     - mean less 3 sigma of -17.77 mV, negative at every corner
+     - mean less 3 sigma of -17.73 mV, negative at every corner
 
 The figures come from the faults check of ``signoff run
-signoff/miller_opamp.toml`` on a clean worktree of commit ff5ddcc, the
-re-centred op-amp (doc/recentre.rst), which caught all five entries in 695 s
-on four cores. On the same run, without a fault, the phase margin was
-57.17 deg and the gain 60.37 dB at their worst corners, and the offset
-1.90 mV. The half-width fault takes 4 of M7's 9 units, the nearest whole
+signoff/miller_opamp.toml`` on commit 20950a1, the re-centred op-amp
+(doc/recentre.rst) with Rz and Cc set for INN's gate on OUT, which caught
+all five entries in 864 s with five cores. On the same run, without a
+fault, the phase margin was 61.91 deg and the gain 60.37 dB at their worst
+corners, and the offset 2.01 mV. The half-width fault takes 4 of M7's 9 units, the nearest whole
 count under half. On the first layout (commit 8411dee, with M7 at 5 of 10
 units and Cc at nine 8.9 um units) the same entries were caught with
 -16.02 deg, 36.53 deg, 57.02 dB and -18.26 mV.

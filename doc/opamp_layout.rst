@@ -5,14 +5,15 @@ The op-amp's layout
 primitive cells that ``netlist.tcl`` draws from ``sizes.tcl``, so the layout
 and the netlist always come from one set of sizes. ``make opamp`` runs it and
 writes ``build/mag/miller_opamp.mag`` beside ``build/spice/miller_opamp.spice``.
-The cell is 143.98 um wide and 94.63 um tall, 13,625 um2, with the
-re-centred sizes (doc/recentre.rst).
+The cell is 146.48 um wide and 94.63 um tall, 13,861 um2, with the
+re-centred sizes (doc/recentre.rst) and the zero's devices and Cc of commit
+20950a1.
 
 .. image:: miller_opamp_layout.png
 
 The picture was drawn by ``characterise/layout_png.py`` (``klayout -zz``,
 with the kit's layer colours) from the GDS that ``make opamp-gds`` writes, on
-commit 8afdc92. VSS runs along the bottom, VDD along the top, the inputs and
+commit 20950a1. VSS runs along the bottom, VDD along the top, the inputs and
 IBIAS leave on the left and OUT on the right.
 
 Floorplan

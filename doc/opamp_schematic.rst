@@ -33,14 +33,17 @@ carries no ideal element and no m=.
    * - oa_zero
      - mirror_n, named
      - M8 (triode, between the first-stage output and Cc), M10 (diode on M11)
-     - W 1 um, L 1 um, 3:2 in one row
+     - W 1 um, L 1.3 um, 3:2 in one row
    * - oa_cc
      - caparray
      - Cc, top plate at M8, bottom plate at OUT
-     - nine 10.1 um units in a 3 x 3 core, bottom plate shared, about 1.39 pF
+     - nine 10.6 um units in a 3 x 3 core, bottom plate shared, about 1.53 pF
 
 M9 takes the 10 uA that IBIAS sinks, so M5 carries 30 uA, M7 90 uA and M12
-10 uA. These are the re-centred sizes of commit ff5ddcc (doc/recentre.rst). M11 and M10 stand on each other from VSS, and M8's gate sits on M10's
+10 uA. These are the re-centred sizes of commit ff5ddcc (doc/recentre.rst),
+with the zero's devices and Cc of commit 20950a1, which allow for INN's gate
+on OUT in the buffer (Attempts on missed rows, The loop's phase margin in the
+buffer). M11 and M10 stand on each other from VSS, and M8's gate sits on M10's
 drain. The bottom plate of Cc, with its larger parasitic capacitance, is on
 OUT, which drives it.
 
@@ -61,8 +64,11 @@ OUT and 10 uA drawn from IBIAS.
        level, and INP carries the AC source
      - gain_db at 10 Hz, ugf_mhz, pm_deg
    * - ``benches/loop.sp``
-     - unity-gain buffer with a 1 V AC probe between OUT and INN; the loop
-       gain is -V(OUT)/V(INN)
+     - unity-gain buffer, broken at the wire from OUT to INN by a zero-volt
+       source and a current source into INN. One AC run injects 1 V, the
+       other 1 A, and Middlebrook's double injection in Tian's form,
+       T = (Tv Ti - 1)/(Tv + Ti + 2), gives the loop gain whatever the
+       impedances on either side of the break
      - gain_db, ugf_mhz, pm_deg
    * - ``benches/op.sp``
      - unity-gain buffer, operating point
@@ -77,14 +83,22 @@ OUT and 10 uA drawn from IBIAS.
 The offset is read at INN because OUT sits lower than INN by the input pair's
 gate current times the 100 MOhm of the loop, 4 mV at tt, 27 C, which the first
 offset runs took for offset. The ac bench's UGF comes out higher than the loop
-bench's (35.4 against 29.9 MHz at tt), since in the buffer INN's gate
-capacitance loads OUT.
+bench's (33.11 against 30.72 MHz at tt after extraction, in ``signoff run
+signoff/miller_opamp.toml`` on commit 20950a1), since in the buffer INN's
+gate capacitance loads OUT.
 
 The benches are ours, so ``tests/bench_opamp.test`` holds them to a two-pole
 stand-in with known figures (``tests/cases/yield_model.sp``). The ac and loop
 benches read its 62 dB, 25 MHz and 65 deg to 0.1, the offset bench reads
 +1.5 mV and -0.7 mV with their signs and ignores 40 pA out of INN, and the op
-bench reads 123 uA of supply current plus the bias reference's 10 uA. The
+bench reads 123 uA of supply current plus the bias reference's 10 uA. In
+``make test`` the loop bench is also held to a second stand-in (``tests/cases/loaded_model.sp``),
+the same two poles behind 500 Ohm of output resistance with 0.5 pF on INN,
+whose loop gain in the buffer has a third pole at 1/(2 pi 500 Ohm 2.5 pF) and
+a phase margin of 54.40 deg. The bench reads it within 0.1 deg, as it reads
+stand-ins of 54.9 and 55.1 deg on their sides of 55 deg, and a copy of the
+bench that keeps the voltage injection alone (the deliberate test bug
+``tests/cases/loop_voltage_probe.patch``) reads 56.35 deg. The
 yield bench prints pass = 1 only when the gain is at least 60 dB, the UGF at
 least 20 MHz and the phase margin at least 55 deg: each figure just past its
 limit (59.9 dB, 19.9 MHz, 54.8 deg) prints pass = 0, just inside (60.1 dB,

@@ -670,8 +670,9 @@ twice the capacitor, since its counts are doubled. The op-amp's Cc (oa_cc,
 core with the bottom shared, 62.1 x 58.6 um (3,640 um2) against 8,212 um2 for two 19.5 um units, with the same
 capacitance within 0.015 % (test caparray-area-3). The layout's attempts
 later trimmed Cc to nine 8.9 um units, 3,481 um2 and 5.7 % less capacitance
-(doc/attempts.rst), and the re-centring grew it to nine 10.1 um units,
-4,226 um2 (doc/recentre.rst). The small arrays spend
+(doc/attempts.rst), the re-centring grew it to nine 10.1 um units,
+4,226 um2 (doc/recentre.rst), and allowing for INN's gate on OUT in the
+buffer to nine 10.6 um units, 4,557 um2 (test caparray-area-2). The small arrays spend
 most of their area on the bus fields that keep 8.1 um from the shared plate,
 so the share grows with the array.
 

@@ -421,6 +421,13 @@ extraction, in the run of the table above.
 ``signoff/miller_opamp.toml`` bound those figures, so a change that eats one
 of these margins fails CI.
 
+The loop figures of both tables were read with a voltage probe alone, which
+reads the phase margin high where INN's gate loads OUT. By double injection
+this point's loop phase margin was 53.27 deg at ff_1v32_cold, under both its
+goal and its row, and commit 20950a1 changed Rz and Cc for it (Attempts on
+missed rows, The loop's phase margin in the buffer). Its run met the goal
+at 58.20 deg and reached the loop UGF's goal too, at 21.64 MHz.
+
 Two goals are missed after the attempts that doc/attempts.rst records. The
 best gain after extraction was 60.46 dB (f3, M6 at W 1.1 um and Cc at
 10.05 um), with the phase margin at 56.85 deg and cmr_lo at 0.187 V. M6 at

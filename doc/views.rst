@@ -23,7 +23,7 @@ LEF
 ``views/lef.tcl`` loads ``build/mag/miller_opamp.mag`` in Magic, sets the
 direction and use of the six ports, and writes ``build/lef/miller_opamp.lef``
 with ``lef write -hide`` in ``make``. The abstract is a CLASS BLOCK of the
-cell's 143.98 by 94.63 um, with each pin on the Metal4 shape where it is
+cell's 146.48 by 94.63 um, with each pin on the Metal4 shape where it is
 labelled and one obstruction a layer over everything else, from GatPoly to
 TopMetal2.
 
@@ -81,9 +81,10 @@ Verilog-A model
 netlist's six ports in its order. ``make views`` compiles it with OpenVAF
 into ``build/views/miller_opamp.osdi``, which ngspice loads with its
 ``osdi`` command. The model is a transconductance into a dominant RC node,
-a zero added to that node's voltage as a signed time constant, and OUT
-driven from it through an output resistance, which with the 2 pF load sets
-the second pole. The transconductance's current is limited separately for
+a zero added to that node's voltage as a signed time constant, a lag after
+it, and OUT driven from the lagged node through an output resistance, which
+sets a pole with the 2 pF load and, in the buffer, with INN's capacitance
+too. The transconductance's current is limited separately for
 the rising and the falling edge, which gives the two slew rates, and the
 dominant node is clamped smoothly at the measured swing. The input offset
 is added to V(INP) - V(INN). INP and INN carry a capacitance each to VSS
@@ -106,9 +107,13 @@ come from that run's figures on the extracted netlist:
      - Taken from
    * - gain, pole1
      - the ac bench's DC gain, and the -3 dB frequency of its curve (ac.dat)
-   * - second pole, tzero
-     - solved in closed form so that the model's UGF and phase margin are
-       the ac bench's; tzero is negative for a right-half-plane zero
+   * - rout, tzero, tlag
+     - solved so that the model's UGF and phase margin are the ac bench's
+       with the 2 pF load, and its loop gain, with INN's cin and cdiff beside
+       the load, crosses 0 dB at the loop bench's UGF. For each rout the
+       zero and the lag follow in closed form, and rout is found by stepping
+       up from 10 Ohm and bisecting the first step that crosses the loop's
+       UGF. tzero is negative for a right-half-plane zero
    * - slew_rise, slew_fall
      - the step bench's slew rates, the model's own edge integrated to its
        20 and 80 % levels
@@ -126,10 +131,11 @@ come from that run's figures on the extracted netlist:
        mismatch
 
 The cards at tt, ff_1v08_hot and ff_1v32_cold are fitted to the signoff run
-of commit e6f4b12. At tt the model has a DC gain of 1447.7 (63.21 dB), its
-dominant pole at 23.83 kHz, the second pole at 79.7 MHz with the 2 pF load,
-a right-half-plane zero of 0.44 ns, an offset of 0.371 mV and slew limits of
-16.6 and 15.8 V/us.
+of commit 20950a1. At tt the model has a DC gain of 1447.6 (63.21 dB), its
+dominant pole at 21.72 kHz, a left-half-plane zero of 6.60 ns (24.1 MHz), a
+lag of 3.75 ns (42.4 MHz), an output resistance of 1887 Ohm, whose pole is
+at 42.2 MHz with the 2 pF load and at 34.3 MHz in the buffer, an offset of
+0.371 mV and slew limits of 15.5 and 15.1 V/us.
 
 The check
 ~~~~~~~~~
@@ -142,14 +148,14 @@ them. Gain must agree within 0.5 dB, UGF within 5 %, phase margin within
 3 deg, both slew rates within 10 %, and the offset within 0.2 mV with the
 same sign. The loop bench's figures take the limits of their open-loop
 counterparts. The systematic offset is only -0.10 mV at ff_1v08_hot, where
-its sign means little, so the check also takes mismatch sample 24 of
-signoff's offset row, whose offset at tt is 1.49 mV. It fits the model's
+its sign means little, so the check also takes mismatch sample 16 of
+signoff's offset row, whose offset at tt is 1.33 mV. It fits the model's
 offset at tt to it and requires the model to keep the sample's sign at the
 other two corners. CI runs the check after signoff.
 
-On commit e6f4b12 (``make check-model`` in a worktree of that commit after
-its signoff run, with the cards fitted to that run, in 51 s) the check
-passed. The least margins were:
+After ``signoff run signoff/miller_opamp.toml`` on commit 20950a1, ``make
+check-model`` with the cards fitted to that run passed in 93 s. The least
+margins were:
 
 .. list-table::
    :header-rows: 1
@@ -160,23 +166,11 @@ passed. The least margins were:
      - Model
      - Difference
      - Limit
-   * - loop UGF
-     - tt
-     - 28.93 MHz
-     - 29.99 MHz
-     - +3.65 %
-     - 5 %
-   * - loop UGF
-     - ff_1v32_cold
-     - 37.34 MHz
-     - 38.46 MHz
-     - +3.01 %
-     - 5 %
    * - loop phase margin
      - ff_1v08_hot
-     - 59.12 deg
-     - 60.15 deg
-     - +1.03 deg
+     - 60.25 deg
+     - 59.79 deg
+     - -0.45 deg
      - 3 deg
    * - loop gain
      - ff_1v08_hot
@@ -186,28 +180,37 @@ passed. The least margins were:
      - 0.5 dB
    * - slew rate, falling
      - ff_1v08_hot
-     - 14.29 V/us
-     - 14.27 V/us
-     - -0.15 %
+     - 13.51 V/us
+     - 13.49 V/us
+     - -0.14 %
      - 10 %
+   * - loop UGF
+     - tt
+     - 30.72 MHz
+     - 30.73 MHz
+     - +0.02 %
+     - 5 %
 
-The open-loop gain, UGF and phase margin agree to 0.03 % or better, since the
-fit solves for them, and the offsets to 0.3 uV. Sample 24 reads 1.491,
-0.991 and 1.423 mV at tt, ff_1v08_hot and ff_1v32_cold, and the model fitted
-to it 1.490 mV at all three. The loop UGF is high because the model's
-output impedance is a resistor, while the netlist's rises with frequency as
-Cc's feedback weakens, so INN's capacitance loads the real output more.
+The open-loop gain, UGF and phase margin agree within 0.001 dB, 0.02 % and
+0.002 deg and the loop UGF within 0.03 %, since the fit solves for them, and
+the offsets within 0.3 uV. The loop's phase margin, which no parameter is solved for, agrees
+within 0.46 deg at all three corners. Sample 16 reads 1.330, 0.833 and
+1.260 mV at tt, ff_1v08_hot and ff_1v32_cold, and the model fitted to it
+1.329 mV at all three.
 
 One step bench run at tt took 0.13 s on the model and 11.2 s on the extracted
 netlist (ngspice alone on one core, with other work on the machine's other
-cores), about 90 times faster.
+cores, on commit e6f4b12), about 90 times faster.
 
 The tests in ``tests/check_model.test`` apply two planted patches to copies
 of the model: one flips the offset's sign, which fails at all three corners
-and for the sample, and one doubles the second pole's frequency, which
+and for the sample, and one doubles the output pole's frequency, which
 fails on UGF and phase margin. Both fail the check against the extracted
 netlist's figures of the same run, which the tests keep in
-``tests/fixtures/check_model/``.
+``tests/fixtures/check_model/``. ``tests/fit_model.test`` works out the
+response of the card that it fits to its own fixture from the card's
+parameters, at the UGF and at the loop UGF, and holds it to |H| = 1, the
+phase margin and |T| = 1.
 
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,10 +222,10 @@ What the model leaves out
 * Supply and temperature dependence between the fitted corners. Each corner
   has its own card, and the model rejects the supply perfectly (no PSRR and
   no CMRR).
-* The second pole comes from the output resistance and the load, so the
-  model holds only near the 2 pF that it was fitted with.
-* Settling. The model's edges are nearly symmetric, so in the step runs of
-  the check above at tt it settles the falling step in 41.8 ns against the
-  netlist's 32.5 ns, and the rising step in 41.3 ns against 45.8 ns.
-  Settling is not a fitted figure.
+* The output pole comes from the output resistance and what OUT carries,
+  and the zero and lag are fitted with the 2 pF load, so the model holds
+  only near that load.
+* Settling. Settling is not a fitted figure, and in the step runs of the
+  check above at tt the model settles the rising step in 45.1 ns against the
+  netlist's 47.0 ns, and the falling step in 45.5 ns against 37.7 ns.
 * The input pair's gate current, about 40 pA.

@@ -109,9 +109,9 @@ proc loaded_stand_in {gain_db fu_mhz pm rout cinn} {
     return "$core\n$line\n[honwick::read_file tests/cases/loaded_model.sp]"
 }
 
-# The loaded stand-in's own loop gain in the buffer with 2 pF on OUT, by hand:
-# the two poles and a third at 1 / (2 pi rout (2 pF + cinn)). {gain_db
-# ugf_mhz pm_deg}, the crossover found by bisection on log f.
+# The loaded stand-in's own loop gain in the buffer with 2 pF on OUT, worked
+# out from its poles: the two poles and a third at 1 / (2 pi rout (2 pF +
+# cinn)). {gain_db ugf_mhz pm_deg}, the crossover found by bisection on log f.
 proc loaded_loop {gain_db fu_mhz pm rout cinn} {
     set pi 3.141592653589793
     lassign [two_poles $gain_db $fu_mhz $pm] a0 f1 f2

@@ -400,7 +400,7 @@ test caparray-area-2 "the op-amp's Cc takes at most half the column array's area
     set capacitance [expr {[tcl::mathop::+ {*}[dict get $params ratio]] * [unit_model_ff [dict get $params unit]]}]
     set column [expr {8212 * $capacitance / (2 * [unit_model_ff 19.5])}]
     list [expr {$area <= $column / 2}] [format %.0f $area] [format %.0f $column]
-} -result {1 4226 9964}
+} -result {1 4557 10969}
 
 # The dense array first took the op-amp's Cc over at this size; the layout's
 # attempts then cut Cc to nine 8.9 um units (doc/attempts.rst)

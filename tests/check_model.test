@@ -323,10 +323,11 @@ test check_model-decks-2 "the deck holds the bench after its title, on cells.spi
 
 # The model against the extracted netlist's figures
 
-# extracted.csv and sample_24.csv are the check's own files from
-# `make check-model` on the changed tree of commit 4091137, after
-# `signoff run signoff/miller_opamp.toml` there, each copied whole
-set check_sample 24
+# extracted.csv and sample_16.csv are the check's own files from
+# `make check-model` after `signoff run signoff/miller_opamp.toml` on commit
+# 20950a1, with the model and its cards of the commit that follows it, each
+# copied whole
+set check_sample 16
 
 # A copy of views/veriloga in a fresh test folder, with a patch of
 # tests/cases/check_model applied, and the model compiled by openvaf into

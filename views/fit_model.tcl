@@ -6,11 +6,15 @@
 # on the run's netlist; V(IBIAS) and INN's capacitance, which no bench
 # prints, from an op and ac run of our own on that netlist.
 #
-# The dominant pole is ac.dat's -3 dB frequency, and with it and the DC gain
-# the second pole and the zero follow in closed form from |H| = 1 and the
-# phase margin at the UGF, so that the model's gain, UGF and phase margin
-# are the netlist's. Each slew limit is the one at which the model's own
-# step, integrated here, passes the step bench's levels at the bench's rate.
+# The dominant pole is ac.dat's -3 dB frequency. OUT is driven through an
+# output resistance, which sets a pole with whatever OUT carries, and for
+# each output resistance a zero and a lag follow in closed form from |H| = 1
+# and the phase margin at the UGF, so that the model's gain, UGF and phase
+# margin are the netlist's. The output resistance is then the one at which
+# the model's loop gain in the buffer, where OUT also carries INN's
+# capacitance, crosses 0 dB at the loop bench's UGF. Each slew limit is the
+# one at which the model's own step, integrated here, passes the step
+# bench's levels at the bench's rate.
 #
 # Run as tclsh views/fit_model.tcl [options] CORNER, from the project's root.
 
@@ -39,6 +43,7 @@ namespace eval fit_model {
         gain ac.gain_db dB
         ugf ac.ugf_mhz MHz
         pm ac.pm_deg deg
+        loop_ugf loop.ugf_mhz MHz
         slew_rise step.slew_rise_vpus V/us
         slew_fall step.slew_fall_vpus V/us
         swing_lo range.swing_lo_v V
@@ -217,52 +222,141 @@ proc fit_model::step_levels {} {
 
 # Model
 
-# Second pole and zero time constant from |H| = 1 and the phase at the
-# UGF, given the DC gain and the dominant pole. With a = atan(w/p2) and
-# b = atan(w tz), the two conditions are cos b / cos a = M and a - b = phi.
-proc fit_model::pole_zero {gain pole1 ugf pm} {
-    set pi [expr {acos(-1)}]
-    set w [expr {2 * $pi * $ugf}]
-    set magnitude [expr {$gain / hypot(1, $w / (2 * $pi * $pole1))}]
-    set phi [expr {$pi - $pm * $pi / 180 - atan($w / (2 * $pi * $pole1))}]
-    if {$phi <= 0 || $phi >= $pi / 2} {
-        error "a phase margin of $pm deg leaves no second pole below 90 deg"
+# The zero and lag time constants {tzero tlag} that leave |H| = magnitude
+# and a lag of phi (rad) to a factor (1 + jw tzero) / (1 + jw tlag) at w.
+# With a = atan(w tlag) and b = atan(w tzero), cos a / cos b = magnitude and
+# a - b = phi. Empty where only a negative tlag would do.
+proc fit_model::zero_lag {magnitude phi w} {
+    set numerator [expr {1 - $magnitude * cos($phi)}]
+    set denominator [expr {$magnitude * sin($phi)}]
+    if {$denominator == 0 || $numerator / $denominator < 0} {
+        return {}
     }
-    set a [expr {atan(($magnitude - cos($phi)) / sin($phi))}]
-    if {$a <= 0} {
-        error "no second pole gives |H| = 1 at $ugf Hz"
-    }
-    set b [expr {$a - $phi}]
-    list [expr {$w / tan($a) / (2 * $pi)}] [expr {tan($b) / $w}]
+    set a [expr {atan($numerator / $denominator)}]
+    list [expr {tan($a - $phi) / $w}] [expr {tan($a) / $w}]
 }
 
-# The rates of the dominant node and of OUT on an edge: the node moves at
-# slew * tanh(error / vl), with vl = slew / (2 pi GBW), and OUT follows it
-# through the zero and the output resistance into what it carries
-proc fit_model::edge_rates {slew vl tau2 tzero swing node out} {
+# {tzero tlag} that give the open-loop UGF and phase margin with the
+# dominant pole and the output pole of rout into load, or empty
+proc fit_model::open_loop {gain pole1 ugf pm rout load} {
+    set pi [expr {acos(-1)}]
+    set w [expr {2 * $pi * $ugf}]
+    set magnitude [expr {$gain / hypot(1, $w / (2 * $pi * $pole1)) / hypot(1, $w * $rout * $load)}]
+    set phi [expr {$pi - $pm * $pi / 180 - atan($w / (2 * $pi * $pole1)) - atan($w * $rout * $load)}]
+    zero_lag [expr {1 / $magnitude}] $phi $w
+}
+
+# The model's gain at f: the dominant pole, the zero, the lag and the output
+# pole of time constant tau
+proc fit_model::gain_at {f gain pole1 tzero tlag tau} {
+    set w [expr {2 * acos(-1) * $f}]
+    expr {$gain * hypot(1, $w * $tzero) / (hypot(1, $f / $pole1) * hypot(1, $w * $tlag) * hypot(1, $w * $tau))}
+}
+
+# The frequency at which the model's gain falls through 1, by bisection in
+# log f between 1 Hz and 10 GHz
+proc fit_model::crossover {gain pole1 tzero tlag tau} {
+    if {[gain_at 1e10 $gain $pole1 $tzero $tlag $tau] >= 1} {
+        error "the model's gain does not fall to 1 below 10 GHz"
+    }
+    set low 1.0
+    set high 1e10
+    for {set count 0} {$count < 100} {incr count} {
+        set f [expr {sqrt($low * $high)}]
+        if {[gain_at $f $gain $pole1 $tzero $tlag $tau] > 1} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    return $f
+}
+
+# The output resistance at which the model meets the open-loop UGF and
+# phase margin with load on OUT and crosses 0 dB at loop_ugf with load and
+# INN's capacitance cinn: {rout tzero tlag}. The search steps up from
+# 10 Ohm, 40 steps a decade, to the first step across loop_ugf on which
+# both ends have a solution, and bisects it.
+proc fit_model::output_resistance {gain pole1 ugf pm loop_ugf load cinn} {
+    set previous {}
+    for {set step 0} {$step <= 160} {incr step} {
+        set rout [expr {10 ** (1 + $step / 40.0)}]
+        set pair [open_loop $gain $pole1 $ugf $pm $rout $load]
+        if {![llength $pair]} {
+            set previous {}
+            continue
+        }
+        lassign $pair tzero tlag
+        set error [expr {[crossover $gain $pole1 $tzero $tlag [expr {$rout * ($load + $cinn)}]] - $loop_ugf}]
+        if {[llength $previous] && ($error <= 0) != ([lindex $previous 1] <= 0)} {
+            set low [lindex $previous 0]
+            set high $rout
+            set low_error [lindex $previous 1]
+            for {set count 0} {$count < 60} {incr count} {
+                set rout [expr {sqrt($low * $high)}]
+                set pair [open_loop $gain $pole1 $ugf $pm $rout $load]
+                if {![llength $pair]} {
+                    error "the model has no zero and lag at an output resistance of [number $rout] Ohm"
+                }
+                lassign $pair tzero tlag
+                set error [expr {[crossover $gain $pole1 $tzero $tlag [expr {$rout * ($load + $cinn)}]] - $loop_ugf}]
+                if {($error <= 0) == ($low_error <= 0)} {
+                    set low $rout
+                    set low_error $error
+                } else {
+                    set high $rout
+                }
+            }
+            return [list $rout $tzero $tlag]
+        }
+        set previous [list $rout $error]
+    }
+    error "no output resistance from 10 Ohm to 100 kOhm gives a loop UGF of [number [expr {$loop_ugf / 1e6}]] MHz"
+}
+
+# The rates of the dominant node, the lagged node and OUT on an edge: the
+# node moves at slew * tanh(error / vl), with vl = slew / (2 pi GBW), the
+# lagged node follows it with the zero added, and OUT follows that through
+# the output resistance into what it carries
+proc fit_model::edge_rates {slew vl tau2 tzero tlag swing node lag out} {
     set rate [expr {$slew * tanh(($swing - $out) / $vl)}]
-    list $rate [expr {($node + $tzero * $rate - $out) / $tau2}]
+    set zeroed [expr {$node + $tzero * $rate}]
+    if {$tlag > 0} {
+        set lag_rate [expr {($zeroed - $lag) / $tlag}]
+    } else {
+        set lag_rate 0.0
+        set lag $zeroed
+    }
+    list $rate $lag_rate [expr {($lag - $out) / $tau2}]
 }
 
 # The model's 20 to 80 % rate on an edge of the unity-gain buffer, by
 # fourth-order Runge-Kutta. The input's step reaches OUT at once through
 # cdiff, as the kick. Distances are from the edge's start, and the first
 # level's time is taken at its last upward crossing, as the bench takes it.
-proc fit_model::step_rate {slew gbw tau2 tzero kick swing first last} {
+proc fit_model::step_rate {slew gbw tau2 tzero tlag kick swing first last} {
     set vl [expr {$slew / (2 * acos(-1) * $gbw)}]
     set step [expr {min($tau2, 1 / (2 * acos(-1) * $gbw)) / 40}]
+    if {$tlag > 0} {
+        set step [expr {min($step, $tlag / 40)}]
+    }
     set node 0.0
+    set lag 0.0
     set out [expr {$kick * $swing}]
     set time 0.0
     set crossed ""
-    set common [list $slew $vl $tau2 $tzero $swing]
+    set common [list $slew $vl $tau2 $tzero $tlag $swing]
     for {set count 0} {$count < 1000000} {incr count} {
-        lassign [edge_rates {*}$common $node $out] n1 o1
-        lassign [edge_rates {*}$common [expr {$node + $step / 2 * $n1}] [expr {$out + $step / 2 * $o1}]] n2 o2
-        lassign [edge_rates {*}$common [expr {$node + $step / 2 * $n2}] [expr {$out + $step / 2 * $o2}]] n3 o3
-        lassign [edge_rates {*}$common [expr {$node + $step * $n3}] [expr {$out + $step * $o3}]] n4 o4
+        lassign [edge_rates {*}$common $node $lag $out] n1 l1 o1
+        lassign [edge_rates {*}$common [expr {$node + $step / 2 * $n1}] [expr {$lag + $step / 2 * $l1}] \
+            [expr {$out + $step / 2 * $o1}]] n2 l2 o2
+        lassign [edge_rates {*}$common [expr {$node + $step / 2 * $n2}] [expr {$lag + $step / 2 * $l2}] \
+            [expr {$out + $step / 2 * $o2}]] n3 l3 o3
+        lassign [edge_rates {*}$common [expr {$node + $step * $n3}] [expr {$lag + $step * $l3}] \
+            [expr {$out + $step * $o3}]] n4 l4 o4
         set previous $out
         set node [expr {$node + $step / 6 * ($n1 + 2 * $n2 + 2 * $n3 + $n4)}]
+        set lag [expr {$lag + $step / 6 * ($l1 + 2 * $l2 + 2 * $l3 + $l4)}]
         set out [expr {$out + $step / 6 * ($o1 + 2 * $o2 + 2 * $o3 + $o4)}]
         set time [expr {$time + $step}]
 
@@ -283,10 +377,10 @@ proc fit_model::step_rate {slew gbw tau2 tzero kick swing first last} {
 }
 
 # The slew limit that gives the measured rate on the model's own edge
-proc fit_model::slew_limit {measured gbw tau2 tzero kick swing first last} {
+proc fit_model::slew_limit {measured gbw tau2 tzero tlag kick swing first last} {
     set slew $measured
     for {set count 0} {$count < 50} {incr count} {
-        set next [expr {$slew * $measured / [step_rate $slew $gbw $tau2 $tzero $kick $swing $first $last]}]
+        set next [expr {$slew * $measured / [step_rate $slew $gbw $tau2 $tzero $tlag $kick $swing $first $last]}]
         if {abs($next - $slew) < 1e-6 * $slew} {
             return $next
         }
@@ -379,14 +473,6 @@ proc fit_model::fit {opts} {
         [probe_deck $corner $vout_ref $ibias $load [expr {[dict get $values ugf] * 1e6}]] \
         $netlist {vsg_v cinn_ff vsg_more_v}]
 
-    # Small signal
-    set pi [expr {acos(-1)}]
-    set gain [expr {10 ** ([dict get $values gain] / 20.0)}]
-    set pole1 [corner_frequency $curve [dict get $values gain] [file join $signoff spec ac $name ac.dat]]
-    set ugf [expr {[dict get $values ugf] * 1e6}]
-    lassign [pole_zero $gain $pole1 $ugf [dict get $values pm]] pole2 tzero
-    set gbw [expr {$gain * $pole1}]
-
     # Input capacitance, cdiff being what INN adds with INP held
     set cin [expr {[dict get $values cin] * 1e-15}]
     set cdiff [expr {[dict get $probe cinn_ff] * 1e-15 - $cin}]
@@ -394,19 +480,26 @@ proc fit_model::fit {opts} {
         error "INN's open-loop capacitance [dict get $probe cinn_ff] fF is below cin"
     }
 
-    # Slew limits, each edge's levels as distances from its start. In the
-    # buffer OUT carries INN's capacitance beside the load.
-    set rout [expr {1 / (2 * $pi * $pole2 * $load)}]
+    # Small signal. In the ac bench OUT carries the load alone, and in the
+    # buffer INN's capacitance too.
+    set gain [expr {10 ** ([dict get $values gain] / 20.0)}]
+    set pole1 [corner_frequency $curve [dict get $values gain] [file join $signoff spec ac $name ac.dat]]
+    set ugf [expr {[dict get $values ugf] * 1e6}]
     set carried [expr {$load + $cin + $cdiff}]
+    lassign [output_resistance $gain $pole1 $ugf [dict get $values pm] \
+        [expr {[dict get $values loop_ugf] * 1e6}] $load [expr {$cin + $cdiff}]] rout tzero tlag
+    set gbw [expr {$gain * $pole1}]
+
+    # Slew limits, each edge's levels as distances from its start
     set tau2 [expr {$rout * $carried}]
     set kick [expr {$cdiff / $carried}]
     lassign [dict get $steps rise] low high
     lassign [dict get $steps rise_levels] first last
-    set slew_rise [slew_limit [expr {[dict get $values slew_rise] * 1e6}] $gbw $tau2 $tzero $kick \
+    set slew_rise [slew_limit [expr {[dict get $values slew_rise] * 1e6}] $gbw $tau2 $tzero $tlag $kick \
         [expr {$high - $low}] [expr {$first - $low}] [expr {$last - $low}]]
     lassign [dict get $steps fall] high low
     lassign [dict get $steps fall_levels] first last
-    set slew_fall [slew_limit [expr {[dict get $values slew_fall] * 1e6}] $gbw $tau2 $tzero $kick \
+    set slew_fall [slew_limit [expr {[dict get $values slew_fall] * 1e6}] $gbw $tau2 $tzero $tlag $kick \
         [expr {$high - $low}] [expr {$high - $first}] [expr {$high - $last}]]
 
     # Bias diode, its overdrive from the rise for a tenth more current
@@ -423,19 +516,20 @@ proc fit_model::fit {opts} {
     }
 
     set parameters [list \
-        gain $gain pole1 $pole1 tzero $tzero rout $rout \
+        gain $gain pole1 $pole1 tzero $tzero tlag $tlag rout $rout \
         vos [expr {$offset * 1e-3}] vout_ref $vout_ref \
         slew_rise $slew_rise slew_fall $slew_fall \
         swing_lo [dict get $values swing_lo] swing_hi [dict get $values swing_hi] \
         iq $iq ibias_ref $ibias vsg_bias $vsg vov_bias $vov cin $cin cdiff $cdiff]
-    dict create parameters $parameters pole2 $pole2 offset $offset values $values
+    set pi [expr {acos(-1)}]
+    dict create parameters $parameters pole2 [expr {1 / (2 * $pi * $rout * $load)}] offset $offset values $values
 }
 
 proc fit_model::model_text {name commit fitted} {
     set values [dict get $fitted values]
     set lines [list "* Generated by views/fit_model.tcl from the signoff run of commit $commit at $name; do not edit"]
-    lappend lines [format "* gain %s dB, UGF %s MHz, phase margin %s deg, second pole %.4g MHz, offset %s mV" \
-        [dict get $values gain] [dict get $values ugf] [dict get $values pm] \
+    lappend lines [format "* gain %s dB, UGF %s MHz, phase margin %s deg, loop UGF %s MHz, output pole %.4g MHz, offset %s mV" \
+        [dict get $values gain] [dict get $values ugf] [dict get $values pm] [dict get $values loop_ugf] \
         [expr {[dict get $fitted pole2] / 1e6}] [dict get $fitted offset]]
     lappend lines ".model miller_opamp_fit miller_opamp_va"
     foreach {key value} [dict get $fitted parameters] {

@@ -1,9 +1,10 @@
 // Behavioural model of the two-stage Miller op-amp, fitted to its extracted
 // netlist at one corner by views/fit_model.tcl. A transconductance, whose
 // current is limited separately for each edge, charges the dominant pole's
-// RC node, which a second node copies with the zero added. OUT follows that
-// node through an output resistance, which with the load sets the second
-// pole, and the dominant node is clamped smoothly at the output swing.
+// RC node, which a second node copies with the zero added and a third
+// follows through a lag. OUT follows that node through an output
+// resistance, which sets a pole with the load and INN's capacitance, and the
+// dominant node is clamped smoothly at the output swing.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -11,12 +12,13 @@
 module miller_opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
     inout VDD, VSS, INP, INN, OUT, IBIAS;
     electrical VDD, VSS, INP, INN, OUT, IBIAS;
-    electrical dominant, zeroed;
+    electrical dominant, zeroed, lagged;
 
-    // Small signal: V/V, Hz, s, ohm, V, V above VSS
+    // Small signal: V/V, Hz, s, s, ohm, V, V above VSS
     parameter real gain = 1e3 from (1:inf);
     parameter real pole1 = 1e4 from (0:inf);
     parameter real tzero = 0 from (-1e-6:1e-6);
+    parameter real tlag = 0 from [0:1e-6);
     parameter real rout = 1e3 from (0:inf);
     parameter real vos = 0;
     parameter real vout_ref = 0.4;
@@ -93,8 +95,12 @@ module miller_opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
         I(zeroed, VSS) <+ gnode * (V(zeroed, VSS) - vnode);
         I(zeroed, VSS) <+ ddt(-gnode * tzero * vnode);
 
+        // Lag
+        I(lagged, VSS) <+ gnode * (V(lagged, VSS) - V(zeroed, VSS));
+        I(lagged, VSS) <+ ddt(gnode * tlag * V(lagged, VSS));
+
         // Output into the load
-        I(OUT, VSS) <+ (V(OUT, VSS) - V(zeroed, VSS)) / rout;
+        I(OUT, VSS) <+ (V(OUT, VSS) - V(lagged, VSS)) / rout;
 
         // Inputs
         I(INP, VSS) <+ gleak * V(INP, VSS) + ddt(cin * V(INP, VSS));

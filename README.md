@@ -12,11 +12,13 @@ mirror (`mirror_n`, `mirror_p`), the cap_cmim array (`caparray`), the two
 guard rings (`ring_psub`, `ring_nwell`) and the switch (`switch_n`,
 `switch_p`, `switch_tg`), each at three sizes. The op-amp is
 drawn whole from them and judged by signoff on its extracted layout. In the
-spec check of `signoff run signoff/miller_opamp.toml` on commit a6a4877, the
-re-centred op-amp's worst figures over its fourteen corners were 60.37 dB of
-gain, 22.39 MHz of UGF (20.50 MHz in the loop), 57.17 deg of phase margin,
-141.6 uA, an offset from -1.21 to 1.90 mV at mean less and plus 3 sigma and
-an input range of 0.183 to 0.541 V, on 13,625 um2 (`doc/recentre.rst`). The
+spec check of `signoff run signoff/miller_opamp.toml` on commit 20950a1,
+whose Rz and Cc allow for the input device's gate on OUT in the buffer, the
+op-amp's worst figures over its fourteen corners were 60.37 dB of gain,
+22.98 MHz of UGF (21.64 MHz in the loop), 61.91 deg of phase margin
+(58.20 deg in the loop, by double injection), 141.6 uA, an offset from
+-1.33 to 2.01 mV at mean less and plus 3 sigma and an input range of 0.182
+to 0.541 V, on 13,861 um2 (`doc/datasheet.rst`). The
 span that it allows the SAR ADC, over the corners, the cap_cmim crossings
 and the skewed MOS corners, is 0.28 to 0.53 V, an LSB of 0.9766 mV
 (`doc/recentre.rst`, The span with the skewed corners). The ADC's DAC, a
@@ -73,9 +75,9 @@ model and on the extracted netlist and compares them (`doc/views.rst`).
 (`klayout -zz`) draws the picture in `doc/`.
 `make mc200` runs the yield bench at both slow 1.08 V corners and the offset
 bench at tt on 200 mismatch samples each and counts the yield with
-`sizing/yield.tcl` (`doc/mc200.rst`). On commit ff5ddcc, run as
-`taskset -c 0-3 make mc200 MC200_JOBS=4` on four of the build machine's eight
-cores, with four runs at a time, it took 225 s (under 4 minutes).
+`sizing/yield.tcl` (`doc/mc200.rst`). On the op-amp of commit 20950a1, run
+as `make mc200 MC200_JOBS=6` on the build machine's eight cores, with six
+runs at a time, it took 212 s (under 4 minutes).
 `.ci/run` is what CI runs: it installs, builds, tests, signs off and prints
 the open items.
 
