@@ -209,8 +209,8 @@ fails on UGF and phase margin. Both fail the check against the extracted
 netlist's figures of the same run, which the tests keep in
 ``tests/fixtures/check_model/``. ``tests/fit_model.test`` works out the
 response of the card that it fits to its own fixture from the card's
-parameters, at the UGF and at the loop UGF, and holds it to |H| = 1, the
-phase margin and |T| = 1.
+parameters, at the UGF and at the loop UGF, and holds it to ``|H| = 1``, the
+phase margin and ``|T| = 1``.
 
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -83,18 +83,20 @@ the open items.
 
 ## CI
 
-`.ci/run` must end within 60 minutes on two cores. On a clean clone of commit
-0cc6ea2 with an empty HOME, held to two cores by `taskset -c 0,1` on a
-machine that ran other jobs on its other cores, it passed in 2256 s
-(38 minutes). The op-amp's signoff took 1279 s of that, its spec check over
-eleven benches and its faults check, most of it the 520 offset runs of the
-shortened input device, and the ADC's signoff 576 s, the DAC's bench at 13
-corners and 40 mismatch samples and its cut-unit fault. The sizing step took
-125 s, with `make tables-check` making the tt, 27 C tables afresh beside the
-sizing report on the committed tables (making all nine tables had taken
-656 s on commit f5d16d3), the tests 110 s and the model check 64 s. On
-commit 39a67d5, before the ADC, the same run took 1300 s on an otherwise
-idle machine, and on the first layout (commit d012488) 2397 s.
+`.ci/run` must end within 60 minutes on two cores, and it does not at
+present. On a clean clone of commit cc8e1ff with an empty HOME, held to two
+cores by `taskset -c 0,1` on the build machine with its other cores idle, it
+passed in 5058 s (84 minutes). The ADC's signoff took 2855 s of that, its
+spec check 2419 s (the DAC's bench and the comparator's comp and
+comp_offset benches) and its faults 436 s, and the op-amp's signoff 1573 s,
+its spec check 826 s and its faults 747 s, most of it the 520 offset runs
+of the shortened input device. The sizing step took 165 s, with `make
+tables-check` making the tt, 27 C tables afresh beside the sizing report on
+the committed tables (making all nine tables had taken 656 s on commit
+f5d16d3), the tests 242 s and the model check 85 s. On commit 0cc6ea2,
+before the comparator, the same run took 2256 s, with 1279 s for the
+op-amp's signoff and 576 s for the ADC's, on commit 39a67d5, before the
+ADC, 1300 s, and on the first layout (commit d012488) 2397 s.
 
 ## Sign-off
 
