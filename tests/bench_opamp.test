@@ -147,7 +147,7 @@ proc rout_for {gain_db fu_mhz pm cinn pm_loop} {
     return $rout
 }
 
-# How far each figure read lies from the hand's, in the given format
+# How far each figure read lies from the worked-out one, in the given format
 proc loaded_errors {figures expected format} {
     lmap key {gain_db ugf_mhz pm_deg} value $expected {
         format $format [expr {abs([dict get $figures $key] - $value)}]
