@@ -162,22 +162,24 @@ test bench_loop-1 "the loop bench reads a loaded stand-in's own loop gain to a t
     list [expr {[lindex $errors 0] < 0.1}] [expr {[lindex $errors 1] < 0.1}] [expr {[lindex $errors 2] < 0.1}]
 } -result {1 1 1}
 
-test bench_loop-2 "the loop bench reads loop phase margins of 54.9 and 55.1 deg on their sides of 55" -body {
-    lmap pm_loop {54.9 55.1} {
+# Whether the bench reads each loaded stand-in's loop phase margin, in the
+# order given, as at least 55 deg
+proc loop_sides {margins} {
+    lmap pm_loop $margins {
         set rout [rout_for 62 25 65 0.5e-12 $pm_loop]
         set figures [stand_in_run loop_pm_$pm_loop benches/loop.sp [loaded_stand_in 62 25 65 $rout 0.5e-12]]
         expr {[dict get $figures pm_deg] >= 55}
     }
+}
+
+test bench_loop-2 "the loop bench reads loop phase margins of 54.9 and 55.1 deg on their sides of 55" -body {
+    loop_sides {54.9 55.1}
 } -result {0 1}
 
 # The same two stand-ins in the other order, with the larger output
 # resistance ahead
 test bench_loop-3 "the loop bench reads 55.1 and 54.9 deg on their sides of 55 in the other order" -body {
-    lmap pm_loop {55.1 54.9} {
-        set rout [rout_for 62 25 65 0.5e-12 $pm_loop]
-        set figures [stand_in_run loop_pm_$pm_loop benches/loop.sp [loaded_stand_in 62 25 65 $rout 0.5e-12]]
-        expr {[dict get $figures pm_deg] >= 55}
-    }
+    loop_sides {55.1 54.9}
 } -result {1 0}
 
 # tests/cases/loop_voltage_probe.patch, a deliberate test bug, keeps only the

@@ -272,44 +272,50 @@ proc fit_model::crossover {gain pole1 tzero tlag tau} {
     return $f
 }
 
+# At an output resistance, the model's loop crossover less loop_ugf, with
+# the zero and lag that meet the open-loop figures: {error tzero tlag}, or
+# empty where no zero and lag meet them
+proc fit_model::loop_error {gain pole1 ugf pm loop_ugf load cinn rout} {
+    set pair [open_loop $gain $pole1 $ugf $pm $rout $load]
+    if {![llength $pair]} {
+        return {}
+    }
+    lassign $pair tzero tlag
+    set f [crossover $gain $pole1 $tzero $tlag [expr {$rout * ($load + $cinn)}]]
+    list [expr {$f - $loop_ugf}] $tzero $tlag
+}
+
 # The output resistance at which the model meets the open-loop UGF and
 # phase margin with load on OUT and crosses 0 dB at loop_ugf with load and
 # INN's capacitance cinn: {rout tzero tlag}. The search steps up from
 # 10 Ohm, 40 steps a decade, to the first step across loop_ugf on which
 # both ends have a solution, and bisects it.
 proc fit_model::output_resistance {gain pole1 ugf pm loop_ugf load cinn} {
+    set figures [list $gain $pole1 $ugf $pm $loop_ugf $load $cinn]
     set previous {}
     for {set step 0} {$step <= 160} {incr step} {
         set rout [expr {10 ** (1 + $step / 40.0)}]
-        set pair [open_loop $gain $pole1 $ugf $pm $rout $load]
-        if {![llength $pair]} {
-            set previous {}
-            continue
-        }
-        lassign $pair tzero tlag
-        set error [expr {[crossover $gain $pole1 $tzero $tlag [expr {$rout * ($load + $cinn)}]] - $loop_ugf}]
-        if {[llength $previous] && ($error <= 0) != ([lindex $previous 1] <= 0)} {
-            set low [lindex $previous 0]
+        set found [loop_error {*}$figures $rout]
+        if {[llength $found] && [llength $previous]
+                && ([lindex $found 0] <= 0) != ([lindex $previous 1] <= 0)} {
+            lassign $previous low low_error
             set high $rout
-            set low_error [lindex $previous 1]
             for {set count 0} {$count < 60} {incr count} {
                 set rout [expr {sqrt($low * $high)}]
-                set pair [open_loop $gain $pole1 $ugf $pm $rout $load]
-                if {![llength $pair]} {
+                set found [loop_error {*}$figures $rout]
+                if {![llength $found]} {
                     error "the model has no zero and lag at an output resistance of [number $rout] Ohm"
                 }
-                lassign $pair tzero tlag
-                set error [expr {[crossover $gain $pole1 $tzero $tlag [expr {$rout * ($load + $cinn)}]] - $loop_ugf}]
-                if {($error <= 0) == ($low_error <= 0)} {
+                if {([lindex $found 0] <= 0) == ($low_error <= 0)} {
                     set low $rout
-                    set low_error $error
+                    set low_error [lindex $found 0]
                 } else {
                     set high $rout
                 }
             }
-            return [list $rout $tzero $tlag]
+            return [concat $rout [lrange $found 1 2]]
         }
-        set previous [list $rout $error]
+        set previous [expr {[llength $found] ? [list $rout [lindex $found 0]] : {}}]
     }
     error "no output resistance from 10 Ohm to 100 kOhm gives a loop UGF of [number [expr {$loop_ugf / 1e6}]] MHz"
 }
