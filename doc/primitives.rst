@@ -1044,15 +1044,21 @@ with its greatest distance from the nearest tie, taken at its corners and at
 points inside it.
 
 ``rules/wide_metal.py`` measures the wide-metal spaces between separate shapes
-of one layer: 0.22 um beside a part of Metal1 wider than 0.3 um (M1.e) and
-0.24 um beside a part of Metal2 to Metal5 wider than 0.39 um (Mn.e), over a
-run above 1 um; 0.6 um where both width and run pass 10 um (M1.f, Mn.f); and
-5 um beside TopMetal2 wider than 5 um over a run above 50 um (TM2.bR). The
-kit's deck writes these as a layer's separation from its own sized copy, which
-flags no pair of separate shapes. The script takes each shape's parts wider
-than the rule's width and checks their space to every other shape of the
-layer, facing over more than the run, and reports the space, the wide shape's
-width across the facing edge and the run.
+of one layer, and across a notch or a hole within one shape: 0.22 um beside a
+part of Metal1 wider than 0.3 um (M1.e) and 0.24 um beside a part of Metal2 to
+Metal5 wider than 0.39 um (Mn.e), over a run above 1 um; 0.6 um where both
+width and run pass 10 um (M1.f, Mn.f); and 5 um beside TopMetal2 wider than
+5 um over a run above 50 um (TM2.bR). The kit's deck writes these as a layer's
+separation from its own sized copy, which flags no pair of separate shapes,
+nor a notch or a hole within one shape: the kit's ``run_drc.py`` with
+``--table=metal1``, run on the comparator of commit edff76d, passed its two
+holes 0.21 um high between a 0.24 um Metal1 bar and a 0.4 um ring side that
+tabs join into one shape. The script takes each shape's parts wider than the
+rule's width and checks their space to every other shape of the layer, and to
+the edges of the same shape that face them across a notch or a hole, facing
+over more than the run. It reports the space (``space`` between shapes,
+``notch`` within one), the wide shape's width across the facing edge and the
+run.
 
 The tests in ``tests/rules.test`` draw their layouts at test time
 (``tests/cases/rule_cases.py``). For each layer group, Metal1, Metal2 to
@@ -1061,8 +1067,18 @@ and the limit itself passes, as do a width and a run just at their
 thresholds. The design review's two cases, two 20 um Metal5 plates 0.4 um
 apart and two 1 um Metal2 lines 0.22 um apart over 5 um, fail. One case draws
 a 0.4 um line beside a 0.3 um one, 0.23 um away over 2.5 um, and the script
-reports exactly those three figures; one draws an N+ square whose far corner
-is 20.1 um from its tie and the script reports 20.100 um (19.9 um passes).
+reports exactly those three figures. Cases of one shape join the two lines by
+a tab across each end of the space into a hole, or across one end into a
+notch: M1.e's space, width and run each just past and at its limit, with the
+wide line on the left and on the right, in a hole and in a notch; M1.f, Mn.e
+on Metal2 and Metal5, Mn.f on Metal4 and TM2.bR just past or at their
+spaces; a hole between two wide lines, told once; the 0.4 um and 0.3 um lines
+0.23 um apart, whose width is reported as 0.4 um with the wide line on either
+side; and a 0.24 um Metal1 bar joined to a 0.4 um one 0.21 um away over
+9.62 um, reported with those figures. Test rules-comp-1 draws the comparator
+with a deliberate test patch that puts its plates 0.21 um from the latch's
+cell, and the script finds both holes. One case draws an N+ square whose far
+corner is 20.1 um from its tie and the script reports 20.100 um (19.9 um passes).
 Two ties at 21 and 30 um are measured to the nearer in either order, an N+
 strip between two ties 50 um apart fails at its middle, 25 um from each, an
 N+ area with no tie fails, and N+ inside an n-well is left out. A missing

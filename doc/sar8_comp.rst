@@ -201,7 +201,9 @@ Floorplan
 
 .. image:: sar8_comp_layout.png
 
-The cell is 48.13 by 60.65 um. Its two halves mirror about a vertical line.
+The picture was drawn by ``characterise/layout_png.py`` (``-rd width=450``)
+from the GDS that ``make comp-gds`` writes. The cell is 48.13 by 60.67 um.
+Its two halves mirror about a vertical line.
 The centre column holds, from the bottom, the VSS rail on Metal4, the
 cross-coupled nmos, the cross-coupled pmos, the input pair and the tail
 switch under the VDD rail, each centred on the axis, so the pair's common
@@ -215,7 +217,12 @@ VSS rail, away from the inputs, which cross its two trunks alike.
 
 The latches' outermost buses are one side's gates, Q1 below and Q2 above,
 so grounded Metal1 and Metal2 plates at one distance below and above each
-latch give both an equal neighbour. On the layout's first draft, without
+latch give both an equal neighbour. Metal1 tabs over each plate's corners
+tie it to the side of a ring, and each plate stands 0.22 um from the cells
+beside it. The plates below and above the cross-coupled nmos face its ring's
+0.4 um Metal1 side over 9.62 um, across a hole that the tabs close at its
+ends, and 0.22 um is the space that rule M1.e asks beside Metal1 wider than
+0.3 um over a run of more than 1 um. On the layout's first draft, without
 them, the extraction held a few tenths of a fF more on one of Q1 and Q2 and
 the extracted comparator about 1 mV of offset; a fifth of a fF more on one
 side of X or Q moved its trip point by over 0.5 mV.
@@ -226,7 +233,10 @@ primitives' own cells. The extraction leaves out the input pair's n-well
 further.
 
 ``make comp`` builds the cell in about a second, and it is clean in
-signoff's drc, lvs (with pins and sizes) and pex.
+signoff's drc, lvs (with pins and sizes) and pex, and in ``make
+check-rules``, whose ``rules/wide_metal.py`` measures the wide-metal spaces
+that the kit's deck leaves unmeasured, the holes between the plates and the
+ring among them (``doc/primitives.rst``, Our own rule checks).
 
 The benches
 -----------

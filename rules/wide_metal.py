@@ -1,10 +1,13 @@
 """The wide-metal space rules of the SG13G2 layout rules, measured between
-separate shapes of one layer on a cell's GDS.
+separate shapes of one layer and within one shape, on a cell's GDS.
 
 A shape's part wider than a rule's width must keep the rule's space from any
-other shape of its layer that runs beside it for more than the rule's run. The
-kit's deck, as signoff runs it, measures a layer against its own sized copy and
-so flags no pair of separate shapes; this check measures them.
+other shape of its layer that runs beside it for more than the rule's run, and
+from any other part of its own shape that faces it across a notch or a hole
+over more than the run. The kit's deck, as signoff runs it, measures a layer
+against its own sized copy and so flags no pair of separate shapes, nor a
+notch between a shape's wide part and the rest of it; this check measures
+both.
 
 Usage: $PYTHON_EXE rules/wide_metal.py GDS CELL [GDS CELL ...]
 Prints each violation with its rule, place, space, width and run, and a last
@@ -62,6 +65,33 @@ def run_length(pair):
     return high - low
 
 
+def notches(polygon, wide, space, length):
+    """The pairs of edges of one polygon that face each other across a notch
+    or a hole closer than the space and over more than the length, with at
+    least one edge on the polygon's wide part: (wide edge, other edge) each,
+    the wide edge clipped to the wide part"""
+    wide_edges = wide.edges()
+    found = []
+    pairs = db.Region(polygon).notch_check(space, False, db.Metrics.Projection, None, length + 1)
+    for pair in pairs.each():
+        for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
+            parts = [part for part in (db.Edges(edge) & wide_edges).each()
+                     if run_length(db.EdgePair(part, other)) > length]
+            if parts:
+                found.append(db.EdgePair(max(parts, key=lambda part: part.length()), other))
+                break
+    return found
+
+
+def report(rule, name, kind, polygon, pair, space, dbu):
+    """One violation's line: the wide edge is the pair's first"""
+    across = width_at(polygon, pair.first)
+    center = pair.bbox().center()
+    return (f"{rule} {NAMES[name]} at ({center.x * dbu:.3f}, {center.y * dbu:.3f}): "
+            f"{kind} {pair.distance() * dbu:.3f} um beside a shape {across * dbu:.3f} um "
+            f"wide over a run of {run_length(pair) * dbu:.3f} um, limit {space:g} um")
+
+
 def check(layout, cell):
     dbu = layout.dbu
     found = []
@@ -82,11 +112,9 @@ def check(layout, cell):
                     if key in seen:
                         continue
                     seen.add(key)
-                    across = width_at(polygon, pair.first)
-                    center = pair.bbox().center()
-                    found.append(f"{rule} {NAMES[name]} at ({center.x * dbu:.3f}, {center.y * dbu:.3f}): "
-                                 f"space {pair.distance() * dbu:.3f} um beside a shape {across * dbu:.3f} um "
-                                 f"wide over a run of {run_length(pair) * dbu:.3f} um, limit {space:g} um")
+                    found.append(report(rule, name, "space", polygon, pair, space, dbu))
+                for pair in notches(polygon, wide, round(space / dbu), round(length / dbu)):
+                    found.append(report(rule, name, "notch", polygon, pair, space, dbu))
     return found
 
 

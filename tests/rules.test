@@ -95,6 +95,79 @@ test rules-wide-4 "two wide shapes that find each other are told once" -body {
     outcome [wide both_wide m2 1 1 0.2 5]
 } -result {1 1}
 
+# A notch or a hole within one shape, between its wide part and the rest of
+# it, which the kit's deck does not flag either
+
+proc joined {name args} {
+    rule_run wide_metal [rule_case $name joined {*}$args] $name
+}
+
+test rules-notch-1 "a 0.24 um Metal1 bar joined to a 0.4 um one, 0.21 um apart over 9.62 um" -body {
+    joined plate_hole m1 0.4 0.24 0.21 9.62
+} -result {1 {{VIOLATION M1.e Metal1 at (0.505, 5.810): notch 0.210 um beside a shape 0.400 um wide over a run of 9.620 um, limit 0.22 um}} {wide_metal: 1 violations in 1 cells}}
+
+# The wide side on the left and on the right: the width reported is the wide
+# side's either way
+test rules-notch-2 "the wide side of a hole, left or right, is the width reported" -body {
+    list [lindex [joined hole_left m3 0.4 0.3 0.23 2.5] 1] [lindex [joined hole_right m3 0.3 0.4 0.23 2.5] 1]
+} -result {{{VIOLATION Mn.e Metal3 at (0.515, 2.250): notch 0.230 um beside a shape 0.400 um wide over a run of 2.500 um, limit 0.24 um}} {{VIOLATION Mn.e Metal3 at (0.415, 2.250): notch 0.230 um beside a shape 0.400 um wide over a run of 2.500 um, limit 0.24 um}}}
+
+test rules-notch-3 "a hole between two wide sides is told once" -body {
+    outcome [joined hole_both_wide m2 1 1 0.2 5]
+} -result {1 1}
+
+foreach {name layer width other space run open expected} {
+    m1_e_hole         m1  0.305  0.3 0.215 1.005  {}   {1 1}
+    m1_e_hole_ok      m1  0.305  0.3 0.22  1.005  {}   {0 0}
+    m1_e_hole_right   m1  0.3    0.305 0.215 1.005 {}  {1 1}
+    m1_e_hole_width   m1  0.3    0.3 0.215 5.0    {}   {0 0}
+    m1_e_hole_run     m1  0.305  0.3 0.215 1.0    {}   {0 0}
+    m1_e_notch        m1  0.305  0.3 0.215 1.005  open {1 1}
+    m1_e_notch_ok     m1  0.305  0.3 0.22  1.005  open {0 0}
+    m1_f_hole         m1  10.005 0.3 0.595 10.005 {}   {1 1}
+    m2_e_hole         m2  0.395  0.3 0.235 1.005  {}   {1 1}
+    m5_e_hole_ok      m5  0.395  0.3 0.24  1.005  {}   {0 0}
+    m4_f_hole_ok      m4  10.005 0.3 0.6   10.005 {}   {0 0}
+    tm2_hole          tm2 5.005  2.0 4.995 50.005 {}   {1 1}
+    tm2_hole_ok       tm2 5.005  2.0 5.0   50.005 {}   {0 0}
+} {
+    test rules-notch-$name "$layer, one shape $width um wide joined to one $other um wide, $space um apart over $run um [expr {$open eq {} ? {round a hole} : {in a notch}}]" -body {
+        outcome [joined $name $layer $width $other $space $run {*}$open]
+    } -result $expected
+}
+
+# tests/cases/sar8_comp/plate_space.patch, a deliberate test bug, puts the
+# comparator's grounded plates 0.21 um from the nmos latch's ring again. The
+# tabs join each plate's Metal1 to the ring's 0.4 um side, which runs the
+# plate's 9.62 um length, so each plate leaves a hole 0.21 um high beside it.
+test rules-comp-1 "the comparator with its plates 0.21 um from the nmos latch's ring fails M1.e twice" -body {
+    set dir [test_build rules_comp_plates]
+    file mkdir [file join $dir blocks sar8]
+    foreach path [glob blocks/sar8/comp_*.tcl] {
+        file copy $path [file join $dir blocks sar8]
+    }
+    lassign [run_command patch -p1 --batch --forward -d $dir \
+        -i [file normalize tests/cases/sar8_comp/plate_space.patch]] status output
+    if {$status} {
+        error "the patch does not apply to blocks/sar8/comp_layout.tcl: $output"
+    }
+    set build [file join $dir build]
+    set saved [expr {[info exists ::env(HONWICK_BUILD)] ? $::env(HONWICK_BUILD) : ""}]
+    set ::env(HONWICK_BUILD) $build
+    try {
+        foreach script [list [file join $dir blocks sar8 comp_layout.tcl] lib/write_gds.tcl] \
+                arguments {{} sar8_comp} {
+            lassign [run_command lib/run_magic $script {*}$arguments] status output
+            if {$status} {
+                error "[file tail $script]: $output"
+            }
+        }
+    } finally {
+        set ::env(HONWICK_BUILD) $saved
+    }
+    rule_run wide_metal [file join $build gds sar8_comp.gds] sar8_comp
+} -result {1 {{VIOLATION M1.e Metal1 at (0.000, 2.895): notch 0.210 um beside a shape 0.400 um wide over a run of 9.620 um, limit 0.22 um} {VIOLATION M1.e Metal1 at (0.000, 15.605): notch 0.210 um beside a shape 0.400 um wide over a run of 9.620 um, limit 0.22 um}} {wide_metal: 2 violations in 1 cells}}
+
 # LU.b
 
 test rules-lu-1 "an N+ area 19.9 um from its tie passes" -body {

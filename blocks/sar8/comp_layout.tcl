@@ -25,9 +25,11 @@ namespace eval sar8::comp::layout {
     # plate under the latch, adds little to its lowest bus, Q1's gates
     variable latch_lift 1500
     # Grounded plates beside the latches: their height, and their space from
-    # a cell's edge, which is Metal2's from the nmos latch's tie to its ring
+    # a cell's edge. Tabs join a plate's Metal1 to the side of a ring 0.4 um
+    # wide that runs the plate's length, so the space is rule M1.e's (0.22 um
+    # beside Metal1 wider than 0.3 um over a run of more than 1 um)
     variable plate_height 240
-    variable plate_space 210
+    variable plate_space 220
     variable supply_width 600
     variable edge 500
     # Spacing that the wires of different nets keep, the wide-line rule Mn.e

@@ -5,6 +5,12 @@ Usage: $PYTHON_EXE tests/cases/rule_cases.py OUT.gds CELL CASE [ARGUMENTS...]
   lines LAYER WIDTH OTHER SPACE RUN   a shape WIDTH wide and RUN + 2 long, and
                                       beside it, SPACE away, one OTHER wide
                                       that runs RUN along it
+  joined LAYER WIDTH OTHER SPACE RUN [open]
+                                      the two shapes of lines, joined by a
+                                      1 um tab across each end of the space
+                                      into one shape with a hole SPACE wide
+                                      and RUN long, or by the lower tab only
+                                      into a notch, if open
   ties NEAR FAR [far-first]           an N+ area 1 um square, a tie 1 um
                                       square NEAR um left of its far corner
                                       and one FAR um right of its near corner
@@ -38,6 +44,15 @@ def draw(layout, cell, case, arguments):
         width, other, space, run = (float(value) for value in arguments[1:5])
         box(cell, layout, layer, 0, 0, width, run + 2)
         box(cell, layout, layer, width + space, 1, width + space + other, 1 + run)
+    elif case == "joined":
+        layer = arguments[0]
+        width, other, space, run = (float(value) for value in arguments[1:5])
+        right = width + space + other
+        box(cell, layout, layer, 0, 0, width, run + 2)
+        box(cell, layout, layer, width + space, 1, right, 1 + run)
+        box(cell, layout, layer, width, 0, right, 1)
+        if arguments[5:] != ["open"]:
+            box(cell, layout, layer, width, 1 + run, right, run + 2)
     elif case == "ties":
         near, far = float(arguments[0]), float(arguments[1])
         box(cell, layout, "activ", 0, 0, 1, 1)

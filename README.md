@@ -43,7 +43,9 @@ stand-in for lvs on the ring cells (see `signoff/pending`), and
 `make check-structure` checks every cell's guard ring and dummies in its GDS
 (`rules/structure.py`), and `make check-rules` measures rule LU.b and the
 wide-metal spacing rules, which the kit's deck leaves unmeasured, on every
-library and edge cell and on the op-amp (`rules/lu_b.py`, `rules/wide_metal.py`). `make edges` draws each primitive at the edges of its
+library and edge cell, on the op-amp and on the ADC's DAC and comparator
+(`rules/lu_b.py`, `rules/wide_metal.py`), the wide-metal spaces across a notch
+or a hole within one shape among them. `make edges` draws each primitive at the edges of its
 parameter ranges (`lib/edge_sizes.tcl`) and runs signoff's drc and lvs and the
 structure check on those cells. `make check-lists` checks that each signoff
 configuration lists the cells of its size table, and `make pair-caps` prints
