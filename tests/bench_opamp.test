@@ -189,11 +189,7 @@ test bench_loop-4 "a loop bench with the voltage probe alone misreads the loaded
     file delete -force $dir
     file mkdir [file join $dir benches]
     file copy benches/loop.sp [file join $dir benches loop.sp]
-    lassign [run_command patch -p1 --batch --forward -d $dir \
-        -i [file normalize tests/cases/loop_voltage_probe.patch]] status output
-    if {$status} {
-        error "the patch does not apply to benches/loop.sp: $output"
-    }
+    apply_test_patch $dir tests/cases/loop_voltage_probe.patch benches/loop.sp
     set figures [stand_in_run loop_voltage_probe [file join $dir benches loop.sp] \
         [loaded_stand_in 62 25 65 500 0.5e-12]]
     set pm [lindex [loaded_loop 62 25 65 500 0.5e-12] 2]

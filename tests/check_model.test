@@ -337,11 +337,7 @@ proc check_model_copy {name {patch ""}} {
     file mkdir [file join $dir views]
     file copy views/veriloga [file join $dir views veriloga]
     if {$patch ne ""} {
-        lassign [run_command patch -p1 --batch --forward -d $dir \
-            -i [file normalize [file join $::check_cases $patch]]] status output
-        if {$status} {
-            error "$patch does not apply to views/veriloga: $output"
-        }
+        apply_test_patch $dir [file join $::check_cases $patch] views/veriloga
     }
     if {[auto_execok openvaf] eq ""} {
         error "openvaf is not installed, so the model can't be compiled"

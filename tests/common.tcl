@@ -66,6 +66,15 @@ proc run_command {args} {
     return [list 0 $output]
 }
 
+# Apply a deliberate test bug, a patch file, to the copy in dir; what names
+# the copied files in the error when it does not apply
+proc apply_test_patch {dir patch what} {
+    lassign [run_command patch -p1 --batch --forward -d $dir -i [file normalize $patch]] status output
+    if {$status} {
+        error "[file tail $patch] does not apply to $what: $output"
+    }
+}
+
 # Benches
 
 # The kit's model libraries and the tt corner, as signoff puts them at the top

@@ -146,24 +146,14 @@ test rules-comp-1 "the comparator with its plates 0.21 um from the nmos latch's 
     foreach path [glob blocks/sar8/comp_*.tcl] {
         file copy $path [file join $dir blocks sar8]
     }
-    lassign [run_command patch -p1 --batch --forward -d $dir \
-        -i [file normalize tests/cases/sar8_comp/plate_space.patch]] status output
-    if {$status} {
-        error "the patch does not apply to blocks/sar8/comp_layout.tcl: $output"
-    }
+    apply_test_patch $dir tests/cases/sar8_comp/plate_space.patch blocks/sar8/comp_layout.tcl
     set build [file join $dir build]
-    set saved [expr {[info exists ::env(HONWICK_BUILD)] ? $::env(HONWICK_BUILD) : ""}]
-    set ::env(HONWICK_BUILD) $build
-    try {
-        foreach script [list [file join $dir blocks sar8 comp_layout.tcl] lib/write_gds.tcl] \
-                arguments {{} sar8_comp} {
-            lassign [run_command lib/run_magic $script {*}$arguments] status output
-            if {$status} {
-                error "[file tail $script]: $output"
-            }
+    foreach script [list [file join $dir blocks sar8 comp_layout.tcl] lib/write_gds.tcl] \
+            arguments {{} sar8_comp} {
+        lassign [run_command env HONWICK_BUILD=$build lib/run_magic $script {*}$arguments] status output
+        if {$status} {
+            error "[file tail $script]: $output"
         }
-    } finally {
-        set ::env(HONWICK_BUILD) $saved
     }
     rule_run wide_metal [file join $build gds sar8_comp.gds] sar8_comp
 } -result {1 {{VIOLATION M1.e Metal1 at (0.000, 2.895): notch 0.210 um beside a shape 0.400 um wide over a run of 9.620 um, limit 0.22 um} {VIOLATION M1.e Metal1 at (0.000, 15.605): notch 0.210 um beside a shape 0.400 um wide over a run of 9.620 um, limit 0.22 um}} {wide_metal: 2 violations in 1 cells}}

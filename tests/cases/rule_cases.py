@@ -39,20 +39,16 @@ def tie(cell, layout, x0, y0, x1, y1):
 
 
 def draw(layout, cell, case, arguments):
-    if case == "lines":
-        layer = arguments[0]
-        width, other, space, run = (float(value) for value in arguments[1:5])
-        box(cell, layout, layer, 0, 0, width, run + 2)
-        box(cell, layout, layer, width + space, 1, width + space + other, 1 + run)
-    elif case == "joined":
+    if case in ("lines", "joined"):
         layer = arguments[0]
         width, other, space, run = (float(value) for value in arguments[1:5])
         right = width + space + other
         box(cell, layout, layer, 0, 0, width, run + 2)
         box(cell, layout, layer, width + space, 1, right, 1 + run)
-        box(cell, layout, layer, width, 0, right, 1)
-        if arguments[5:] != ["open"]:
-            box(cell, layout, layer, width, 1 + run, right, run + 2)
+        if case == "joined":
+            box(cell, layout, layer, width, 0, right, 1)
+            if arguments[5:] != ["open"]:
+                box(cell, layout, layer, width, 1 + run, right, run + 2)
     elif case == "ties":
         near, far = float(arguments[0]), float(arguments[1])
         box(cell, layout, "activ", 0, 0, 1, 1)
